@@ -1,8 +1,8 @@
 * Colrail top level
 .subckt colrail vin vss vout vref ibias en lp
-xrange vin vss ibias en lp vout ib ibst en_b enb_b lp_b colrail_range
+xrange vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold colrail_range
 xbbgen vin vss en_b enb_b vbn vbp colrail_bbgen
-xota vin vss vref fb gate vout ib ibst en_b enb_b vbn vbp colrail_ota
+xota vin vss vref fb gate vout ib ibst en_b enb_b vbn vbp sthold colrail_ota
 xpass vin vout gate vbp en_b vss colrail_pass
 xdiv vout fb vss colrail_divider
 xwells vin vss vbn vbp colrail_wells
@@ -17,5 +17,6 @@ cw_vbp vbp vss 30f
 cw_en en_b vss 20f
 cw_enb enb_b vss 20f
 cw_lp lp_b vss 5f
+cw_sthold sthold vss 10f
 cw_vref vref vss 10f
 .ends colrail

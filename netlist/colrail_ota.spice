@@ -1,10 +1,14 @@
 * Colrail error amplifier: current-mirror OTA with transient gate booster
-.subckt colrail_ota vin vss ref fb out vout ib ibst en_b enb_b vbn vbp
+.subckt colrail_ota vin vss ref fb out vout ib ibst en_b enb_b vbn vbp sthold
 
 * input pair, FB on the non-inverting side
-* 50/0.5 lvt a side (25 um2 for offset), 10 uA at gm/ID near 20 in the full range
-xm1 n1 fb ib vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xm2 n2 ref ib vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* 50/0.5 lvt a side in ten 5 um fingers (25 um2 for offset), gm/ID near 20 at 10 uA
+* nine fingers feed the mirrors, the tenth a sense branch for the balance detector, so the
+* detector sees the pair alone and never the booster currents injected at n1 and n2
+xm1 n1 fb ib vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=45 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xm2 n2 ref ib vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=45 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xm1s s1 fb ib vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2s s2 ref ib vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS mirrors, self-cascode 60/(0.15+1), gm/ID near 20 at 10 uA
 * pfet_01v8 reaches about 1 V of threshold at long L, so the source half is short to keep the pair
@@ -27,6 +31,27 @@ xmn1d n3 n3 n1m vbn sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=0 pd=10.58 p
 xmn2s n2m n3 vss vss sky130_fd_pr__nfet_01v8 l=2 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2d out n3 n2m vbn sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=0 pd=10.58 ps=0
 
+* tail boost: extra tail current while the pair is far from balance, none near it
+* each side compares a tenth of one branch with a fifth of the other, so it stays off until
+* one branch carries twice the other (about 36 mV at VOUT); gain 0.5 keeps the regeneration
+* bounded at twice the tail
+* FB low (droop, start-up): 0.1 I(REF) against 0.2 I(FB), excess through xa
+xmtas tam n1 vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmtad xa n1 tam vbp sky130_fd_pr__pfet_01v8 l=1 w=12 nf=2 ad=1.74 as=0 pd=12.58 ps=0
+xmtan tan n3 vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtand xa n3 tan vbn sky130_fd_pr__nfet_01v8 l=1 w=0.5 nf=1 ad=0.145 as=0 pd=1.58 ps=0
+xmtax xa xa vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtay ya xa vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtaz ya ya vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtat ib ya vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* FB high (overshoot): 0.1 I(FB) against 0.2 I(REF), excess through xb
+xmtbs tbm n1 vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtbd xb n1 tbm vbp sky130_fd_pr__pfet_01v8 l=1 w=6 nf=1 ad=1.74 as=0 pd=12.58 ps=0
+xmtbn tbn n3 vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtbnd xb n3 tbn vbn sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0 pd=2.58 ps=0
+xmtbx xb xb vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtbt ib xb vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * booster bias: PMOS diode on the 0.5 uA ibst sink, held off while disabled
 * every booster device has L of 1 um or more, because short-channel DIBL would upset the
 * standing currents, which must cancel on the gate to well under the 1 uA low-power branch current
@@ -37,31 +62,40 @@ xmb2 nbias ibst vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=
 xmbn0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbpd nbias enb_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sink side: VOUT falling turns the coupled PMOS on, whose NMOS mirror pulls the gate down
+* sink side: VOUT falling turns the coupled PMOS on; its current, mirrored 1:4, is drawn from
+* the REF branch, so P4, N1 and N2 pull the gate down
+* both sides work through the OTA's own mirrors, so their standing currents (1 uA each) cancel at
+* the output like a second input pair, instead of leaving a sink and a source to match
 * 2 MOhm and 1 pF hold the coupling for about 2 us
 xrb1 ibst ba vss sky130_fd_pr__res_high_po w=0.35 l=2150
 xcb1 vout ba sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* shorted during the start-up hold, because the rise of VOUT would otherwise leave ba high
+* and the booster's standing current missing for several us, so VOUT would creep into regulation
+xmsh1 ba sthold ibst vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1/1 at 0.25 uA, weak inversion (gm/ID near 17)
 xmbs1 xs ba vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbs2 xs xs vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbs3 out xs vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbs3 n2 xs vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* source side: VOUT rising turns the coupled NMOS on, whose PMOS mirror pulls the gate up
+* source side: VOUT rising turns the coupled NMOS on, drawing from the FB branch, so P3 pulls
+* the gate up
 xrb2 nbias bb vss sky130_fd_pr__res_high_po w=0.35 l=2150
 xcb2 vout bb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 1/2 at 0.25 uA, weak inversion (gm/ID near 25)
-xmbr1 xr bb vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbr2 xr xr vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbr3 out xr vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/2 against the 1/2 bias diode, 1 uA in weak inversion (gm/ID near 25)
+xmbr1 n1 bb vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* balance detector: det is high once the FB branch carries over a third of the REF branch
+* balance detector: det is high once the FB branch carries over half the REF branch
 * it releases the source side only near regulation, so the booster cannot hold back start-up
-xmpds pdm n1 vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xmpdd det n1 pdm vbp sky130_fd_pr__pfet_01v8 l=1 w=15 nf=2 ad=2.175 as=0 pd=15.58 ps=0
-xmnds ndm n3 vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmndd det n3 ndm vbn sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0 pd=1.42 ps=0
+xmsd1 s1 s1 vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd2 s2 s2 vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdp det s1 vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdq y2 s2 vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdy y2 y2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L half of the diode: sinks half the REF sense current
+xmdn det y2 vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdip hold det vin vin sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdin hold det vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* shorts the source side's bias resistor while hold is high
+* shorts the source side's bias resistor while hold or sthold is high
+xmsh2 bb sthold nbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsh bb hold nbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends colrail_ota

@@ -9,7 +9,7 @@ xmps mid gate vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=2
 xmpd vout gate mid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=0 pd=1587 ps=0
 
 * Miller zero resistor: 10 kOhm puts the zero near the no-load crossover
-xrz gate rzc vss sky130_fd_pr__res_high_po w=1 l=8
+xrz gate rzc vss sky130_fd_pr__res_high_po w=1 l=10
 
 * Miller capacitor, 4 x 4.1 pF
 xcc1 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
