@@ -1,0 +1,28 @@
+# Colrail: capless LDO for the always-on domain, SKY130
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: main setup test unit signoff gmid clean
+
+# function bench at the typical corner: VOUT through enable, load steps and range changes
+main: setup
+	signoff sim signoff/colrail.toml function --corner tt
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the last line of each run is its verdict
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+gmid: setup
+	$(PYTHON) -m colrail.gmid
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+* Colrail output accuracy, full range: load and supply staircase
+
+.include ../netlist/colrail.spice
+
+xdut vin 0 vout vref ibias en lp colrail
+
+* The regulator is started from EN and stepped through its loads and supplies in a
+* transient, because DC sweeps of it land in false states of the body-bias generator.
+* VIN from 1.6 to 1.95 V in 50 mV steps, one every 350 us from 370 us
+Vin vin 0 pwl(0 1.6 370u 1.6 371u 1.65 720u 1.65 721u 1.7 1070u 1.7 1071u 1.75 1420u 1.75 1421u 1.8
++ 1770u 1.8 1771u 1.85 2120u 1.85 2121u 1.9 2470u 1.9 2471u 1.95)
+
+* reference and bias
+Vref vref_source 0 0.9
+Rref vref_source vref 10k
+Ibias vin ibias 1u
+Rbias vin ibias 20Meg
+Cbias ibias 0 1p
+
+* EN rises at 5 us to 1.6 V, a valid high at every step of VIN; full range
+Ven en_source 0 pwl(0 0 5u 0 5.01u 1.6)
+Ren en_source en 1k
+Rlp lp 0 1k
+
+* 0.1 mA resistor. From 20 us a sink raises the total to 0.2, 0.5, 1, 2, 5 and 10 mA,
+* 50 us a level, drops back to 0.1 mA, and repeats this every 350 us (1 V of pattern is 1 mA).
+* VOUT has a tail of about 10 us after a load change, hence the long levels.
+Cout vout 0 100p
+Rload vout 0 13k
+Vpattern pattern 0 pwl(0 0 50u 0 51u 0.1 100u 0.1 101u 0.4 150u 0.4 151u 0.9 200u 0.9 201u 1.9
++ 250u 1.9 251u 4.9 300u 4.9 301u 9.9 349u 9.9 350u 0) r=0 td=20u
+Gload vout 0 pattern 0 1m
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
+tran 100n 2820u 0 1u
+wrdata accuracy.txt v(vout) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
+.endc
+
+.end

@@ -1,0 +1,30 @@
+* Colrail top level with loop-gain probes at the pass gate and at FB
+.subckt colrail_probe vin vss vout vref ibias en lp
+xrange vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold colrail_range
+xbbgen vin vss en_b enb_b vbn vbp colrail_bbgen
+xota vin vss vref fb gate_ota vout ib ibst en_b enb_b vbn vbp sthold colrail_ota
+xpass vin vout gate vbp en_b vss colrail_pass
+xdiv vout fb_div vss colrail_divider
+xwells vin vss vbn vbp colrail_wells
+
+* wire loads, estimated at 0.1 fF per um of route
+cw_gate gate vss 30f
+cw_fb fb vss 10f
+cw_ib ib vss 10f
+cw_ibst ibst vss 10f
+cw_vbn vbn vss 20f
+cw_vbp vbp vss 30f
+cw_en en_b vss 20f
+cw_enb enb_b vss 20f
+cw_lp lp_b vss 5f
+cw_sthold sthold vss 10f
+cw_vref vref vss 10f
+
+* The gate probe carries the OTA's and the booster's current alike, so it breaks
+* every path into the gate. The FB probe leaves the booster loop closed.
+* Each series source has + on the node that its shunt source feeds.
+vprobe gate_ota gate dc 0 ac 0
+iprobe vss gate_ota dc 0 ac 0
+vfbprobe fb_div fb dc 0 ac 0
+ifbprobe vss fb_div dc 0 ac 0
+.ends colrail_probe

@@ -1,0 +1,38 @@
+* Colrail supply rejection at 10 mA, full range
+
+.include ../netlist/colrail.spice
+
+xdut vin 0 vout vref ibias en lp colrail
+
+* supply with the AC stimulus, reference and bias
+Vin vin 0 dc {vdd} ac 1
+Vref vref_source 0 0.9
+Rref vref_source vref 10k
+Ibias vin ibias 1u
+Rbias vin ibias 20Meg
+Cbias ibias 0 1p
+
+* enabled, full range
+Ren vin en 1k
+Rlp lp 0 1k
+
+Cout vout 0 100p
+Iload vout 0 dc 10m
+
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Direct Newton iteration rarely converges on this circuit, and the default 10 us
+* transient operating point leaves its slow nodes unsettled, so the operating point
+* is a 150 us start from the full supply; the post checks that everything runs.
+optran 0 0 0 100n 150u 0
+save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
+op
+wrdata psrr_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
+ac dec 20 1k 10meg
+wrdata psrr.txt v(vout)
+.endc
+
+.end

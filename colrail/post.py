@@ -1,0 +1,416 @@
+"""Figures of the Colrail testbenches, taken from the vectors each deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from colrail import measure
+from colrail.measure import MeasureError
+
+NOMINAL = 1.30
+BAND = 0.01 * NOMINAL
+
+# file-name suffixes of the loads that the loop decks step through
+LOADS_FULL = ["0", "0.1m", "0.3m", "1m", "3m", "10m"]
+LOADS_LP = ["0", "0.05m", "0.1m", "0.3m", "1m"]
+
+
+# helpers
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
+
+
+def table(name, columns):
+    return measure.read_table(run_folder() / name, columns)
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}, not a number that can be judged")
+    print(f"{name} = {value:.6g}")
+
+
+def mean(t, v, t_from, t_to):
+    """Time-weighted mean of v over [t_from, t_to], which must lie inside the record."""
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"window [{t_from:g}, {t_to:g}] lies outside the record [{t[0]:g}, {t[-1]:g}]")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    return float(np.trapezoid(np.interp(times, t, v), times) / (t_to - t_from))
+
+
+def crossing(t, v, level):
+    """First time v reaches level from below, interpolated."""
+    for i in range(1, len(t)):
+        if v[i - 1] < level <= v[i]:
+            return float(t[i - 1] + (level - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1]))
+    raise MeasureError(f"the signal never rises through {level:g}")
+
+
+# body-bias generator levels, and the windows that exclude its zero-current state
+BIAS_COLUMNS = ["v(vin)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.xbbgen.rtop)", "v(xdut.xbbgen.rbot)"]
+BIAS_WINDOWS = {"core": (0.3, math.inf), "VBN": (0.2, 0.7), "VIN - VBP": (0.2, 0.7)}
+
+
+def bias_levels(data):
+    return {
+        "core": data["v(xdut.xbbgen.rtop)"] - data["v(xdut.xbbgen.rbot)"],
+        "VBN": data["v(xdut.vbn)"],
+        "VIN - VBP": data["v(vin)"] - data["v(xdut.vbp)"],
+    }
+
+
+def bias_fault(name, value):
+    """Why a level shows the generator off, or None when it lies inside its window."""
+    low, high = BIAS_WINDOWS[name]
+    if low <= value <= high:
+        return None
+    span = f"below {low:g} V" if math.isinf(high) else f"outside {low:g} to {high:g} V"
+    return f"{name} = {value:.2f} V, {span}"
+
+
+def check_bias(data, where, points=None):
+    """Raises unless the generator runs at every chosen point of a DC sweep or record."""
+    levels = bias_levels(data)
+    points = range(len(levels["VBN"])) if points is None else points
+    faults = [(i, fault) for i in points for name in levels if (fault := bias_fault(name, levels[name][i]))]
+    if faults:
+        i, fault = faults[0]
+        count = len({i for i, _ in faults})
+        raise MeasureError(f"body-bias generator is off at {count} point(s), first at {where(i)}: {fault}")
+
+
+# benches
+
+def function():
+    data = table("function.txt", ["time", "v(vout)"])
+    t, vout = data["time"], data["v(vout)"]
+
+    # Settled windows end where the next load or range change begins. The 0.5 mA
+    # level from 121 us lasts only until LP rises at 125 us, so it gets no window.
+    windows = {
+        "vout_enable_v": (15e-6, 30e-6),
+        "vout_1ma_v": (45e-6, 60e-6),
+        "vout_5ma_v": (75e-6, 90e-6),
+        "vout_back_1ma_v": (105e-6, 120e-6),
+        "vout_lp_v": (150e-6, 170e-6),
+        "vout_full_v": (185e-6, 200e-6),
+    }
+    for name, (t_from, t_to) in windows.items():
+        report(name, mean(t, vout, t_from, t_to))
+    report("vout_err_pct", measure.settled_error_pct(t, vout, list(windows.values()), NOMINAL))
+
+
+# staircase of the accuracy decks: VIN steps once per pass through the loads
+STAIRCASE_START = 20e-6
+SUPPLIES = [1.6, 1.65, 1.7, 1.75, 1.8, 1.85, 1.9, 1.95]
+
+
+def accuracy(loads, hold, settled):
+    """Worst VOUT error over the settled end of every load level at every VIN step."""
+    data = table("accuracy.txt", ["time", "v(vout)"] + BIAS_COLUMNS)
+    t, vout, vin = data["time"], data["v(vout)"], data["v(vin)"]
+
+    # the last level of a pass ends 1 us early, where the sink falls back
+    windows, labels = [], []
+    for step, supply in enumerate(SUPPLIES):
+        for level, load in enumerate(loads):
+            t_to = STAIRCASE_START + (step * len(loads) + level + 1) * hold
+            if level == len(loads) - 1:
+                t_to -= 1e-6
+            windows.append((t_to - settled, t_to))
+            labels.append(f"{supply:.2f} V and {load:g} mA")
+
+            level_vin = mean(t, vin, t_to - settled, t_to)
+            if abs(level_vin - supply) > 1e-3:
+                raise MeasureError(f"VIN is {level_vin:.3f} V where the staircase expects {supply:.2f} V")
+
+    inside = np.zeros(len(t), dtype=bool)
+    for t_from, t_to in windows:
+        inside |= (t >= t_from) & (t <= t_to)
+    check_bias(data, lambda i: f"{1e6 * t[i]:.4g} us", np.flatnonzero(inside))
+
+    errors = [measure.settled_error_pct(t, vout, [window], NOMINAL) for window in windows]
+    worst = int(np.argmax(errors))
+    report("err_pct", errors[worst])
+    report("vout_min_v", float(vout[inside].min()))
+    report("vout_max_v", float(vout[inside].max()))
+    print(f"worst error at {labels[worst]}")
+
+
+def accuracy_full():
+    accuracy([0.1, 0.2, 0.5, 1, 2, 5, 10], 50e-6, 10e-6)
+
+
+def accuracy_lp():
+    accuracy([0.05, 0.1, 0.2, 0.5, 1], 50e-6, 10e-6)
+
+
+def dropout():
+    data = table("dropout.txt", ["time", "v(vout)", "v(xdut.gate)"] + BIAS_COLUMNS)
+
+    # the ramp down starts at 40 us
+    ramp = data["time"] > 40e-6
+    vin, vout, gate = data["v(vin)"][ramp], data["v(vout)"][ramp], data["v(xdut.gate)"][ramp]
+
+    dropout_mv, vin_dropout = measure.dropout_mv(vin, vout, vin_ref=1.8)
+    above = np.flatnonzero(ramp)[vin >= vin_dropout]
+    check_bias(data, lambda i: f"VIN = {data['v(vin)'][i]:.3f} V", above)
+    order = np.argsort(vin)
+    report("dropout_mv", dropout_mv)
+    report("vin_dropout_v", vin_dropout)
+    report("gate_v", float(np.interp(vin_dropout, vin[order], gate[order])))
+
+
+def step(rise, fall, end):
+    data = table("step.txt", ["time", "v(vout)"] + BIAS_COLUMNS)
+    t, vout = data["time"], data["v(vout)"]
+    check_bias(data, lambda i: f"{1e6 * t[i]:.3g} us", [0, len(t) - 1])
+
+    # settled levels over the last 2 us before each edge and before the end
+    before_rise = mean(t, vout, rise - 2e-6, rise)
+    before_fall = mean(t, vout, fall - 2e-6, fall)
+    final = mean(t, vout, end - 2e-6, end)
+
+    droop, _ = measure.droop_peak(t, vout, rise, fall, before_rise)
+    _, peak = measure.droop_peak(t, vout, fall, end, before_fall)
+
+    # the rising edge is settled against the level just before the falling one
+    first = t <= fall
+    settle_rise = measure.settling_time(t[first], vout[first], rise, before_fall, BAND)
+    settle_fall = measure.settling_time(t, vout, fall, final, BAND)
+
+    report("droop_mv", 1e3 * droop)
+    report("peak_mv", 1e3 * peak)
+    report("settle_rise_us", 1e6 * settle_rise)
+    report("settle_fall_us", 1e6 * settle_fall)
+    report("settle_us", 1e6 * max(settle_rise, settle_fall))
+
+
+def step_full():
+    step(20e-6, 45e-6, 70e-6)
+
+
+def step_lp():
+    step(20e-6, 70e-6, 120e-6)
+
+
+def load_label(load):
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6}
+    amps = float(load.rstrip("mu")) * scale[load.lstrip("0123456789.")]
+    return f"{round(amps * 1e6)}ua"
+
+
+def loop_gain(load, probe):
+    """Loop gain at one load from the voltage and the current injection runs of one probe."""
+    node, source = {"gate": ("v(xdut.gate_ota)", "i(v.xdut.vprobe)"),
+                    "fb": ("v(xdut.fb_div)", "i(v.xdut.vfbprobe)")}[probe]
+    voltage = table(f"loop_{load}_{probe}_v.txt", ["frequency", node, source])
+    current = table(f"loop_{load}_{probe}_i.txt", ["frequency", node, source])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"the two injection runs at load {load} differ in frequency")
+
+    freq = voltage["frequency"].real
+    return freq, measure.tian_loop_gain(voltage[node], voltage[source], current[node], current[source])
+
+
+def check_operating_point(name, where):
+    data = table(name, ["v(vout)"] + BIAS_COLUMNS)
+    check_bias(data, lambda i: where)
+    vout = float(data["v(vout)"][0])
+    if abs(vout - NOMINAL) > 0.05 * NOMINAL:
+        raise MeasureError(f"VOUT is {vout:.3f} V at the operating point ({where}), so the regulator is not running")
+
+
+def loop(loads):
+    for load in loads:
+        label = load_label(load)
+        check_operating_point(f"loop_{load}_op.txt", f"load {label}")
+
+        freq, gain = loop_gain(load, "gate")
+        margin, unity = measure.phase_margin(freq, gain)
+        report("pm_noload_deg" if label == "0ua" else "pm_deg", margin)
+        report(f"ugf_{label}_mhz", 1e-6 * unity)
+        gain_margin = measure.gain_margin_db(freq, gain)
+        if math.isinf(gain_margin):
+            print(f"gain margin at {label}: the loop phase stays above -180 deg up to {freq[-1]:g} Hz")
+        else:
+            report(f"gm_{label}_db", gain_margin)
+
+        # the FB probe leaves the booster loop closed, so it is printed for comparison only
+        freq, gain = loop_gain(load, "fb")
+        try:
+            report(f"pm_fb_{label}_deg", measure.phase_margin(freq, gain)[0])
+        except MeasureError as error:
+            print(f"phase margin at FB, {label}: {error}")
+
+
+def loop_full():
+    loop(LOADS_FULL)
+
+
+def loop_lp():
+    loop(LOADS_LP)
+
+
+def startup():
+    worst_settle, worst_overshoot = -math.inf, -math.inf
+    for load in ("light", "heavy"):
+        data = table(f"enable_{load}.txt", ["time", "v(vin)", "v(en)", "v(vout)"])
+        t, vout = data["time"], data["v(vout)"]
+        enable = crossing(t, data["v(en)"], 0.5 * data["v(vin)"][-1])
+        final = mean(t, vout, t[-1] - 5e-6, t[-1])
+
+        settle = measure.settling_time(t, vout, enable, final, BAND)
+        overshoot = measure.overshoot_pct(t, vout, enable, final)
+        report(f"{load}_settle_us", 1e6 * settle)
+        report(f"{load}_overshoot_pct", overshoot)
+        worst_settle = max(worst_settle, settle)
+        worst_overshoot = max(worst_overshoot, overshoot)
+
+    report("settle_us", 1e6 * worst_settle)
+    report("overshoot_pct", worst_overshoot)
+
+    # supply ramp, settling timed from the end of the ramp
+    worst_settle, worst_overshoot = -math.inf, -math.inf
+    for load in ("light", "heavy"):
+        data = table(f"ramp_{load}.txt", ["time", "v(vin)", "v(vout)"])
+        t, vin, vout = data["time"], data["v(vin)"], data["v(vout)"]
+        ramp_end = crossing(t, vin, 0.999 * vin[-1])
+        final = mean(t, vout, t[-1] - 5e-6, t[-1])
+        worst_settle = max(worst_settle, measure.settling_time(t, vout, ramp_end, final, BAND))
+        worst_overshoot = max(worst_overshoot, measure.overshoot_pct(t, vout, t[0], final))
+
+    report("ramp_settle_us", 1e6 * worst_settle)
+    report("ramp_overshoot_pct", worst_overshoot)
+
+
+def startup_full():
+    startup()
+
+
+def startup_lp():
+    startup()
+
+
+def bias_record(name):
+    data = table(name, ["time", "v(en)"] + BIAS_COLUMNS)
+    return data, bias_levels(data)
+
+
+def bias_settling(t, levels, t_start):
+    """Settling of the generator's three levels to 5% of their final values, after a start-up check."""
+    # a generator stuck in its zero-current state would otherwise count as settled at once
+    finals = {}
+    for name, v in levels.items():
+        final = mean(t, v, t[-1] - 5e-6, t[-1])
+        fault = bias_fault(name, final)
+        if fault:
+            raise MeasureError(f"body-bias generator did not start: {fault}")
+        finals[name] = final
+
+    settle = max(measure.settling_time(t, v, t_start, finals[name], 0.05 * finals[name])
+                 for name, v in levels.items())
+    return settle, finals
+
+
+def bbgen_startup():
+    data, levels = bias_record("enable.txt")
+    t = data["time"]
+    enable = crossing(t, data["v(en)"], 0.5 * data["v(vin)"][-1])
+    settle_enable, finals = bias_settling(t, levels, enable)
+
+    # VIN ends at exactly 1.6 V at the slow corners, so the level sits 1 mV below the end there
+    data, levels = bias_record("ramp.txt")
+    t, vin = data["time"], data["v(vin)"]
+    supply_up = crossing(t, vin, min(1.6, vin[-1] - 1e-3))
+    settle_ramp, ramp_finals = bias_settling(t, levels, supply_up)
+
+    report("core_v", finals["core"])
+    report("vbn_v", finals["VBN"])
+    report("vbp_drop_v", finals["VIN - VBP"])
+    report("ramp_core_v", ramp_finals["core"])
+    report("enable_settle_us", 1e6 * settle_enable)
+    report("ramp_settle_us", 1e6 * settle_ramp)
+    report("settle_us", 1e6 * max(settle_enable, settle_ramp))
+
+
+def iq():
+    data = table("iq.txt", ["time", "i(vin)", "v(vout)"])
+    t, supply, vout = data["time"], -data["i(vin)"], data["v(vout)"]
+    t_from, t_to = 60e-6, 100e-6
+
+    # a regulator that never started would show a flattering current
+    level = mean(t, vout, t_from, t_to)
+    if abs(level - NOMINAL) > 0.05 * NOMINAL:
+        raise MeasureError(f"VOUT is {level:.3f} V in the averaging window, so the regulator is not running")
+
+    window = (t >= t_from) & (t <= t_to)
+    report("iq_ua", 1e6 * mean(t, supply, t_from, t_to))
+    report("iq_ripple_ua", 1e6 * float(supply[window].max() - supply[window].min()))
+    report("vout_v", level)
+
+
+def iq_full():
+    iq()
+
+
+def iq_lp():
+    iq()
+
+
+def psrr():
+    check_operating_point("psrr_op.txt", "10 mA")
+    data = table("psrr.txt", ["frequency", "v(vout)"])
+    freq = data["frequency"].real
+    gain_db = 20 * np.log10(np.abs(data["v(vout)"]))
+    if not freq[0] <= 1e5 <= freq[-1]:
+        raise MeasureError(f"the sweep from {freq[0]:g} to {freq[-1]:g} Hz does not hold 100 kHz")
+    report("psrr_db", -float(np.interp(5.0, np.log10(freq), gain_db)))
+
+
+def noise():
+    # the deck prints the figure itself, from ngspice's own integral
+    check_operating_point("noise_op.txt", "10 mA")
+
+
+BENCHES = {
+    "function": function,
+    "accuracy_full": accuracy_full,
+    "accuracy_lp": accuracy_lp,
+    "dropout": dropout,
+    "step_full": step_full,
+    "step_lp": step_lp,
+    "loop_full": loop_full,
+    "loop_lp": loop_lp,
+    "startup_full": startup_full,
+    "startup_lp": startup_lp,
+    "bbgen_startup": bbgen_startup,
+    "iq_full": iq_full,
+    "iq_lp": iq_lp,
+    "psrr": psrr,
+    "noise": noise,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m colrail.post BENCH, with BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

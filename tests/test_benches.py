@@ -1,0 +1,499 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from colrail import measure, post
+from colrail.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+PROBE_NETS = {"gate_ota": "gate", "fb_div": "fb"}
+PROBE_SOURCES = {
+    "vprobe": ["vprobe", "gate_ota", "gate", "dc", "0", "ac", "0"],
+    "iprobe": ["iprobe", "vss", "gate_ota", "dc", "0", "ac", "0"],
+    "vfbprobe": ["vfbprobe", "fb_div", "fb", "dc", "0", "ac", "0"],
+    "ifbprobe": ["ifbprobe", "vss", "fb_div", "dc", "0", "ac", "0"],
+}
+
+
+# netlist reading
+
+def subcircuit(path, name):
+    """Ports and element lines, as lower-case token lists, of one .subckt in a file."""
+    if not path.is_file():
+        raise AssertionError(f"{path} is missing")
+
+    lines = []
+    for raw in path.read_text().lower().splitlines():
+        text = raw.split(";")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+
+    ports, body = None, []
+    for line in lines:
+        tokens = line.split()
+        if tokens[0] == ".subckt" and tokens[1] == name:
+            ports = tokens[2:]
+        elif ports is not None and tokens[0] == ".ends":
+            return ports, body
+        elif ports is not None:
+            body.append(tokens)
+    raise AssertionError(f"{path} holds no complete subcircuit {name}")
+
+
+def top_level():
+    return subcircuit(ROOT / "netlist" / "colrail.spice", "colrail")
+
+
+def probe_level():
+    return subcircuit(ROOT / "bench" / "colrail_probe.spice", "colrail_probe")
+
+
+# loop probe against the top level
+
+def test_probe_has_the_top_level_ports():
+    assert probe_level()[0] == top_level()[0]
+
+
+def test_probe_keeps_every_top_level_line():
+    _, top = top_level()
+    _, probe = probe_level()
+    kept = [[PROBE_NETS.get(token, token) for token in line] for line in probe if line[0] not in PROBE_SOURCES]
+    assert sorted(kept) == sorted(top)
+
+
+def test_probe_sources():
+    _, probe = probe_level()
+    sources = {line[0]: line for line in probe if line[0] in PROBE_SOURCES}
+    assert sources == PROBE_SOURCES
+
+
+def test_probe_nets_sit_on_the_broken_wires():
+    # renaming back cannot tell which side of the break each instance is on, so check it here
+    _, probe = probe_level()
+    users = {net: [line for line in probe if net in line and line[0] not in PROBE_SOURCES] for net in PROBE_NETS}
+
+    # colrail_ota ports: vin vss ref fb out ...; colrail_divider ports: vout fb vss
+    assert len(users["gate_ota"]) == 1
+    assert users["gate_ota"][0][-1] == "colrail_ota"
+    assert users["gate_ota"][0].index("gate_ota") == 5
+    assert len(users["fb_div"]) == 1
+    assert users["fb_div"][0][-1] == "colrail_divider"
+    assert users["fb_div"][0].index("fb_div") == 2
+
+
+def test_probe_of_a_missing_file(tmp_path):
+    with pytest.raises(AssertionError, match="is missing"):
+        subcircuit(tmp_path / "absent.spice", "colrail")
+
+
+def test_every_post_command_names_a_bench():
+    config = tomllib.loads((ROOT / "signoff" / "colrail.toml").read_text())
+    commands = [bench["post"] for bench in config["bench"] if "post" in bench]
+    assert commands
+    for command in commands:
+        match = re.fullmatch(r"python3 -m colrail\.post (\w+)", command)
+        assert match and match.group(1) in post.BENCHES, command
+
+
+# run folders written as ngspice wrdata would
+
+def write_table(path, columns):
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.array(data).T]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch, capsys):
+    """Runs one bench's post on files written into a fresh run folder; returns name -> list of values."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def call(bench):
+        capsys.readouterr()
+        post.BENCHES[bench]()
+        figures = {}
+        for line in capsys.readouterr().out.splitlines():
+            if re.fullmatch(r"\w+ = \S+", line):
+                name, value = line.split(" = ")
+                figures.setdefault(name, []).append(float(value))
+        return figures
+
+    call.folder = tmp_path
+    return call
+
+
+def running_bias(vin, vbn=0.42):
+    """Body-bias generator columns of a running generator, for each VIN sample."""
+    vin = np.asarray(vin, dtype=float)
+    return {
+        "v(vin)": vin,
+        "v(xdut.vbn)": np.full_like(vin, vbn),
+        "v(xdut.vbp)": vin - 0.42,
+        "v(xdut.xbbgen.rtop)": np.full_like(vin, 0.62),
+        "v(xdut.xbbgen.rbot)": np.zeros_like(vin),
+    }
+
+
+def write_operating_point(path, vout=1.30, vbn=0.42):
+    write_table(path, {"v(vout)": [vout]} | running_bias([1.8], vbn))
+
+
+# helpers
+
+def test_mean_of_a_ramp():
+    t = np.linspace(0, 10, 11)
+    assert post.mean(t, t, 2, 6) == pytest.approx(4)
+    assert post.mean(t, t, 2.5, 6.5) == pytest.approx(4.5)
+    assert post.mean(t, 3 * t, 0, 10) == pytest.approx(15)
+
+
+def test_mean_outside_the_record():
+    t = np.linspace(0, 10, 11)
+    with pytest.raises(MeasureError, match="outside the record"):
+        post.mean(t, t, 5, 12)
+
+
+def test_crossing():
+    t = np.linspace(0, 4, 5)
+    v = np.array([0, 1, 0, 1, 2])
+    assert post.crossing(t, v, 0.5) == pytest.approx(0.5)
+    assert post.crossing(t, v, 1.5) == pytest.approx(3.5)
+    with pytest.raises(MeasureError, match="never rises through 3"):
+        post.crossing(t, v, 3)
+
+
+def test_load_labels():
+    assert [post.load_label(load) for load in post.LOADS_FULL] == ["0ua", "100ua", "300ua", "1000ua", "3000ua", "10000ua"]
+    assert [post.load_label(load) for load in post.LOADS_LP] == ["0ua", "50ua", "100ua", "300ua", "1000ua"]
+
+
+# benches
+
+def test_function(run):
+    t = np.arange(0, 200.05e-6, 0.1e-6)
+    vout = np.full_like(t, 1.30)
+    vout[(t >= 75e-6) & (t <= 90e-6)] = 1.287
+    # between the last load change and the range change nothing is judged
+    vout[(t > 121e-6) & (t < 125e-6)] = 1.0
+    write_table(run.folder / "function.txt", {"time": t, "v(vout)": vout})
+
+    figures = run("function")
+    assert figures["vout_err_pct"] == [pytest.approx(1.0)]
+    assert figures["vout_5ma_v"] == [pytest.approx(1.287)]
+    assert figures["vout_lp_v"] == [pytest.approx(1.30)]
+
+
+def staircase(loads, fault=None):
+    """An accuracy record: VIN steps every len(loads) levels of 50 us; fault = (step, level, column, value)."""
+    t = np.arange(0, 20e-6 + 8 * len(loads) * 50e-6 + 1e-9, 0.5e-6)
+    step = np.clip(((t - 20e-6) // (len(loads) * 50e-6)).astype(int), 0, 7)
+    level = np.clip(((t - 20e-6) // 50e-6).astype(int) % len(loads), 0, len(loads) - 1)
+    columns = {"time": t, "v(vout)": np.full_like(t, 1.30)} | running_bias(post.SUPPLIES[0] + 0.05 * step)
+    if fault:
+        where = (step == fault[0]) & (level == fault[1]) & (t > 20e-6)
+        columns[fault[2]] = np.where(where, fault[3], columns[fault[2]])
+    return columns
+
+
+def test_accuracy_full(run):
+    write_table(run.folder / "accuracy.txt", staircase(range(7), (7, 6, "v(vout)", 1.274)))
+    figures = run("accuracy_full")
+    assert figures["err_pct"] == [pytest.approx(2.0)]
+    assert figures["vout_min_v"] == [pytest.approx(1.274)]
+    assert figures["vout_max_v"] == [pytest.approx(1.30)]
+
+
+def test_accuracy_worst_level_is_named(run, capsys):
+    write_table(run.folder / "accuracy.txt", staircase(range(5), (2, 0, "v(vout)", 1.313)))
+    capsys.readouterr()
+    post.accuracy_lp()
+    assert "worst error at 1.70 V and 0.05 mA" in capsys.readouterr().out
+
+
+def test_accuracy_with_the_generator_off(run):
+    # the zero-current state regulates too, so only the generator's levels show it
+    write_table(run.folder / "accuracy.txt", staircase(range(5), (3, 4, "v(xdut.vbn)", 0.01)))
+    with pytest.raises(MeasureError, match=r"off at 2\d point\(s\), first at 10\d\d us: VBN = 0.01 V"):
+        run("accuracy_lp")
+
+
+def test_accuracy_on_another_staircase(run):
+    columns = staircase(range(5))
+    columns["v(vin)"] = columns["v(vin)"] + 0.01
+    write_table(run.folder / "accuracy.txt", columns)
+    with pytest.raises(MeasureError, match="VIN is 1.610 V where the staircase expects 1.60 V"):
+        run("accuracy_lp")
+
+
+def test_dropout(run):
+    t = np.arange(0, 1540.01e-6, 1e-6)
+    vin = np.interp(t, [0, 40e-6, 1540e-6], [1.95, 1.95, 1.2])
+    vout = np.minimum(1.30, vin - 0.2)
+    write_table(run.folder / "dropout.txt", {"time": t, "v(vout)": vout, "v(xdut.gate)": vin - 1.0} | running_bias(vin))
+
+    figures = run("dropout")
+    assert figures["dropout_mv"] == [pytest.approx(200, abs=0.1)]
+    assert figures["vin_dropout_v"] == [pytest.approx(1.487, abs=1e-4)]
+    assert figures["gate_v"] == [pytest.approx(0.487, abs=1e-4)]
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_step(run, rise_tau, fall_tau):
+    # 100 mV droop recovering to 1.29 V, then 80 mV above 1.29 V decaying to 1.30 V
+    t = np.arange(0, 70.001e-6, 10e-9)
+    vout = np.where(t <= 20e-6, 1.30, 1.29 - 0.09 * np.exp(-(t - 20e-6) / rise_tau))
+    vout = np.where(t <= 45e-6, vout, 1.30 + 0.07 * np.exp(-(t - 45e-6) / fall_tau))
+    write_table(run.folder / "step.txt", {"time": t, "v(vout)": vout} | running_bias(np.full_like(t, 1.8)))
+
+    figures = run("step_full")
+    settle_rise = rise_tau * math.log(0.09 / 0.013)
+    settle_fall = fall_tau * math.log(0.07 / 0.013)
+    assert figures["droop_mv"] == [pytest.approx(100, abs=1.0)]
+    assert figures["peak_mv"] == [pytest.approx(80, abs=1.0)]
+    assert figures["settle_rise_us"] == [pytest.approx(1e6 * settle_rise, rel=0.01)]
+    assert figures["settle_fall_us"] == [pytest.approx(1e6 * settle_fall, rel=0.01)]
+    assert figures["settle_us"] == [pytest.approx(1e6 * max(settle_rise, settle_fall), rel=0.01)]
+
+
+def startup_record(rise_time, overshoot, tau):
+    """EN at 5 us; VOUT rises linearly to 1.30 V plus the overshoot, then decays to 1.30 V."""
+    t = np.arange(0, 70.001e-6, 10e-9)
+    en = np.interp(t, [0, 5e-6, 5.01e-6, 1], [0, 0, 1.8, 1.8])
+    peak_time = 5e-6 + rise_time
+    vout = np.where(t <= peak_time, np.interp(t, [0, 5e-6, peak_time], [0, 0, 1.30 * (1 + overshoot)]),
+                    1.30 + 1.30 * overshoot * np.exp(-(t - peak_time) / tau))
+    settle = peak_time + tau * math.log(100 * overshoot) - 5.005e-6
+    return {"time": t, "v(vin)": np.full_like(t, 1.8), "v(en)": en, "v(vout)": vout}, settle
+
+
+def ramp_record(peak, tau):
+    t = np.arange(0, 160.001e-6, 50e-9)
+    vin = np.interp(t, [0, 100e-6, 1], [0, 1.8, 1.8])
+    vout = np.where(t <= 100e-6, np.minimum(vin, peak), 1.30 + (peak - 1.30) * np.exp(-(t - 100e-6) / tau))
+    return {"time": t, "v(vin)": vin, "v(en)": vin, "v(vout)": vout}
+
+
+def test_step_from_a_dead_generator(run):
+    t = np.arange(0, 70.001e-6, 10e-9)
+    bias = running_bias(np.full_like(t, 1.8))
+    bias["v(xdut.xbbgen.rtop)"] = np.where(t < 10e-6, 0.05, 0.62)
+    write_table(run.folder / "step.txt", {"time": t, "v(vout)": np.full_like(t, 1.3)} | bias)
+    with pytest.raises(MeasureError, match=r"off at 1 point\(s\), first at 0 us: core = 0.05 V, below 0.3 V"):
+        run("step_full")
+
+
+@pytest.mark.parametrize("slow", ["light", "heavy"])
+def test_startup(run, slow):
+    # one load settles later, the other overshoots more
+    fast = {"light": "heavy", "heavy": "light"}[slow]
+    late, late_settle = startup_record(3e-6, 0.02, 2e-6)
+    high, high_settle = startup_record(1e-6, 0.04, 0.5e-6)
+    write_table(run.folder / f"enable_{slow}.txt", late)
+    write_table(run.folder / f"enable_{fast}.txt", high)
+    write_table(run.folder / f"ramp_{slow}.txt", ramp_record(1.35, 2e-6))
+    write_table(run.folder / f"ramp_{fast}.txt", ramp_record(1.32, 1e-6))
+
+    figures = run("startup_full")
+    assert late_settle > high_settle
+    assert figures[f"{slow}_settle_us"] == [pytest.approx(1e6 * late_settle, rel=0.01)]
+    assert figures["settle_us"] == [pytest.approx(1e6 * late_settle, rel=0.01)]
+    assert figures["overshoot_pct"] == [pytest.approx(4.0, rel=1e-3)]
+    assert figures["ramp_overshoot_pct"] == [pytest.approx(100 * 0.05 / 1.30, rel=1e-3)]
+    # timed from VIN reaching 99.9% of its end, 0.1 us before the ramp ends
+    assert figures["ramp_settle_us"] == [pytest.approx(0.1 + 2 * math.log(0.05 / 0.013), rel=0.01)]
+
+
+def bias_record(t, vin, t_start, taus, finals=(0.6, 0.4, 0.4)):
+    rise = [np.where(t <= t_start, 0, 1 - np.exp(-(t - t_start) / tau)) for tau in taus]
+    return {
+        "time": t,
+        "v(vin)": vin,
+        "v(en)": vin if t_start > 50e-6 else np.interp(t, [0, 5e-6, 5.01e-6, 1], [0, 0, 1.8, 1.8]),
+        "v(xdut.vbn)": finals[1] * rise[1],
+        "v(xdut.vbp)": vin - finals[2] * rise[2],
+        "v(xdut.xbbgen.rtop)": 0.1 + finals[0] * rise[0],
+        "v(xdut.xbbgen.rbot)": np.full_like(t, 0.1),
+    }
+
+
+def enable_bias(taus, finals=(0.6, 0.4, 0.4)):
+    t = np.arange(0, 80.001e-6, 10e-9)
+    return bias_record(t, np.full_like(t, 1.8), 5.005e-6, taus, finals)
+
+
+def ramp_bias(taus):
+    t = np.arange(0, 160.001e-6, 10e-9)
+    vin = np.interp(t, [0, 100e-6, 1], [0, 1.8, 1.8])
+    return bias_record(t, vin, 100e-6 * 1.6 / 1.8, taus)
+
+
+@pytest.mark.parametrize("enable_tau, ramp_tau", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_bbgen_startup(run, enable_tau, ramp_tau):
+    write_table(run.folder / "enable.txt", enable_bias((0.5e-6, enable_tau, 0.5e-6)))
+    write_table(run.folder / "ramp.txt", ramp_bias((0.5e-6, 0.5e-6, ramp_tau)))
+
+    figures = run("bbgen_startup")
+    assert figures["core_v"] == [pytest.approx(0.6, rel=1e-3)]
+    assert figures["vbn_v"] == [pytest.approx(0.4, rel=1e-3)]
+    assert figures["vbp_drop_v"] == [pytest.approx(0.4, rel=1e-3)]
+    assert figures["enable_settle_us"] == [pytest.approx(1e6 * enable_tau * math.log(20), rel=0.01)]
+    assert figures["ramp_settle_us"] == [pytest.approx(1e6 * ramp_tau * math.log(20), rel=0.01)]
+    assert figures["settle_us"] == [pytest.approx(3 * math.log(20), rel=0.01)]
+
+
+def test_bbgen_that_never_starts(run):
+    write_table(run.folder / "enable.txt", enable_bias((0.5e-6, 1e-6, 0.5e-6), finals=(0.6, 0.0, 0.4)))
+    write_table(run.folder / "ramp.txt", ramp_bias((0.5e-6, 0.5e-6, 1e-6)))
+    with pytest.raises(MeasureError, match="did not start: VBN = 0.00 V, outside 0.2 to 0.7 V"):
+        run("bbgen_startup")
+
+
+def test_bbgen_core_at_zero_current(run):
+    write_table(run.folder / "enable.txt", enable_bias((0.5e-6, 1e-6, 0.5e-6), finals=(0.02, 0.4, 0.4)))
+    write_table(run.folder / "ramp.txt", ramp_bias((0.5e-6, 0.5e-6, 1e-6)))
+    with pytest.raises(MeasureError, match="did not start: core = 0.02 V, below 0.3 V"):
+        run("bbgen_startup")
+
+
+def test_iq(run):
+    t = np.arange(0, 100.001e-6, 50e-9)
+    supply = 76e-6 + 2e-6 * np.sin(2 * np.pi * t / 10e-6)
+    write_table(run.folder / "iq.txt", {"time": t, "i(vin)": -supply, "v(vout)": np.full_like(t, 1.30)})
+
+    figures = run("iq_full")
+    assert figures["iq_ua"] == [pytest.approx(76, abs=0.01)]
+    assert figures["iq_ripple_ua"] == [pytest.approx(4, rel=0.01)]
+
+
+def test_iq_of_a_regulator_that_is_off(run):
+    t = np.arange(0, 100.001e-6, 50e-9)
+    write_table(run.folder / "iq.txt", {"time": t, "i(vin)": np.full_like(t, -1e-9), "v(vout)": np.zeros_like(t)})
+    with pytest.raises(MeasureError, match="not running"):
+        run("iq_lp")
+
+
+def probe_runs(freq, gm):
+    """Both injection runs of a probe between a driver (node x) and its load (node y).
+
+    The driver is a transconductance gm(f) from y into x with its own second pole, x and y each
+    have a resistor and a capacitor to ground, so the loop gain is gm(f) / (Yx + Yy).
+    """
+    s = 2j * np.pi * freq
+    admittance_x = 1 / 1e6 + s * 5e-12
+    admittance_y = 1 / 2e6 + s * 1e-12
+    transconductance = gm / (1 + s / (2 * np.pi * 2e6))
+
+    runs = []
+    for voltage, current in ((1, 0), (0, 1)):
+        vx, ip = [], []
+        for yx, yy, g in zip(admittance_x, admittance_y, transconductance):
+            # unknowns vx, vy, ip; ip flows from x through the series source to y
+            matrix = np.array([[yx, g, 1], [0, yy, -1], [1, -1, 0]])
+            solution = np.linalg.solve(matrix, np.array([current, 0, voltage], dtype=complex))
+            vx.append(solution[0])
+            ip.append(solution[2])
+        runs.append((np.array(vx), np.array(ip)))
+    return runs, transconductance / (admittance_x + admittance_y)
+
+
+def write_loop(folder, loads, gains):
+    freq = np.logspace(1, 9, 321)
+    loop_gains = []
+    for load, gm in zip(loads, gains):
+        for probe, node, source in (("gate", "v(xdut.gate_ota)", "i(v.xdut.vprobe)"),
+                                    ("fb", "v(xdut.fb_div)", "i(v.xdut.vfbprobe)")):
+            runs, loop_gain = probe_runs(freq, gm)
+            for suffix, (vx, ip) in zip(("v", "i"), runs):
+                write_table(folder / f"loop_{load}_{probe}_{suffix}.txt", {"frequency": freq, node: vx, source: ip})
+        write_operating_point(folder / f"loop_{load}_op.txt")
+        loop_gains.append(loop_gain)
+    return freq, loop_gains
+
+
+def test_loop_lp(run):
+    gains = [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3]
+    freq, loop_gains = write_loop(run.folder, post.LOADS_LP, gains)
+    expected = [measure.phase_margin(freq, loop_gain) for loop_gain in loop_gains]
+    margins = [margin for margin, _ in expected]
+    assert len(set(np.round(margins, 1))) == len(margins)
+
+    figures = run("loop_lp")
+    assert figures["pm_noload_deg"] == [pytest.approx(margins[0], abs=0.01)]
+    assert figures["pm_deg"] == pytest.approx(margins[1:], abs=0.01)
+    assert figures["ugf_50ua_mhz"] == [pytest.approx(1e-6 * expected[1][1], rel=1e-4)]
+    assert figures["pm_fb_1000ua_deg"] == [pytest.approx(margins[-1], abs=0.01)]
+
+
+def test_loop_from_a_dead_generator(run):
+    write_loop(run.folder, post.LOADS_LP, [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3])
+    write_operating_point(run.folder / "loop_0.3m_op.txt", vbn=0.0)
+    with pytest.raises(MeasureError, match="first at load 300ua: VBN = 0.00 V"):
+        run("loop_lp")
+
+
+def test_loop_without_regulation(run):
+    write_loop(run.folder, post.LOADS_LP, [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3])
+    write_operating_point(run.folder / "loop_0_op.txt", vout=1.75)
+    with pytest.raises(MeasureError, match=r"VOUT is 1.750 V at the operating point \(load 0ua\)"):
+        run("loop_lp")
+
+
+def test_loop_with_positive_feedback(run):
+    write_loop(run.folder, post.LOADS_LP, [2e-3, -1e-3, 1e-3, 4e-3, 8e-3])
+    with pytest.raises(MeasureError, match="positive feedback"):
+        run("loop_lp")
+
+
+def test_psrr(run):
+    freq = np.logspace(3.02, 7.02, 81)
+    write_table(run.folder / "psrr.txt", {"frequency": freq, "v(vout)": 0.01j * freq / 1e5})
+    write_operating_point(run.folder / "psrr_op.txt")
+    assert run("psrr")["psrr_db"] == [pytest.approx(40, abs=1e-6)]
+
+
+def test_noise_operating_point(run):
+    write_operating_point(run.folder / "noise_op.txt", vbn=0.8)
+    with pytest.raises(MeasureError, match="VBN = 0.80 V, outside 0.2 to 0.7 V"):
+        run("noise")
+
+
+# failures
+
+def test_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "step_full"]) == 1
+    assert "no such table" in capsys.readouterr().err
+
+
+def test_garbled_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "step.txt").write_text("time v(vout)\n0 1.3\n1e-6 garbled\n")
+    assert post.main(["post", "step_full"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_no_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "iq_full"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_unknown_bench(capsys):
+    assert post.main(["post", "ripple"]) == 2
+    assert "usage" in capsys.readouterr().err

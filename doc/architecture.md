@@ -1,0 +1,96 @@
+# Colrail architecture
+
+Colrail is a capless LDO for the always-on domain of a handset SoC, in SKY130. It regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full range and 1 mA in the low-power range, into an on-chip 100 pF load. The loop is a two-stage Miller design. A current-mirror OTA drives the gate of a self-cascode PMOS pass device, and a resistive divider feeds VOUT back against the external 0.9 V reference. The mirrors and the pass device are self-cascodes whose drain-side halves sit in forward-biased wells (NMOS drain halves in deep-n-well isolated p-wells at VBN, PMOS drain halves in their own n-wells at VBP), which lowers the drain half's threshold.
+
+The pass device inverts, so FB goes to the OTA's non-inverting input and OUT (the pass gate) rises with FB.
+
+```
+ VREF ---------------------------------+ ref
+ IBIAS --> [range] --ib, ibst, sthold--> [ota] --out = GATE--+--[Rz]--[Cc]--+
+ EN, LP -->   |   en_b, enb_b, lp_b      ^ fb      ^ vout    |              |
+              |   bleeder on VOUT        |         |      [pass] VIN -> VOUT --+-- VOUT (100 pF)
+           [bbgen] VBN, VBP --> ota, pass |         |         |                 |
+                                   FB <-- [divider] <--------+-----------------+
+ [wells]: well diodes and parasitic bipolars of every forward-biased well
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.6 to 1.95 V | input rail and local supply |
+| VSS | ground | 0 V | ground and substrate |
+| VOUT | output | 1.30 V | regulated output, 0.1 to 10 mA (full), 0.05 to 1 mA (low-power) |
+| VREF | input | 0.9 V | reference from the SoC, gate only |
+| IBIAS | input | 1 uA | bias current sourced into the pin by the SoC from VIN, terminated in an NMOS diode; must be present whenever EN is high |
+| EN | input | CMOS, VIN domain | 1 enables; 0 turns every current off and pulls the pass gate to VIN |
+| LP | input | CMOS, VIN domain | 1 selects the low-power range |
+
+Colrail has no clocked or synthesised logic. EN and LP are static pins, buffered by transistor inverters in colrail_range.
+
+## Blocks
+
+One leaf block a file in netlist/, each a hand-written ngspice subcircuit. netlist/colrail.spice holds only the instances and the estimated wire loads.
+
+| Block | Ports | Content |
+|---|---|---|
+| colrail_ota | vin vss ref fb out vout ib ibst en_b enb_b vbn vbp sthold | current-mirror OTA with B = 1, tail from ib; transient gate booster; tail boost; balance detector |
+| colrail_bbgen | vin vss en_b enb_b vbn vbp | self-biased V_BE-referenced current (npn V_BE across a res_high_po string), start-up, VBN and VBP from resistor taps |
+| colrail_pass | vin vout gate vbp en_b vss | pfet_01v8 self-cascode, 1500 um a half, L = 0.15 um; Miller Cc (16 pF MIM) in series with Rz (about 3.5 kOhm); gate pull-up while disabled |
+| colrail_divider | vout fb vss | 13 equal res_high_po units of 38.5 kOhm, 4 above FB and 9 below, one dummy each end |
+| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold | IBIAS diode and switched mirrors for the OTA tail (20 or 2 uA), the booster bias ibst (0.75 or 0.25 uA) and a VOUT bleeder (20 or 2 uA); EN and LP buffers; start-up hold |
+| colrail_wells | vin vss vbn vbp | kit pnp_05v5 and npn_05v5 for the forward-biased source junctions of every drain half, and the well diodes |
+
+### OTA
+The input pair is nfet_01v8_lvt, 50/0.5 um a side in ten fingers. Nine fingers feed the mirrors. The tenth finger of each side is a sense branch that feeds only the balance detector.
+
+The PMOS mirrors are self-cascodes of 60/0.15 um (source half, body at VIN) over 60/1 um (drain half, body at VBP). pfet_01v8 reaches about 1 V of threshold at long channel, so a long source half would leave the input pair in triode at 1.6 V and -20 C. The long drain half supplies the output resistance. The NMOS output mirror is 5/2 over 5/1 um, drain half at VBN.
+
+The transient gate booster senses VOUT through two 1 pF MIM capacitors onto two bias nodes, each held at its bias through 2 MOhm (2 us). A falling VOUT turns on a coupled PMOS whose current, mirrored 1:4, is drawn from the REF-side diode node, so the OTA's own mirrors pull the gate down. A rising VOUT turns on a coupled NMOS that draws from the FB-side diode node, so the gate is pulled up. Both standing currents (about 1 uA each at 0.25 uA of ibst) pass through the OTA's mirrors and cancel like a second input pair.
+
+The tail boost adds tail current while one branch carries more than twice the other. Each side compares a tenth of one branch with a fifth of the other, and the excess, mirrored with a gain of 0.5, is drawn from the tail node. It is off near balance, so it does not change the small-signal loop.
+
+The booster's source side would fight a start-up, so its bias resistor is shorted while the pair is far from balance (hold, from the balance detector: the FB sense branch below half the REF sense branch) and during the start-up hold (sthold from colrail_range). The sink side's resistor is shorted during sthold only, because a rising VOUT would otherwise leave that node high and the standing current missing for several us.
+
+### Range and start-up hold
+colrail_range holds the full-range tail, bleeder and booster bias for about 5 us after EN rises (1.44 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold.
+
+### Body-bias generator
+Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of twice the transfer current across 15 units (0.70 V_BE). Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.
+
+## Budgets
+
+Quiescent current, tt, no load, from simulation of the schematic:
+
+| Item | Full (uA) | Low-power (uA) |
+|---|---|---|
+| IBIAS pin | 1 | 1 |
+| OTA tail and mirror branches | 40 | 4 |
+| booster (bias, coupled devices, injections through the mirrors) | about 13 | about 5 |
+| tail boost and detector sense | about 3 | about 1 |
+| bleeder | 20 | 2 |
+| divider | 2.6 | 2.6 |
+| bbgen | 1.9 | 1.9 |
+| total (limit) | about 92 (100) | about 18 (20) |
+
+Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the OTA's and the booster's currents. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc) the loop gain levels at about beta Gm Rz, which must stay well below 1, so Rz is kept near 3.5 kOhm.
+
+Load step. At 0.1 mA the pass device is in weak inversion, and the first 100 ns of a 10 mA/us ramp is carried by the Miller coupling of VOUT onto the gate. The booster and the tail boost add gate current once the error exceeds a few tens of mV.
+
+Dropout. 1500 um a half gives about 26 mA at 270 mV of headroom with the gate at 0.2 V at ss and -20 C.
+
+## Benches
+
+Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA source with 20 MOhm and 1 pF, EN and LP through 1 kOhm with 10 ns edges, and VOUT loaded with 100 pF. Start-up and function benches use resistive loads. Loop benches use bench/colrail_probe.spice, a copy of the top level with Tian probes in the gate wire (judged) and at FB (printed). Python post scripts in colrail/post.py turn the written vectors into figures with colrail/measure.py.
+
+| Bench | Figures |
+|---|---|
+| function | vout_err_pct through enable, 1 and 5 mA, low-power at 0.5 mA and back |
+| accuracy_full, accuracy_lp | err_pct over load and VIN 1.6 to 1.95 V, also as 30-sample mismatch rows |
+| dropout | dropout_mv at 10 mA, gate voltage there printed |
+| step_full, step_lp | droop_mv, peak_mv, settle_us |
+| loop_full, loop_lp | pm_deg per load; gain margin, no-load margin and FB-probe margin printed |
+| startup_full, startup_lp | settle_us, overshoot_pct; 100 us VIN ramp printed |
+| bbgen_startup | settle_us of core voltage, VBN and VIN - VBP, after a check that they lie in windows that exclude the zero-current state |
+| iq_full, iq_lp | iq_ua |
+| psrr, noise | stretch figures |

@@ -1,0 +1,24 @@
+# Design notes
+
+Failures met while bringing up the first cut, each with its cause and the fix that went in. Figures come from scratch ngspice runs of the schematic netlists with the kit's combined models, at the corner named.
+
+## PMOS mirrors left the input pair in triode
+The first OTA used self-cascode PMOS mirrors of 8/(2+1) um. At tt the diode node sat at 0.46 V with 1.8 V in, so the pair had 0.1 V across it, and at ss, -20 C and 1.6 V it would have had none. The cause is the pfet_01v8 threshold, which climbs to about 1 V at long channel (1.36 V of VSG for 10 uA in an 8/3 device at tt). The fix splits the channel length the other way round from the NMOS side: a 0.15 um source half keeps VSG near 0.98 V at ss and -20 C, and a 1 um drain half in the forward-biased well supplies the output resistance (2% current change from 0.4 to 1 V of VSD at ff and 85 C, against 20% with both halves short).
+
+## Miller zero resistor cancelled the compensation at heavy load
+With Rz = 10 kOhm the loop crossed unity at 14 to 20 MHz at 1 and 10 mA, with -25 and 14 degrees of margin at tt. Above the zero at 1/(2 pi Rz Cc) the gate node looks like Rz to VOUT, so the loop gain levels off at about beta Gm Rz, which was near 2. Rz is now about 3.5 kOhm, which keeps that plateau well under 1 and leaves the zero above the crossover.
+
+## Booster standing currents moved VOUT by 4.7% in the low-power range
+The first booster drove the gate from a PMOS source and an NMOS sink, each with its own mirror. Their standing currents did not cancel (short-channel DIBL in the bias devices, and two mirror types), and the OTA had to unbalance its 1 uA branches to absorb the difference: VOUT read 1.362 V at tt and 0.05 mA. The booster now injects into the OTA's own diode nodes (sink side into the REF branch, source side into the FB branch), so both standing currents pass through the same mirrors as the input pair and cancel like a second pair. Every booster device has L of 1 um or more.
+
+## Droop and overshoot near the limit
+At 0.1 mA the pass device is in weak inversion, and the first 100 ns of a 10 mA/us load ramp are carried by the Miller coupling of VOUT onto the gate. The first cut drooped 126 mV and overshot 139 mV at ss and 85 C. Three changes brought both under 120 mV: the booster works through the OTA mirrors with a 1:4 gain, its bias is 0.75 uA in the full range and 0.25 uA in the low-power range, and a tail boost adds tail current while one branch of the pair carries more than twice the other. A larger Miller capacitor (24 pF) did not help, and a smaller Rz made the droop worse.
+
+## Booster currents fooled the balance detector
+The start-up hold of the booster's source side was first taken from mirrors of the OTA's diode nodes. Once the booster injected into those nodes, a rising VOUT made the detector read balance at once, so the source side was released at the start and fought the start-up. The detector now senses a tenth of the input pair (one finger of ten a side) through its own diodes, so it sees the pair alone.
+
+## VOUT crept into regulation after start-up
+With the source side held, VOUT still took 6 to 15 us to cover its last 20 mV. The rise of VOUT had coupled the sink side's bias node about 1.2 V above its bias, which switched off that side's standing current until the 2 us node recovered. colrail_range now exports sthold (high while EN is low and during the 5 us start-up hold), which shorts both booster bias resistors. Start-up at the four corners then took 1.2 to 4.9 us.
+
+## Duplicate device names in colrail_range
+Adding the split booster bias reused the names xmstf and xmbf, and ngspice stopped with 'device already exists'. The devices were renamed; names inside a block must be unique regardless of case.
