@@ -5,9 +5,11 @@
 xdut vin 0 vout vref ibias en lp colrail
 
 * The regulator is started from EN and stepped through its loads and supplies in a
-* transient, because DC sweeps of it land in false states of the body-bias generator.
-* VIN from 1.6 to 1.95 V in 50 mV steps, one every 350 us from 370 us
-Vin vin 0 pwl(0 1.6 370u 1.6 371u 1.65 720u 1.65 721u 1.7 1070u 1.7 1071u 1.75 1420u 1.75 1421u 1.8
+* transient, because DC sweeps of it need gmin stepping at almost every point, which is
+* slow and can leave the body-bias generator in a false state.
+* VIN starts at the corner's supply for the enable, drops to 1.6 V at 17 us before the first
+* load level, then rises to 1.95 V in 50 mV steps, one every 350 us from 370 us
+Vin vin 0 pwl(0 {vdd} 16u {vdd} 17u 1.6 370u 1.6 371u 1.65 720u 1.65 721u 1.7 1070u 1.7 1071u 1.75 1420u 1.75 1421u 1.8
 + 1770u 1.8 1771u 1.85 2120u 1.85 2121u 1.9 2470u 1.9 2471u 1.95)
 
 * reference and bias

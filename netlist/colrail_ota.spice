@@ -53,36 +53,36 @@ xmtbx xb xb vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58
 xmtbt ib xb vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * booster bias: PMOS diode on the 0.5 uA ibst sink, held off while disabled
-* every booster device has L of 1 um or more, because short-channel DIBL would upset the
-* standing currents, which must cancel on the gate to well under the 1 uA low-power branch current
-xmb0 ibst ibst vin vin sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* every booster device is long and large, because DIBL and mismatch in the standing currents
+* would show as offset against the 1 uA branches of the low-power range
+xmb0 ibst ibst vin vin sky130_fd_pr__pfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbpu ibst en_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.25 uA into the NMOS bias diode
-xmb2 nbias ibst vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbn0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a copy of ibst into the NMOS bias diode
+xmb2 nbias ibst vin vin sky130_fd_pr__pfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbn0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpd nbias enb_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sink side: VOUT falling turns the coupled PMOS on; its current, mirrored 1:4, is drawn from
-* the REF branch, so P4, N1 and N2 pull the gate down
+* sink side: VOUT falling turns the coupled PMOS on, which feeds the NMOS mirror's diode, so N2
+* pulls the gate down through one mirror only
 * both sides work through the OTA's own mirrors, so their standing currents (1 uA each) cancel at
 * the output like a second input pair, instead of leaving a sink and a source to match
-* 2 MOhm and 1 pF hold the coupling for about 2 us
-xrb1 ibst ba vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xcb1 vout ba sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.5 MOhm and 4 pF hold the coupling for about 2 us; the large capacitor keeps the kT/C
+* noise of the node low and the coupling ratio high against the large coupled devices
+xrb1 ibst ba vss sky130_fd_pr__res_high_po w=0.35 l=540
+xcb1 vout ba sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * shorted during the start-up hold, because the rise of VOUT would otherwise leave ba high
 * and the booster's standing current missing for several us, so VOUT would creep into regulation
 xmsh1 ba sthold ibst vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/1 at 0.25 uA, weak inversion (gm/ID near 17)
-xmbs1 xs ba vin vin sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbs2 xs xs vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbs3 n2 xs vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32/4 against the 8/4 bias diode: 4 x ibst (1 uA low-power, 3 uA full), weak inversion,
+* 128 um2 for matching
+xmbs1 n3 ba vin vin sky130_fd_pr__pfet_01v8 l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * source side: VOUT rising turns the coupled NMOS on, drawing from the FB branch, so P3 pulls
 * the gate up
-xrb2 nbias bb vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xcb2 vout bb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 4/2 against the 1/2 bias diode, 1 uA in weak inversion (gm/ID near 25)
-xmbr1 n1 bb vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb2 nbias bb vss sky130_fd_pr__res_high_po w=0.35 l=540
+xcb2 vout bb sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* 16/4 against the 4/4 bias diode: 4 x ibst, weak inversion (gm/ID near 25), 64 um2 for matching
+xmbr1 n1 bb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * balance detector: det is high once the FB branch carries over half the REF branch
 * it releases the source side only near regulation, so the booster cannot hold back start-up
