@@ -5,8 +5,9 @@
 xdut vin 0 vout vref ibias en lp colrail
 
 * The regulator is started from EN and VIN is ramped down in a transient, because DC
-* sweeps of it land in false states of the body-bias generator. At 0.5 mV/us the ramp
-* moves the dropout point by well under 1 mV.
+* sweeps of it need gmin stepping at almost every point, which is slow and can leave the
+* body-bias generator in a false state. At 0.5 mV/us the ramp moves the dropout point by
+* well under 1 mV.
 Vin vin 0 pwl(0 1.95 40u 1.95 1540u 1.2)
 
 * reference and bias

@@ -1,0 +1,67 @@
+"""Results table for the README, from the values that `signoff run` leaves behind."""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def load_rows(limits_path):
+    with open(limits_path, "rb") as handle:
+        limits = tomllib.load(handle)
+    return limits["spec"]
+
+
+def load_values(values_path):
+    """Worst value of each row at each corner; mismatch samples fold into their corner."""
+    values = defaultdict(dict)
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(" sample ")[0]
+            values[record["row"]].setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def worst(row, numbers):
+    return min(numbers) if "min" in row and "max" not in row else max(numbers)
+
+
+def table(rows, values):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        bound = f"min {row['min']:g}" if "min" in row else f"max {row['max']:g}"
+        cells, missed, measured = [], False, False
+        for corner in CORNERS:
+            numbers = values.get(row["name"], {}).get(corner)
+            if corner not in row.get("corners", CORNERS):
+                cells.append("")
+                continue
+            if not numbers:
+                cells.append("no value")
+                continue
+            figure = worst(row, numbers)
+            measured = True
+            if ("max" in row and figure > row["max"]) or ("min" in row and figure < row["min"]):
+                missed = True
+            samples = f" ({len(numbers)})" if len(numbers) > 1 else ""
+            cells.append(f"{figure:.4g}{samples}")
+        status = "not measured" if not measured else "missed" if missed else "met"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {row['name']} ({row.get('unit', '')}) | {bound} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    root = Path(argv[1]) if len(argv) > 1 else Path(".")
+    values_path = root / "build/signoff/colrail/spec/values.csv"
+    if not values_path.is_file():
+        sys.exit(f"no values from a signoff run at {values_path}")
+    print(table(load_rows(root / "signoff/colrail.limits.toml"), load_values(values_path)))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
