@@ -1,0 +1,184 @@
+Colrail design review
+=====================
+
+The plan was broken by hand in three rounds, each by a reviewer who had only the specification and the plan: the first round on the original plan (R1 to R11), a second reading of that plan (S1 to S5), and a review of the changed plan that went with the first transistor cut (C1 to C7). Every finding below was then checked against the schematic. Figures come from the ``signoff run`` of ``signoff/colrail.toml`` on the schematic netlists of commit ade9cd0 (tt unless another corner is named); no layout was extracted.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - R1
+     - With VREF on the non-inverting input the loop is positive, because the PMOS pass device inverts; VOUT stays at 0 or latches near VIN.
+     - serious
+     - FB on the OTA's non-inverting input, so OUT rises with FB; ports named ref and fb.
+     - function (function_typ); loop_full and loop_lp, whose post fails on positive feedback at low frequency
+     - function_typ 0.356 %; pm_full 66.2 deg, pm_lp 70.5 deg
+   * - R2
+     - A 0.1 to 10 mA step with 1 us edges needs 0.38 V of gate swing at tt; the linear OTA gives about 8 uA at 120 mV of error, so the hand model peaks near 155 mV at tt and 237 mV at ss_hot.
+     - serious
+     - Transient gate booster (VOUT coupled onto weak-inversion devices that work through the OTA's mirrors) and a tail boost that adds tail current far from balance.
+     - step_full and step_lp at every corner, loop benches with the booster in place
+     - full droop/peak 87.3/81.7 mV at tt, 108.9/105.5 mV at ss_hot; low-power 85.4/85.3 mV at tt, 106.7/107.9 mV at ss_hot
+   * - R3
+     - Low-power start-up at ss_cold with a 2 uA tail takes about 20.8 us against 20 us.
+     - serious
+     - colrail_range holds the full-range tail, bleeder and booster bias for about 5 us after EN rises.
+     - startup_lp at ss_cold and tt
+     - 4.20 us at tt, 7.64 us at ss_cold
+   * - R4
+     - An ideal current sink in the start-up and function benches pulls VOUT to about -0.9 V while EN is low.
+     - serious (bench)
+     - Resistive loads in the start-up and function benches; ideal sinks only where EN stays high.
+     - startup_full, startup_lp, function
+     - startup_full 2.55 us, startup_lp 4.20 us, function 0.356 %
+   * - R5
+     - The 3-sigma OTA offset of the first sizes (19 to 22 mV at VOUT) breaks the 32.5 mV accuracy budget.
+     - serious
+     - Pair 50/0.5 um a side; mirrors with comparable area; booster devices long and large, because their standing currents act like a second pair against the 1 uA low-power branches.
+     - accuracy_full_mismatch and accuracy_lp_mismatch, 30 samples at every corner
+     - worst of 30 at tt 0.616 % (full) and 0.859 % (low-power); worst at any corner 1.11 % (low-power, ff_hot)
+   * - R6
+     - A 100 us VIN ramp with EN tied high lets VOUT follow VIN and overshoot.
+     - moderate
+     - The tail boost was added; the ramp overshoot is still above the 5 % at which the plan asks for a fix, so it stays on the pending list. No row of the specification judges it.
+     - startup_full and startup_lp, printed as ramp_overshoot_pct
+     - 6.74 % full at tt, 5.09 % low-power at ff_hot (open)
+   * - R7
+     - Dropout at ss_cold comes near 280 mV if the gate stops at 0.35 V, and accuracy at 1.6 V and 10 mA then loses loop gain.
+     - moderate
+     - Pass device 1500 um a half; the dropout bench prints the gate voltage at the dropout point.
+     - dropout at ss_cold and ss_hot; accuracy_full at the slow corners
+     - 116 mV with the gate at 0.153 V (ss_cold), 105 mV with 0.205 V (ss_hot)
+   * - R8
+     - With a VIN ramp, VBP follows VIN, so a settling time taken from the ramp start can never meet 20 us.
+     - moderate (bench)
+     - The EN case is timed from the EN edge and the ramp case from VIN reaching 1.6 V.
+     - bbgen_startup
+     - 8.0 us at tt (EN case), worst 12.3 us at ss_hot
+   * - R9
+     - The VBN clamp needs the complement of EN, and colrail_range had no ports for the buffered levels.
+     - moderate
+     - colrail_range outputs en_b, enb_b and lp_b.
+     - function, iq_full, iq_lp
+     - iq_full 88.4 uA, iq_lp 17.0 uA
+   * - R10
+     - Low-power Gm is 16 to 21 uS, not 25 uS.
+     - moderate
+     - Covered by the booster and the tail boost.
+     - step_lp at ss_hot and ff_hot
+     - 106.7/107.9 mV at ss_hot, 106.2/106.5 mV at ff_hot
+   * - R11
+     - With EN high and IBIAS missing, the gate is held only by leakage.
+     - noted
+     - None: no row covers a missing bias, and a standing pull-up would cost quiescent current. The README states that IBIAS must be present whenever EN is high.
+     - none
+     - not simulated
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - S1
+     - A Tian probe at FB leaves the booster loop closed, so it reads T_ota / (1 + T_boost) and can print a high margin while the real one is low.
+     - serious (bench)
+     - The judged probe sits in the wire from the OTA output to the pass gate, which carries the OTA's and the booster's current; the FB probe is printed only. A test keeps the probe copy of the top level equal to netlist/colrail.spice.
+     - loop_full, loop_lp
+     - at 0.1 mA and tt the gate probe reads 66.2 deg, the FB probe 103.5 deg
+   * - S2
+     - A body-bias generator that never starts is settled at once, so bbgen_startup reports about 0 us.
+     - serious (bench)
+     - Before timing, the post requires the final core voltage (at least 0.3 V), VBN and VIN - VBP (0.2 to 0.7 V) to lie outside the zero-current state. The same check runs in every bench that starts from an operating point. The start-up was also changed so that the zero-current state is no DC solution.
+     - bbgen_startup and every other bench's post
+     - core 0.615 V, VBN 0.421 V, VIN - VBP 0.422 V at tt
+   * - S3
+     - Junction currents in the VBP wells are partly counted as MOS diodes with no collector, so the substrate current is undercounted and iq_lp can pass while silicon fails.
+     - serious
+     - The drain halves' source junctions have as = ps = 0 and are represented by the kit's pnp_05v5 and npn_05v5 in colrail_wells, whose collectors reach the substrate and VIN. VBN and VBP are set by resistor taps of the generator's V_BE string, because a junction-fed well at 0.4 V carries only pA and would take about 0.5 ms to settle.
+     - iq_full, iq_lp
+     - well bipolar collectors 2.8 nA at tt and 24.5 nA at ff and 85 C (block operating point)
+   * - S4
+     - A booster that holds its coupling for over 5 us fights the start-up, because a rising VOUT turns its source side on.
+     - serious
+     - The source side's bias resistor is shorted while the pair is far from balance (a detector on a tenth of the input pair) and during the start-up hold; the sink side's resistor is shorted during the start-up hold.
+     - startup_full, startup_lp
+     - 2.55 us and 4.20 us at tt, 7.64 us low-power at ss_cold
+   * - S5
+     - A booster whose coupled NMOS sinks and PMOS sources at the gate has the wrong polarity and gives positive feedback.
+     - serious
+     - Already handled in the first cut: the coupled PMOS feeds the NMOS mirror's diode (gate pulled down as VOUT falls) and the coupled NMOS draws from the FB-side PMOS diode (gate pulled up as VOUT rises).
+     - loop_full, loop_lp (gate probe), step_full, step_lp
+     - negative feedback at every load and corner; pm_full 59.0 deg worst (ff_hot)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - C1
+     - The Miller zero (about 2.8 MHz) sits inside the crossover band, so the high-frequency plateau beta Gm Rz reaches about 1 at 10 mA, and more at ff and -20 C.
+     - moderate
+     - Rz stays near 3.5 kOhm; a larger Rz lowered the gain margin to 6 dB at 1 mA in scratch runs. The ff and -20 C crossing is not in CI and has not been run.
+     - loop_full (gain margin printed); the crossings run
+     - pm_full worst 59.0 deg at ff_hot; crossings not run (pending)
+   * - C2
+     - The plan said the tail boost's excess is mirrored with a gain of 0.5, which would add only 5 % of tail.
+     - moderate
+     - The circuit mirrors the excess with a gain of 5 (loop gain 0.5, at most twice the tail); the plan's text was wrong and is corrected.
+     - step_full, step_lp
+     - see R2
+   * - C3
+     - The quiescent-current table did not add up, and its margins are under 20 %.
+     - moderate
+     - The table now gives design values and the measured totals, with the unitemised remainder stated. The margins stand at 11.6 % (full) and 15 % (low-power).
+     - iq_full, iq_lp
+     - 88.4 uA and 17.0 uA at tt
+   * - C4
+     - Miller coupling alone needs about 121 mV of droop at 85 C, so the row depends on the OTA and booster charge in the first 100 ns.
+     - moderate
+     - The booster's sink side now feeds the NMOS mirror's diode directly (one mirror instead of three), with four times ibst standing in each coupled device. The margin is 9 %.
+     - step_full, step_lp at ss_hot and ff_hot
+     - 108.9 mV worst droop, 107.9 mV worst peak
+   * - C5
+     - No-load phase margin is low (output pole below the crossover), and a handset load can release to zero.
+     - noted
+     - None: no load is outside both load spans of the specification; the figure is printed.
+     - loop_full and loop_lp (pm_noload_deg)
+     - 23.6 deg full and 19.1 deg low-power at tt; 17.7 deg worst (low-power, ss_cold)
+   * - C6
+     - Two 1 pF bias nodes through 2 MOhm add about 66 uVrms of kT/C noise in the low-power range.
+     - noted (stretch)
+     - 4 pF with 0.5 MOhm, same time constant.
+     - noise (full range, 10 mA)
+     - 31.5 uVrms at tt, 35.2 uVrms at ff_hot; the low-power range has no noise bench
+   * - C7
+     - The plan did not say whether the IBIAS diode stays connected while EN is low.
+     - noted
+     - Already handled: the diode stays connected, so the pin sits at one VGS; the README says so.
+     - function (EN low at the start)
+     - not printed

@@ -46,9 +46,9 @@ The input pair is nfet_01v8_lvt, 50/0.5 um a side in ten fingers. Nine fingers f
 
 The PMOS mirrors are self-cascodes of 60/0.15 um (source half, body at VIN) over 60/1 um (drain half, body at VBP). pfet_01v8 reaches about 1 V of threshold at long channel, so a long source half would leave the input pair in triode at 1.6 V and -20 C. The long drain half supplies the output resistance. The NMOS output mirror is 5/2 over 5/1 um, drain half at VBN.
 
-The transient gate booster senses VOUT through two 1 pF MIM capacitors onto two bias nodes, each held at its bias through 2 MOhm (2 us). A falling VOUT turns on a coupled PMOS whose current, mirrored 1:4, is drawn from the REF-side diode node, so the OTA's own mirrors pull the gate down. A rising VOUT turns on a coupled NMOS that draws from the FB-side diode node, so the gate is pulled up. Both standing currents (about 1 uA each at 0.25 uA of ibst) pass through the OTA's mirrors and cancel like a second input pair.
+The transient gate booster senses VOUT through two 4 pF MIM capacitors onto two bias nodes, each held at its bias through 0.5 MOhm (2 us). A falling VOUT turns on a coupled PMOS (32/4 um) that feeds the NMOS mirror's diode, so N2 pulls the gate down through one mirror. A rising VOUT turns on a coupled NMOS (16/4 um) that draws from the FB-side diode node, so P3 pulls the gate up. Each coupled device carries four times ibst at rest (1 uA low-power, 3 uA full), and both standing currents pass through the OTA's mirrors, so they cancel like a second input pair. The booster devices are long and large because their mismatch shows as offset against the 1 uA branches of the low-power range.
 
-The tail boost adds tail current while one branch carries more than twice the other. Each side compares a tenth of one branch with a fifth of the other, and the excess, mirrored with a gain of 0.5, is drawn from the tail node. It is off near balance, so it does not change the small-signal loop.
+The tail boost adds tail current while one branch carries more than twice the other. Each side compares a tenth of one branch with a fifth of the other, and the excess is mirrored with a gain of 5 into the tail node, so the regeneration has a loop gain of 0.5 and at most doubles the tail. It is off near balance, so it does not change the small-signal loop.
 
 The booster's source side would fight a start-up, so its bias resistor is shorted while the pair is far from balance (hold, from the balance detector: the FB sense branch below half the REF sense branch) and during the start-up hold (sthold from colrail_range). The sink side's resistor is shorted during sthold only, because a rising VOUT would otherwise leave that node high and the standing current missing for several us.
 
@@ -60,18 +60,19 @@ Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61
 
 ## Budgets
 
-Quiescent current, tt, no load, from simulation of the schematic:
+Quiescent current, tt, no load. The rows are design values from the mirror ratios and biases; the totals are the iq benches' figures at tt from the last signoff run, and the rows leave about 6.5 uA (full) and 0.3 uA (low-power) of the measured total unitemised.
 
 | Item | Full (uA) | Low-power (uA) |
 |---|---|---|
-| IBIAS pin | 1 | 1 |
+| IBIAS pin and its 20 MOhm source impedance | 1.1 | 1.1 |
 | OTA tail and mirror branches | 40 | 4 |
-| booster (bias, coupled devices, injections through the mirrors) | about 13 | about 5 |
-| tail boost and detector sense | about 3 | about 1 |
+| booster (ibst bias, its copy, the two coupled devices through the OTA mirrors) | 13.5 | 4.5 |
+| tail boost and balance detector | 2.5 | 0.3 |
 | bleeder | 20 | 2 |
 | divider | 2.6 | 2.6 |
-| bbgen | 1.9 | 1.9 |
-| total (limit) | about 92 (100) | about 18 (20) |
+| bbgen, start-up sense included | 2.1 | 2.1 |
+| well junctions and parasitic bipolars | under 0.1 | under 0.1 |
+| iq bench total (limit) | 88.4 (100) | 17.0 (20) |
 
 Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the OTA's and the booster's currents. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc) the loop gain levels at about beta Gm Rz, which must stay well below 1, so Rz is kept near 3.5 kOhm.
 

@@ -22,3 +22,15 @@ With the source side held, VOUT still took 6 to 15 us to cover its last 20 mV. T
 
 ## Duplicate device names in colrail_range
 Adding the split booster bias reused the names xmstf and xmbf, and ngspice stopped with 'device already exists'. The devices were renamed; names inside a block must be unique regardless of case.
+
+## The body-bias generator's zero-current state was a DC solution
+The first start-up sense pull-up was a PMOS gated by the core's own mirror gate, so it switched off together with the core. The zero-current state then left the sense node floating, and an operating point at ss, -20 C and 1.6 V landed there and stayed there through a 70 us transient with EN high. The pull-up is now three long PMOS in series with their gates at VSS (0.1 to 0.3 uA), against three copies of the core's transfer device (about 0.9 uA). With the core off the sense node is high and the injector conducts, so the zero state is no longer a solution. An operating point started from a nodeset in the zero state lands in the running state at tt, ss and ff, -20 and 85 C, 1.6 and 1.95 V.
+
+## DC sweeps and operating points failed to converge
+Every point of a nested .dc sweep of the whole regulator needed gmin stepping (about 1.5 s a point, six minutes for one accuracy run), and some points ended with the body-bias generator half on. The plain .op failed outright at ss, -20 C, low-power range and 0.1 mA, and ngspice's default 10 us transient fallback returned an unsettled state with VOUT at 1.04 V. The high loop gain around a pass device in weak inversion is the cause; the failure moves with small changes of the wells netlist and of options, so no single device is to blame. The accuracy and dropout testbenches now run as transients from an EN edge, and the benches that need an operating point use a 150 us transient operating point (optran 0 0 0 100n 150u 0), after which every post checks that VOUT and the body-bias generator are in their running state.
+
+## Low-power accuracy across mismatch missed by the booster
+The first mismatch run put 7 of 120 low-power samples above 2.5 % (worst 2.73 % at ff and 85 C), while the full range stayed under 1.1 %. The booster's standing currents (about 1 uA against the 1 uA branches of the low-power range) came from devices of 1 to 2 um2. All booster devices are now long and 16 to 128 um2; the worst sample at any corner is 1.11 %.
+
+## Larger booster devices slowed the droop response
+The first larger booster moved its sink side through three mirrors (its own, P2 to P4, N1 to N2) and raised the droop at ss and 85 C from 113 to 125 mV. The coupled PMOS now feeds the NMOS mirror's diode directly, and each coupled device carries four times ibst, which brought the droop to 108.9 mV.
