@@ -12,7 +12,7 @@ Colrail is a capless low-dropout regulator for the always-on domain of a handset
  [wells]: well diodes and parasitic bipolars of every forward-biased well
 ```
 
-Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK's devices (nfet_01v8_lvt, nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the well diodes and the vertical bipolars). The design is described in the Colrail architecture document, the review of its plan in the design review, and the failures met on the way in the design notes, all in doc/.
+Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK's devices (nfet_01v8_lvt, nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the well diodes and the vertical bipolars). The design is described in the Colrail architecture document, the review of its plan in the design review, and the failures met on the way in the design notes, all in doc/. The datasheet in doc/ gives the main figures and curves.
 
 ## Pins
 
@@ -84,7 +84,7 @@ The project needs `signoff`, its sign-off tool, on the PATH, with ngspice and th
 |---|---|
 | netlist/ | the six leaf blocks and the top level (colrail.spice, instances and estimated wire loads) |
 | bench/ | plain ngspice testbenches, one for each bench of the plan, and the loop-probe copy of the top level |
-| colrail/ | measurement helpers (measure.py), testbench post scripts (post.py), the gm/ID sweep (gmid.py) and the results table (results.py) |
+| colrail/ | measurement helpers (measure.py), testbench post scripts (post.py), the gm/ID sweep (gmid.py), the results table (results.py) and the datasheet plots (plots.py) |
 | tests/ | known-answer tests of the measurements and checks of the benches; own inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | architecture, design review and design notes |
+| doc/ | architecture, design review, design notes, datasheet and its plots (img/, drawn by `python3 -m colrail.plots` after a signoff run) |
