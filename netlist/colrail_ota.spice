@@ -33,8 +33,8 @@ xmn2d out n3 n2m vbn sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=0 pd=10.58 
 
 * tail boost: extra tail current while the pair is far from balance, none near it
 * each side compares a tenth of one branch with a fifth of the other, so it stays off until
-* one branch carries twice the other (about 36 mV at VOUT); gain 0.5 keeps the regeneration
-* bounded at twice the tail
+* one branch carries twice the other (about 36 mV at VOUT); the excess is mirrored with a gain
+* of 5, so the regeneration has a loop gain of 0.5 and at most doubles the tail
 * FB low (droop, start-up): 0.1 I(REF) against 0.2 I(FB), excess through xa
 xmtas tam n1 vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmtad xa n1 tam vbp sky130_fd_pr__pfet_01v8 l=1 w=12 nf=2 ad=1.74 as=0 pd=12.58 ps=0
@@ -52,7 +52,7 @@ xmtbnd xb n3 tbn vbn sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0 pd=2.58 p
 xmtbx xb xb vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtbt ib xb vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* booster bias: PMOS diode on the 0.5 uA ibst sink, held off while disabled
+* booster bias: PMOS diode on the ibst sink (0.25 uA low-power, 0.75 uA full), held off while disabled
 * every booster device is long and large, because DIBL and mismatch in the standing currents
 * would show as offset against the 1 uA branches of the low-power range
 xmb0 ibst ibst vin vin sky130_fd_pr__pfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -8,7 +8,7 @@ xmps mid gate vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=2
 * its source junction is the emitter of the well pnp in colrail_wells, so as and ps are zero here
 xmpd vout gate mid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=0 pd=1587 ps=0
 
-* Miller zero resistor: 10 kOhm puts the zero near the no-load crossover
+* Miller zero resistor, about 3.5 kOhm: keeps beta Gm Rz well under 1 above the zero at heavy load
 xrz gate rzc vss sky130_fd_pr__res_high_po w=1 l=10
 
 * Miller capacitor, 4 x 4.1 pF
