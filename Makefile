@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main setup test unit signoff gmid clean
+.PHONY: main setup test unit signoff layout gmid clean
 
 # function bench at the typical corner: VOUT through enable, load steps and range changes
 main: setup
@@ -12,7 +12,7 @@ main: setup
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +20,11 @@ unit:
 # every configuration, whole; the last line of each run is its verdict
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# drawn core: build/gds/colrail_ota.gds and build/gds/colrail_bbgen.gds
+layout: setup
+	$(PYTHON) layout/colrail_ota.py build/gds
+	$(PYTHON) layout/colrail_bbgen.py build/gds
 
 gmid: setup
 	$(PYTHON) -m colrail.gmid
