@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main setup test unit signoff layout gmid clean
+.PHONY: main setup test unit signoff layout crossings crossings-schematic gmid clean
 
 # function bench at the typical corner: VOUT through enable, load steps and range changes
 main: setup
@@ -25,6 +25,13 @@ signoff:
 layout: setup
 	$(PYTHON) layout/colrail_ota.py build/gds
 	$(PYTHON) layout/colrail_bbgen.py build/gds
+
+# outside CI: each block's benches at the crossings in crossings/, tables into doc/
+crossings: layout
+	$(PYTHON) -m colrail.crossings
+
+crossings-schematic: setup
+	$(PYTHON) -m colrail.crossings --schematic
 
 gmid: setup
 	$(PYTHON) -m colrail.gmid

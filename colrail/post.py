@@ -234,15 +234,17 @@ def loop(loads):
         label = load_label(load)
         check_operating_point(f"loop_{load}_op.txt", f"load {label}")
 
+        # no load lies outside the range's span, so its margins are printed under names of their own
         freq, gain = loop_gain(load, "gate")
         margin, unity = measure.phase_margin(freq, gain)
         report("pm_noload_deg" if label == "0ua" else "pm_deg", margin)
         report(f"ugf_{label}_mhz", 1e-6 * unity)
         gain_margin = measure.gain_margin_db(freq, gain)
         if math.isinf(gain_margin):
-            print(f"gain margin at {label}: the loop phase stays above -180 deg up to {freq[-1]:g} Hz")
+            print(f"no gain margin at {label}: the loop phase stays above -180 deg up to {freq[-1]:g} Hz")
         else:
-            report(f"gm_{label}_db", gain_margin)
+            report("gm_noload_db" if label == "0ua" else "gm_db", gain_margin)
+            print(f"load {label}: phase margin {margin:.1f} deg, gain margin {gain_margin:.1f} dB")
 
         # the FB probe leaves the booster loop closed, so it is printed for comparison only
         freq, gain = loop_gain(load, "fb")

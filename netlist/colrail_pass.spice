@@ -8,8 +8,13 @@ xmps mid gate vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=2
 * its source junction is the emitter of the well pnp in colrail_wells, so as and ps are zero here
 xmpd vout gate mid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=0 pd=1587 ps=0
 
-* Miller zero resistor, about 3.5 kOhm: keeps beta Gm Rz well under 1 above the zero at heavy load
-xrz gate rzc vss sky130_fd_pr__res_high_po w=1 l=10
+* Miller zero resistor, about 2.8 kOhm, bypassed by about 1 pF above 50 MHz
+* Above the zero the loop gain levels off near Gm Rz, the OTA and booster transconductance
+* times Rz, until the OTA's mirror poles turn its phase through -180 deg near 30 MHz. The
+* smaller Rz and the bypass hold that plateau 10 dB under unity at heavy load, while below
+* a few MHz Rz still sets the gate kick that the booster gives on a load step.
+xrz gate rzc vss sky130_fd_pr__res_high_po w=1 l=8
+xcr gate rzc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Miller capacitor, 4 x 4.1 pF
 xcc1 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45

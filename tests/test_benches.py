@@ -388,7 +388,7 @@ def test_iq_of_a_regulator_that_is_off(run):
         run("iq_lp")
 
 
-def probe_runs(freq, gm):
+def probe_runs(freq, gm, third_pole=None):
     """Both injection runs of a probe between a driver (node x) and its load (node y).
 
     The driver is a transconductance gm(f) from y into x with its own second pole, x and y each
@@ -398,6 +398,8 @@ def probe_runs(freq, gm):
     admittance_x = 1 / 1e6 + s * 5e-12
     admittance_y = 1 / 2e6 + s * 1e-12
     transconductance = gm / (1 + s / (2 * np.pi * 2e6))
+    if third_pole:
+        transconductance = transconductance / (1 + s / (2 * np.pi * third_pole))
 
     runs = []
     for voltage, current in ((1, 0), (0, 1)):
@@ -412,13 +414,13 @@ def probe_runs(freq, gm):
     return runs, transconductance / (admittance_x + admittance_y)
 
 
-def write_loop(folder, loads, gains):
+def write_loop(folder, loads, gains, third_pole=None):
     freq = np.logspace(1, 9, 321)
     loop_gains = []
     for load, gm in zip(loads, gains):
         for probe, node, source in (("gate", "v(xdut.gate_ota)", "i(v.xdut.vprobe)"),
                                     ("fb", "v(xdut.fb_div)", "i(v.xdut.vfbprobe)")):
-            runs, loop_gain = probe_runs(freq, gm)
+            runs, loop_gain = probe_runs(freq, gm, third_pole)
             for suffix, (vx, ip) in zip(("v", "i"), runs):
                 write_table(folder / f"loop_{load}_{probe}_{suffix}.txt", {"frequency": freq, node: vx, source: ip})
         write_operating_point(folder / f"loop_{load}_op.txt")
@@ -438,6 +440,21 @@ def test_loop_lp(run):
     assert figures["pm_deg"] == pytest.approx(margins[1:], abs=0.01)
     assert figures["ugf_50ua_mhz"] == [pytest.approx(1e-6 * expected[1][1], rel=1e-4)]
     assert figures["pm_fb_1000ua_deg"] == [pytest.approx(margins[-1], abs=0.01)]
+
+    # two poles never reach -180 deg, so no gain margin is printed
+    assert "gm_db" not in figures and "gm_noload_db" not in figures
+
+
+def test_loop_gain_margin(run):
+    gains = [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3]
+    freq, loop_gains = write_loop(run.folder, post.LOADS_LP, gains, third_pole=20e6)
+    margins = [measure.gain_margin_db(freq, loop_gain) for loop_gain in loop_gains]
+    assert all(math.isfinite(margin) for margin in margins)
+    assert len(set(np.round(margins, 1))) == len(margins)
+
+    figures = run("loop_lp")
+    assert figures["gm_noload_db"] == [pytest.approx(margins[0], abs=0.01)]
+    assert figures["gm_db"] == pytest.approx(margins[1:], abs=0.01)
 
 
 def test_loop_from_a_dead_generator(run):
