@@ -59,6 +59,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--schematic", action="store_true", help="simulate the drawn cells' schematics")
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--configs", nargs="+", choices=list(BENCHES), default=list(BENCHES))
     options = parser.parse_args(argv[1:])
 
     netlist = "schematic" if options.schematic else "extracted"
@@ -67,7 +68,7 @@ def main(argv):
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
 
-    jobs = [(config, bench, crossing_corners(config)) for config, benches in BENCHES.items() for bench in benches]
+    jobs = [(config, bench, crossing_corners(config)) for config in options.configs for bench in BENCHES[config]]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         results = list(pool.map(lambda job: simulate(*job, options.schematic, log_folder), jobs))
 
