@@ -1,4 +1,4 @@
-* Colrail loop gain, full range, by Tian's method
+* Colrail loop gain, full range, by Tian's method (run by colrail.loop)
 
 .include colrail_probe.spice
 
@@ -21,20 +21,18 @@ Iload vout 0 dc 0
 
 
 * At each load, each probe gets a voltage injection run and a current injection run.
+* The operating points are Newton solutions from nodesets that colrail.loop takes from a
+* settled transient start of this same circuit, so this control block has no optran.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Direct Newton iteration rarely converges on this circuit, and the default 10 us
-* transient operating point leaves its slow nodes unsettled, so the operating point
-* is a 150 us start from the full supply; the post checks that everything runs.
-optran 0 0 0 100n 150u 0
 save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot xdut.gate_ota xdut.fb_div v.xdut.vprobe#branch v.xdut.vfbprobe#branch
 
 foreach load 0 0.1m 0.3m 1m 3m 10m
   alter iload dc = $load
   op
-  wrdata loop_{$load}_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
+  wrdata loop_{$load}_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot) i(v.xdut.vprobe)
 
   * pass gate
   alter @v.xdut.vprobe[acmag] = 1

@@ -218,12 +218,13 @@ FAILURES = re.compile(r"error|fatal|singular|timestep too small|could not find|u
                       re.IGNORECASE)
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, name="bbgen_loop", newton_only=True):
+    """Runs one deck in the run folder; fails on any ngspice error, and on a transient operating point unless allowed."""
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    path = folder / "bbgen_loop.sp"
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = folder / "bbgen_loop.log"
-    for stale in folder.glob("bbgen_*.txt"):
+    log = folder / f"{name}.log"
+    for stale in folder.glob(f"{name}_*.txt"):
         stale.unlink()
 
     result = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder,
@@ -238,7 +239,7 @@ def simulate(folder, deck):
     # After a transient operating point, ngspice-45 linearised this circuit wrongly for AC (a DC
     # loop gain of -0.09 in place of +2750 at tt, from the same node voltages), so only a
     # Newton operating point is accepted.
-    if "transient op" in text.lower():
+    if newton_only and "transient op" in text.lower():
         raise MeasureError(f"Newton iteration found no operating point and ngspice fell back to a transient one (see {log})")
 
 

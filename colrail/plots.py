@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -44,9 +45,33 @@ def step_plot():
     return figure, "step_full.png"
 
 
+def loop_plot():
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    for load, label in (("0.1m", "0.1 mA"), ("1m", "1 mA"), ("10m", "10 mA")):
+        runs = [vectors("loop_full", "tt", f"loop_{load}_gate_{kind}.txt",
+                        ["frequency", "v(xdut.gate_ota)", "i(v.xdut.vprobe)"]) for kind in ("v", "i")]
+        gain = measure.tian_loop_gain(runs[0]["v(xdut.gate_ota)"], runs[0]["i(v.xdut.vprobe)"],
+                                      runs[1]["v(xdut.gate_ota)"], runs[1]["i(v.xdut.vprobe)"])
+        freq = runs[0]["frequency"].real
+        magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), linewidth=0.8, label=label)
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), linewidth=0.8, label=label)
+    magnitude.set_ylim(-60, 80)
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.set_title("loop_full, tt: loop gain at the pass gate", fontsize=8)
+    magnitude.legend(fontsize=7)
+    phase.set_ylim(-270, 0)
+    phase.axhline(-180, color="grey", linewidth=0.5)
+    phase.set_xlim(1e3, 1e8)
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylabel("phase (deg)")
+    for axis in (magnitude, phase):
+        axis.grid(alpha=0.3)
+    return figure, "loop_full_tt.png"
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for make in (function_plot, step_plot):
+    for make in (function_plot, step_plot, loop_plot):
         try:
             figure, name = make()
         except measure.MeasureError as error:

@@ -229,10 +229,18 @@ def check_operating_point(name, where):
         raise MeasureError(f"VOUT is {vout:.3f} V at the operating point ({where}), so the regulator is not running")
 
 
+# an operating point that is an equilibrium leaves only leakage in the wire to the pass gate
+GATE_CURRENT_LIMIT = 10e-9
+
+
 def loop(loads):
     for load in loads:
         label = load_label(load)
         check_operating_point(f"loop_{load}_op.txt", f"load {label}")
+        gate_current = float(table(f"loop_{load}_op.txt", ["i(v.xdut.vprobe)"])["i(v.xdut.vprobe)"][0])
+        if abs(gate_current) > GATE_CURRENT_LIMIT:
+            raise MeasureError(f"the OTA drives {1e9 * gate_current:.3g} nA into the pass gate at the operating "
+                               f"point (load {label}), so the circuit is not at rest there")
 
         # no load lies outside the range's span, so its margins are printed under names of their own
         freq, gain = loop_gain(load, "gate")

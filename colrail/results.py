@@ -9,10 +9,13 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
-def load_rows(limits_path):
-    with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
-    return limits["spec"]
+def load_rows(*paths):
+    """Rows of the locked limits, then the configuration's own rows."""
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows.extend(tomllib.load(handle).get("spec", []))
+    return rows
 
 
 def load_values(values_path):
@@ -60,7 +63,8 @@ def main(argv):
     values_path = root / "build/signoff/colrail/spec/values.csv"
     if not values_path.is_file():
         sys.exit(f"no values from a signoff run at {values_path}")
-    print(table(load_rows(root / "signoff/colrail.limits.toml"), load_values(values_path)))
+    rows = load_rows(root / "signoff/colrail.limits.toml", root / "signoff/colrail.toml")
+    print(table(rows, load_values(values_path)))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Colrail design review
 =====================
 
-The plan was broken by hand in three rounds, each by a reviewer who had only the specification and the plan: the first round on the original plan (R1 to R11), a second reading of that plan (S1 to S5), and a review of the changed plan that went with the first transistor cut (C1 to C7). Every finding below was then checked against the schematic. Figures come from the ``signoff run`` of ``signoff/colrail.toml`` on the schematic netlists of commit ade9cd0 (tt unless another corner is named); no layout was extracted.
+The plan was read in three rounds by reviewers who were given only the specification and the plan, and who worked concrete cases through it by hand calculation: the first round on the original plan (R1 to R11), a second reading of that plan (S1 to S5), and a review of the changed plan that went with the first transistor cut (C1 to C7). A fourth review read the landed netlists and loop benches of the first cut (D1 to D6). Every finding below was then checked against simulation. Figures in the first three tables come from the ``signoff run`` of ``signoff/colrail.toml`` on the schematic netlists of commit ade9cd0 (tt unless another corner is named), before any layout was drawn. Figures in the last table name their own run.
 
 Review of the plan
 ------------------

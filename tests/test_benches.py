@@ -150,8 +150,8 @@ def running_bias(vin, vbn=0.42):
     }
 
 
-def write_operating_point(path, vout=1.30, vbn=0.42):
-    write_table(path, {"v(vout)": [vout]} | running_bias([1.8], vbn))
+def write_operating_point(path, vout=1.30, vbn=0.42, gate_current=20e-12):
+    write_table(path, {"v(vout)": [vout]} | running_bias([1.8], vbn) | {"i(v.xdut.vprobe)": [gate_current]})
 
 
 # helpers
@@ -469,6 +469,13 @@ def test_loop_without_regulation(run):
     write_operating_point(run.folder / "loop_0_op.txt", vout=1.75)
     with pytest.raises(MeasureError, match=r"VOUT is 1.750 V at the operating point \(load 0ua\)"):
         run("loop_lp")
+
+
+def test_loop_from_a_point_not_at_rest(run):
+    write_loop(run.folder, post.LOADS_FULL, [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3, 9e-3])
+    write_operating_point(run.folder / "loop_3m_op.txt", gate_current=-434e-9)
+    with pytest.raises(MeasureError, match=r"drives -434 nA into the pass gate .*load 3000ua"):
+        run("loop_full")
 
 
 def test_loop_with_positive_feedback(run):

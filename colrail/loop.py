@@ -1,0 +1,87 @@
+"""Loop gain of the regulator at each load, from Newton operating points seeded by one settled start."""
+
+import re
+import sys
+from pathlib import Path
+
+from colrail import post
+from colrail.bbgen_loop import environment, simulate
+from colrail.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# range: deck, the load that the settled start runs at, and the loads that post reads
+RANGES = {
+    "full": ("bench/loop_full.sp", "0.1m", post.LOADS_FULL),
+    "lp": ("bench/loop_lp.sp", "0.05m", post.LOADS_LP),
+}
+
+SETTLE_CONTROL = """\
+.control
+set num_threads=1
+optran 0 0 0 100n 150u 0
+alter iload dc = {load}
+op
+print all > loop_settled.txt
+.endc
+"""
+
+NODE_NAME = re.compile(r"[A-Za-z_][\w.]*")
+
+
+def split_deck(text):
+    """Title, circuit and control block of a deck."""
+    title, _, rest = text.partition("\n")
+    start, end = rest.find(".control"), rest.find(".endc")
+    if start < 0 or end < start:
+        raise MeasureError("the deck has no .control block")
+    circuit = rest[:start].replace(".include colrail_probe.spice", f".include {ROOT / 'bench' / 'colrail_probe.spice'}")
+    return title, circuit, rest[start:end + len(".endc")]
+
+
+def nodesets(path):
+    """A .nodeset line for every node voltage of a `print all` listing."""
+    if not path.is_file():
+        raise MeasureError(f"the settled start wrote no {path.name}")
+    voltages = []
+    for line in path.read_text().splitlines():
+        name, separator, value = line.partition(" = ")
+        name = name.strip()
+        if not separator or "#" in name or not NODE_NAME.fullmatch(name):
+            continue
+        try:
+            voltages.append(f"v({name})={float(value):.9g}")
+        except ValueError as error:
+            raise MeasureError(f"unreadable value in {path.name}: {line.strip()}") from error
+    if len(voltages) < 20:
+        raise MeasureError(f"{path.name} holds only {len(voltages)} node voltages")
+    return "".join(f".nodeset {voltage}\n" for voltage in voltages)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in RANGES:
+        print(f"usage: python3 -m colrail.loop RANGE, with RANGE one of {', '.join(RANGES)}", file=sys.stderr)
+        return 2
+    deck, settle_load, loads = RANGES[argv[1]]
+
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+        title, circuit, control = split_deck((ROOT / deck).read_text())
+
+        # Newton iteration rarely finds the operating point from scratch, so one transient start
+        # settles the circuit at the lightest load, and its node voltages seed every later point.
+        simulate(folder, f"{title}\n{includes}{circuit}{SETTLE_CONTROL.format(load=settle_load)}\n.end\n",
+                 "loop_settle", newton_only=False)
+        seeds = nodesets(folder / "loop_settled.txt")
+
+        simulate(folder, f"{title}\n{includes}{seeds}{circuit}{control}\n\n.end\n", "loop")
+        post.loop(loads)
+    except MeasureError as error:
+        print(f"loop_{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -34,3 +34,15 @@ The first mismatch run put 7 of 120 low-power samples above 2.5 % (worst 2.73 % 
 
 ## Larger booster devices slowed the droop response
 The first larger booster moved its sink side through three mirrors (its own, P2 to P4, N1 to N2) and raised the droop at ss and 85 C from 113 to 125 mV. The coupled PMOS now feeds the NMOS mirror's diode directly, and each coupled device carries four times ibst, which brought the droop to 108.9 mV.
+
+## Gain margin of the full range sat a few dB from unity
+At 1 to 10 mA the loop gain at the pass gate levels off above the Miller zero. With the gate driven, the pass device and Rz act like a diode load on the gate, so the plateau is about Gm Rz, the OTA's and the booster's transconductance times Rz (near 1 with 3.5 kOhm). The OTA's mirror poles then turn the phase through -180 deg near 30 MHz while the gain is still within 6 to 9 dB of unity: 5.9 dB at 3 mA and ss_cold, 7.1 dB at tt. Rz also sets the gate kick that the booster gives on a load step, so every way of lowering the plateau costs droop. Three attempts were run on the schematic (gain margin worst over the full range's loads, then droop and overshoot of step_full, both at ss_hot):
+
+| Attempt | Change | Gain margin, ss_hot | Worst gain margin | Worst phase margin | step_full at ss_hot |
+|---|---|---|---|---|---|
+| first cut | Rz 3.5 kOhm, Cc 16.4 pF | 8.5 dB (3 mA) | 5.9 dB (ss_cold, 3 mA) | 59.0 deg (ff_hot) | 108.9 / 105.5 mV |
+| 1 | Rz 2.3 kOhm | 11.8 dB (3 mA) | 9.1 dB (ss_cold, 3 mA) | 53.3 deg (ff_hot) | 111.6 / 109.6 mV |
+| 2 | Rz 1.6 kOhm, Cc 33 pF | 14.5 dB (3 mA) | 11.7 dB (ss_cold, 3 mA) | 71.4 deg (ff_hot) | 115.2 / 140.2 mV, step_lp 123.1 / 134.8 mV |
+| 3 | Rz 2.8 kOhm bypassed by 1 pF | 12.7 dB (1 mA) | 10.8 dB (ss_cold, 1 mA) | 54.1 deg (ff_hot) | 114.3 / 109.0 mV |
+
+The first attempt left ss_cold under 10 dB, and the second missed both step rows because the larger Miller capacitor takes more charge per volt of gate swing. The third keeps Rz near its old value below a few MHz, where the step is decided, and lets the 1 pF bypass pull the plateau down above about 10 MHz. It went in. Bypasses of 2 to 4 pF raised the gain margin to 11 to 14 dB but pushed the ss_hot droop to 118 to 122 mV. With the drawn core extracted the droop at ss_hot reads 117.7 mV (2 % margin), which is the figure to watch in any later change of the loop.
