@@ -167,7 +167,7 @@ def boost_side(fb, v, runs, outward, rest):
 
 
 def boost_range(data, label):
-    """Figures of one range; returns its worst hysteresis (V) and its balance-current shift (%)."""
+    """Figures of one range; returns its worst hysteresis (V), balance-current shift (%) and peak-current ratio."""
     fb = data["v(fb)"] - data["v(ref)"]
     out, vin, supply = data["v(out)"], data["v(vin)"], -data["i(vin)"]
 
@@ -220,7 +220,11 @@ def boost_range(data, label):
     report(f"{label}_balance_ua", 1e6 * before)
     report(f"{label}_balance_after_ua", 1e6 * after)
     report(f"{label}_shift_pct", shift)
-    return worst, shift
+
+    # a boost that runs away adds tail current without bound while it is on, even with no hysteresis
+    peak = float(supply.max()) / before
+    report(f"{label}_peak_ratio", peak)
+    return worst, shift, peak
 
 
 OTA_COLUMNS = ["time", "v(fb)", "v(ref)", "v(out)", "v(vin)", "v(xdut.ya)", "v(xdut.xb)", "i(vin)"]
@@ -229,8 +233,9 @@ OTA_COLUMNS = ["time", "v(fb)", "v(ref)", "v(out)", "v(vin)", "v(xdut.ya)", "v(x
 def ota_boost():
     results = [boost_range(measure.read_table(run_folder() / f"ota_boost_{label}.txt", OTA_COLUMNS), label)
                for label in ("full", "lp")]
-    report("hysteresis_mv", 1e3 * max(hysteresis for hysteresis, _ in results))
-    report("shift_pct", max(shift for _, shift in results))
+    report("hysteresis_mv", 1e3 * max(hysteresis for hysteresis, _, _ in results))
+    report("shift_pct", max(shift for _, shift, _ in results))
+    report("peak_ratio", max(peak for _, _, peak in results))
 
 
 BENCHES = {"ota_boost": ota_boost}

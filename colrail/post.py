@@ -231,16 +231,23 @@ def check_operating_point(name, where):
 
 # an operating point that is an equilibrium leaves only leakage in the wire to the pass gate
 GATE_CURRENT_LIMIT = 10e-9
+# and holds FB on VREF to within the OTA's systematic offset
+FB_ERROR_LIMIT = 5e-3
 
 
 def loop(loads):
     for load in loads:
         label = load_label(load)
         check_operating_point(f"loop_{load}_op.txt", f"load {label}")
-        gate_current = float(table(f"loop_{load}_op.txt", ["i(v.xdut.vprobe)"])["i(v.xdut.vprobe)"][0])
+        point = table(f"loop_{load}_op.txt", ["i(v.xdut.vprobe)", "v(vref)", "v(xdut.fb_div)"])
+        gate_current = float(point["i(v.xdut.vprobe)"][0])
         if abs(gate_current) > GATE_CURRENT_LIMIT:
             raise MeasureError(f"the OTA drives {1e9 * gate_current:.3g} nA into the pass gate at the operating "
                                f"point (load {label}), so the circuit is not at rest there")
+        error = float(point["v(xdut.fb_div)"][0] - point["v(vref)"][0])
+        if abs(error) > FB_ERROR_LIMIT:
+            raise MeasureError(f"FB sits {1e3 * error:.2f} mV from VREF at the operating point (load {label}), "
+                               f"so the loop is not in regulation there")
 
         # no load lies outside the range's span, so its margins are printed under names of their own
         freq, gain = loop_gain(load, "gate")

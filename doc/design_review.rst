@@ -182,3 +182,101 @@ Review of the changed plan
      - Already handled: the diode stays connected, so the pin sits at one VGS; the README says so.
      - function (EN low at the start)
      - not printed
+
+Review of the first cut
+-----------------------
+
+This review read the landed netlists and loop benches of the first cut. Figures come from ``make signoff`` on commit 6a1d0d2 or later with the drawn core extracted (capacitance only) and the other blocks as schematics, worst over the four corners unless a corner is named, and from ``make crossings`` where the crossings are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - D1
+     - At 1 to 10 mA the gate-probe loop gain sits within a few dB of unity from 3 to 20 MHz and turns through -180 deg near 30 MHz: 5.9 dB of gain margin at 3 mA and ss_cold, 7.1 dB at tt. Drawn-core parasitics or a crossing could move the crossover onto -180 deg.
+     - serious
+     - Rz from 3.5 to 2.8 kOhm with a 1 pF MIM bypass, the third of three recorded attempts (design notes); rows gm_full and gm_lp (at least 10 dB) added to the project's configuration.
+     - loop_full and loop_lp (gm_full, gm_lp, pm_full, pm_lp), step_full and step_lp; the crossings
+     - gm_full 10.9 dB (ss_cold), gm_lp 19.8 dB (ss_cold); pm_full 53.6 deg (ff_hot); step_full droop 117.7 mV (ss_hot)
+   * - D2
+     - The body-bias generator's own Miller-compensated loop had no bench; its margins were quoted from runs outside CI.
+     - serious
+     - Command bench bbgen_loop on the generator alone: it splits the gate of the transfer device in the netlist that signoff supplies (schematic or extraction), checks that exactly that terminal moved, and runs Tian probes there from a Newton operating point.
+     - bbgen_loop in signoff/colrail_bbgen.toml (bbgen_pm, bbgen_gm), every corner
+     - 68.9 deg and 12.3 dB (ss_hot); 80.3 deg and 15.9 dB at tt
+   * - D3
+     - The OTA's tail boost is a regenerative loop (loop gain 0.5) and nothing showed that it never latches; the output's hysteresis alone cannot tell.
+     - moderate
+     - Bench ota_boost on the OTA alone, FB swept 100 mV each way of REF and back at 1 mV/ms in both ranges; the post fails on a side that stays on all the way back.
+     - ota_boost in signoff/colrail_ota.toml, every corner and 30 mismatch samples at tt
+     - hysteresis at most 0.012 mV, balance current shift at most 1.2e-4 %. The bench also showed that the FB-low side turns on only 56 to 77 mV below REF in the full range and not within 100 mV in the low-power range, because the booster's standing currents load the mirrors that the boost compares. The load-step rows are met without it, so it is recorded, not changed.
+   * - D4
+     - The crossings of process, supply and temperature outside the four corners had not been run.
+     - moderate
+     - ``make crossings`` runs each block's benches at eight crossings and writes signoff's verdicts into doc/; run on the schematic core and on the extracted core.
+     - make crossings, make crossings-schematic
+     - see the crossings tables in doc/
+   * - D5
+     - No planted fault guarded the compensation.
+     - moderate
+     - fault_miller_to_vin returns the Miller capacitor to VIN. Its first runs never finished, because a transient operating point of a ringing loop is no equilibrium; the loop benches now seed Newton operating points from one settled start.
+     - faults of signoff/colrail.toml
+     - caught: pm_full falls to -21 deg at ss_cold
+   * - D6
+     - The review document said the plan was broken by hand.
+     - noted
+     - It now says what was done: reviewers given only the specification and the plan read it and worked cases by hand.
+     - none
+     - not applicable
+
+Review of the plan as changed for the drawn core
+------------------------------------------------
+
+The plan as changed for the loop repair, the drawn core, the block benches and the crossings was read by a reviewer given only the specification and that plan, working by hand. Its findings, checked against simulation:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - E1
+     - The 1 pF bypass has its corner near 57 MHz, not 10 MHz as the plan said, so by hand it lowers the plateau by only 1.1 dB at 30 MHz, and a hand model of the full range at 10 mA and 30 MHz gives 3 to 9 dB of gain margin.
+     - serious
+     - The plan's wording was wrong and is corrected. The hand model does not hold against simulation: the -180 deg point lies at 20 to 36 MHz with the gain 11 to 16 dB under unity, and the gain margin falls monotonically above it at every load. The reviewer's alternative (roll the booster off above 5 MHz, Rz near 1.8 kOhm) matches the first and second recorded attempts, which lost the gain margin at 1 mA or the load-step rows.
+     - loop_full at every corner and crossing (gm_full)
+     - gm_full 10.9 dB at ss_cold, extracted core; worst crossing in the crossings tables
+   * - E2
+     - The gate-wire current check passes at any converged point, right or wrong, and a seeded Newton point that falls back to gmin or source stepping could land out of regulation.
+     - moderate
+     - At ss_cold 10 of the 30 operating points of loop_full did need source stepping. A point is now accepted only with VOUT within 5 % of 1.30 V, FB within 5 mV of VREF, the generator in its running window and under 10 nA in the gate wire. The accuracy, dropout, step and start-up benches are transients and need no operating point; psrr and noise (stretch rows) keep the transient start.
+     - loop_full, loop_lp; tests of the post
+     - every operating point of both loop benches accepted at the four corners
+   * - E3
+     - The tail boost's turn-on point is set by the pair's current ratio alone in weak inversion, so a boost mirrored with twice the gain (loop gain 1) would run away without hysteresis or a shift at balance, and ota_boost would pass it.
+     - moderate
+     - ota_boost also prints the peak VIN-port current over the sweep against its balance value; rows ota_boost_peak and ota_boost_peak_mc hold it under 2, because the boost at most doubles the tail. The reviewer's CPU estimate of 17 to 50 minutes did not hold: the bench takes 2 to 4 s a run.
+     - ota_boost at every corner and 30 mismatch samples
+     - peak ratio 1.13 at tt
+   * - E4
+     - The divider fault need not wait for the model: one unit dropped gives 1.35 V, 3.85 % high, which fails accuracy_full on transistors.
+     - noted
+     - fault_divider_unit is built and must fail accuracy_full; its effect on the model waits for the model and stays listed.
+     - faults of signoff/colrail.toml
+     - see the sign-off report
+   * - E5
+     - The plan's VBP text read as the transfer current across 15 units, which would give 1.36 V_BE.
+     - noted
+     - The text now says the string current, twice the transfer current, flows in the VBP string (15/22 V_BE).
+     - bbgen_startup (VIN - VBP printed)
+     - VIN - VBP 0.428 V at tt, 0.33 to 0.50 V over the corners

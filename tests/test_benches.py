@@ -150,8 +150,9 @@ def running_bias(vin, vbn=0.42):
     }
 
 
-def write_operating_point(path, vout=1.30, vbn=0.42, gate_current=20e-12):
-    write_table(path, {"v(vout)": [vout]} | running_bias([1.8], vbn) | {"i(v.xdut.vprobe)": [gate_current]})
+def write_operating_point(path, vout=1.30, vbn=0.42, gate_current=20e-12, fb=0.9003):
+    write_table(path, {"v(vout)": [vout]} | running_bias([1.8], vbn)
+                | {"i(v.xdut.vprobe)": [gate_current], "v(vref)": [0.9], "v(xdut.fb_div)": [fb]})
 
 
 # helpers
@@ -476,6 +477,13 @@ def test_loop_from_a_point_not_at_rest(run):
     write_operating_point(run.folder / "loop_3m_op.txt", gate_current=-434e-9)
     with pytest.raises(MeasureError, match=r"drives -434 nA into the pass gate .*load 3000ua"):
         run("loop_full")
+
+
+def test_loop_out_of_regulation(run):
+    write_loop(run.folder, post.LOADS_LP, [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3])
+    write_operating_point(run.folder / "loop_1m_op.txt", fb=0.8931)
+    with pytest.raises(MeasureError, match=r"FB sits -6.90 mV from VREF .*load 1000ua"):
+        run("loop_lp")
 
 
 def test_loop_with_positive_feedback(run):

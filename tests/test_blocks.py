@@ -234,12 +234,13 @@ def diode_node(fb, outward, on, off, rest=0.14, high=0.68):
     return np.convolve(np.pad(v, 1, mode="edge"), [0.25, 0.5, 0.25], mode="valid")
 
 
-def boost_data(low=(LOW_ON, LOW_OFF), high=(HIGH_ON, HIGH_OFF), supply_after=54e-6, lag=0.0):
+def boost_data(low=(LOW_ON, LOW_OFF), high=(HIGH_ON, HIGH_OFF), supply_after=54e-6, lag=0.0, boosted=0.0):
     fb = triangle()
     time = np.arange(fb.size) * 1e-4
     direction = np.sign(np.gradient(fb))
     out = np.where(fb + lag * direction > 0, 1.78, 0.04)
     supply = np.full(fb.size, 54e-6)
+    supply[fb <= -0.09] += boosted
     supply[-HOLD:] = supply_after
     return {
         "time": time, "v(fb)": 0.9 + fb, "v(ref)": np.full(fb.size, 0.9), "v(out)": out,
@@ -336,6 +337,14 @@ def test_ota_boost_worst_of_sides_and_ranges(tmp_path, monkeypatch, capsys, orde
     label = "full" if order == 1 else "lp"
     assert printed[f"{label}_low_hysteresis_mv"] == pytest.approx(5.0, abs=0.2)
     assert printed[f"{label}_high_hysteresis_mv"] == pytest.approx(3.0, abs=0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ota_boost_peak_current(tmp_path, monkeypatch, capsys, order):
+    full, lp = [boost_data(boosted=40e-6), boost_data(boosted=108e-6)][::order]
+    printed = run_boost(tmp_path, monkeypatch, capsys, full, lp)
+    assert printed["peak_ratio"] == pytest.approx(3.0, rel=1e-3)
+    assert printed["full_peak_ratio"] == pytest.approx(94 / 54 if order == 1 else 3.0, rel=1e-3)
 
 
 def test_ota_boost_low_shift_reads_positive(tmp_path, monkeypatch, capsys):

@@ -30,13 +30,13 @@ Colrail has no clocked or synthesised logic. EN and LP are static pins, buffered
 
 ## Blocks
 
-One leaf block a file in netlist/, each a hand-written ngspice subcircuit. netlist/colrail.spice holds only the instances and the estimated wire loads.
+One leaf block a file in netlist/, each a hand-written ngspice subcircuit. netlist/colrail.spice holds only the instances and the estimated wire load of the one net (lp_b) that no drawn cell reaches. The core, colrail_ota and colrail_bbgen, is drawn (see Layout), and the regulator's sign-off simulates its extraction with the other blocks as schematics.
 
 | Block | Ports | Content |
 |---|---|---|
 | colrail_ota | vin vss ref fb out vout ib ibst en_b enb_b vbn vbp sthold | current-mirror OTA with B = 1, tail from ib; transient gate booster; tail boost; balance detector |
 | colrail_bbgen | vin vss en_b enb_b vbn vbp | self-biased V_BE-referenced current (npn V_BE across a res_high_po string), start-up, VBN and VBP from resistor taps |
-| colrail_pass | vin vout gate vbp en_b vss | pfet_01v8 self-cascode, 1500 um a half, L = 0.15 um; Miller Cc (16 pF MIM) in series with Rz (about 3.5 kOhm); gate pull-up while disabled |
+| colrail_pass | vin vout gate vbp en_b vss | pfet_01v8 self-cascode, 1500 um a half, L = 0.15 um; Miller Cc (16 pF MIM) in series with Rz (about 2.8 kOhm, bypassed by 1 pF of MIM); gate pull-up while disabled |
 | colrail_divider | vout fb vss | 13 equal res_high_po units of 38.5 kOhm, 4 above FB and 9 below, one dummy each end |
 | colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold | IBIAS diode and switched mirrors for the OTA tail (20 or 2 uA), the booster bias ibst (0.75 or 0.25 uA) and a VOUT bleeder (20 or 2 uA); EN and LP buffers; start-up hold |
 | colrail_wells | vin vss vbn vbp | kit pnp_05v5 and npn_05v5 for the forward-biased source junctions of every drain half, and the well diodes |
@@ -56,7 +56,7 @@ The booster's source side would fight a start-up, so its bias resistor is shorte
 colrail_range holds the full-range tail, bleeder and booster bias for about 5 us after EN rises (1.44 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold.
 
 ### Body-bias generator
-Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of twice the transfer current across 15 units (0.70 V_BE). Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.
+Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of the string current (twice the transfer current, sunk by two copies of the transfer device) across 15 units, 15/22 of V_BE or about 0.42 V at 27 C. Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.
 
 ## Budgets
 
@@ -74,7 +74,7 @@ Quiescent current, tt, no load. The rows are design values from the mirror ratio
 | well junctions and parasitic bipolars | under 0.1 | under 0.1 |
 | iq bench total (limit) | 88.4 (100) | 17.0 (20) |
 
-Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the OTA's and the booster's currents. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc) the loop gain levels at about beta Gm Rz, which must stay well below 1, so Rz is kept near 3.5 kOhm.
+Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the OTA's and the booster's currents. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc), with the gate driven, the pass device and Rz load the gate like a diode, so the loop gain levels off near Gm Rz, where Gm counts the booster as well as the pair. That plateau lasts until the OTA's mirror poles turn the phase through -180 deg near 30 MHz, so it sets the gain margin, which must be at least 10 dB at every load of each span (rows gm_full and gm_lp of the project's configuration). Rz also sets the gate kick that the booster gives in the first 100 ns of a load step, so Rz cannot simply shrink. Rz is about 2.8 kOhm, bypassed by 1 pF. The bypass corner lies near 57 MHz, so it leaves the kick alone, and in simulation it added about 3 dB of gain margin at the cold corners, where the -180 deg point lies between 20 and 40 MHz, for about 3 mV more droop (design notes).
 
 Load step. At 0.1 mA the pass device is in weak inversion, and the first 100 ns of a 10 mA/us ramp is carried by the Miller coupling of VOUT onto the gate. The booster and the tail boost add gate current once the error exceeds a few tens of mV.
 
@@ -82,7 +82,7 @@ Dropout. 1500 um a half gives about 26 mA at 270 mV of headroom with the gate at
 
 ## Benches
 
-Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA source with 20 MOhm and 1 pF, EN and LP through 1 kOhm with 10 ns edges, and VOUT loaded with 100 pF. Start-up and function benches use resistive loads. Loop benches use bench/colrail_probe.spice, a copy of the top level with Tian probes in the gate wire (judged) and at FB (printed). Python post scripts in colrail/post.py turn the written vectors into figures with colrail/measure.py.
+Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA source with 20 MOhm and 1 pF, EN and LP through 1 kOhm with 10 ns edges, and VOUT loaded with 100 pF. Start-up and function benches use resistive loads. Loop benches use bench/colrail_probe.spice, a copy of the top level with Tian probes in the gate wire (judged) and at FB (printed). Newton iteration rarely finds the regulator's operating point from scratch, and a transient start is no equilibrium when a loop rings, so the loop benches are run by colrail/loop.py: one transient start at the lightest load writes every node voltage, and those seed Newton operating points at each load, which must leave under 10 nA in the gate wire. Python post scripts in colrail/post.py turn the written vectors into figures with colrail/measure.py.
 
 | Bench | Figures |
 |---|---|
@@ -90,8 +90,38 @@ Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA sour
 | accuracy_full, accuracy_lp | err_pct over load and VIN 1.6 to 1.95 V, also as 30-sample mismatch rows |
 | dropout | dropout_mv at 10 mA, gate voltage there printed |
 | step_full, step_lp | droop_mv, peak_mv, settle_us |
-| loop_full, loop_lp | pm_deg per load; gain margin, no-load margin and FB-probe margin printed |
+| loop_full, loop_lp | pm_deg and gm_db per load; no-load margins and FB-probe margin printed |
 | startup_full, startup_lp | settle_us, overshoot_pct; 100 us VIN ramp printed |
 | bbgen_startup | settle_us of core voltage, VBN and VIN - VBP, after a check that they lie in windows that exclude the zero-current state |
 | iq_full, iq_lp | iq_ua |
 | psrr, noise | stretch figures |
+
+The drawn cells each have a configuration of their own (kind analog), with one bench on the cell alone that holds on its extraction as well as on its schematic.
+
+| Bench | Configuration | Figures |
+|---|---|---|
+| bbgen_loop | colrail_bbgen | pm_deg and gm_db of the generator's own loop, broken at the gate of its transfer device (the one MOS from collector to pgate, found by its terminals in the netlist that signoff supplies, and checked to be the only terminal moved), with Tian probes there; VBN and VBP loaded by the wells and the drain halves they bias |
+| ota_boost | colrail_ota | the OTA alone, loaded by the pass gate and Miller network, FB swept 100 mV each way of REF and back at 1 mV/ms in both ranges; hysteresis of the tail boost's turn-off point and the shift of the VIN-port current at balance, at every corner and over 30 mismatch samples |
+
+## Layout
+
+The core is drawn by layout/colrail_ota.py and layout/colrail_bbgen.py, gdstk scripts with fixed placement and a track per net, run by `make layout` into build/gds/. Every PMOS drain half sits in an n-well of its own at VBP with an n+ ring, every NMOS drain half in an isolated p-well at VBN with a p+ ring, inside a deep n-well tied to VIN by its n-well ring, and each cell has a p+ ring at VSS, the only substrate tap. The input pair is common-centroid (nine main fingers and the sense finger of each side interleaved about the centre, dummies at both ends), the mirror halves are interdigitated, and the booster's coupled devices sit beside their bias diodes. Resistor strings are regular arrays of 45 um units with dummies at both ends. The generator's npn are a 4 by 2 array of the kit's own rf npn cell, which Magic extracts as npn_05v5_W1p00L2p00. MIM capacitors are plain plates. Extraction is capacitance only.
+
+## Verification
+
+signoff/colrail.toml (kind models) includes the locked limits, lists the six leaf blocks and takes colrail_ota and colrail_bbgen from their layouts. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with res and cap high on the slow corners and low on the fast one. The accuracy rows run 30 mismatch samples at every corner. signoff/colrail_ota.toml and signoff/colrail_bbgen.toml (kind analog) check DRC, LVS and extraction of each cell and judge its block bench.
+
+`make crossings` runs each block's benches once, outside CI, at the crossings that the specification's ranges allow and the four corners leave out (crossings/), and writes signoff's verdicts into doc/.
+
+| Crossing | Process | VIN | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_top | ss | 1.95 V | -20 C | high |
+| ff_hot_bottom | ff | 1.6 V | 85 C | low |
+| ff_cold_bottom | ff | 1.6 V | -20 C | low |
+| ff_cold_top_rc_high | ff | 1.95 V | -20 C | high |
+| sf_cold_bottom | sf | 1.6 V | -20 C | typical |
+| fs_hot_bottom | fs | 1.6 V | 85 C | typical |
+| ss_hot_rc_low | ss | 1.6 V | 85 C | low |
+| ff_hot_rc_high | ff | 1.95 V | 85 C | high |
+
+Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail pm_full), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). The fault of a divider unit dropped from the bottom string waits for the behavioural model, which it must also move.
