@@ -10,11 +10,12 @@ from colrail.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# range: deck, the load that the settled start runs at, and the loads that post reads
+# range: deck, the lightest load of the span, and the loads that post reads
 RANGES = {
     "full": ("bench/loop_full.sp", "0.1m", post.LOADS_FULL),
     "lp": ("bench/loop_lp.sp", "0.05m", post.LOADS_LP),
 }
+LOAD_LOOP = re.compile(r"^foreach load .*$", re.MULTILINE)
 
 SETTLE_CONTROL = """\
 .control
@@ -22,7 +23,7 @@ set num_threads=1
 optran 0 0 0 100n 150u 0
 alter iload dc = {load}
 op
-print all > loop_settled.txt
+print all > loop_settled_{load}.txt
 .endc
 """
 
@@ -69,13 +70,29 @@ def main(argv):
         includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
         title, circuit, control = split_deck((ROOT / deck).read_text())
 
-        # Newton iteration rarely finds the operating point from scratch, so one transient start
-        # settles the circuit at the lightest load, and its node voltages seed every later point.
-        simulate(folder, f"{title}\n{includes}{circuit}{SETTLE_CONTROL.format(load=settle_load)}\n.end\n",
-                 "loop_settle", newton_only=False)
-        seeds = nodesets(folder / "loop_settled.txt")
+        if len(LOAD_LOOP.findall(control)) != 1:
+            raise MeasureError(f"{deck} must step its loads in exactly one foreach loop")
 
-        simulate(folder, f"{title}\n{includes}{seeds}{circuit}{control}\n\n.end\n", "loop")
+        # Newton iteration rarely finds the operating point from scratch, so a transient start
+        # settles the circuit at the lightest load, and its node voltages seed every load's Newton
+        # point. Where that seed is too far off, the load gets a transient start of its own.
+        def settle(load):
+            simulate(folder, f"{title}\n{includes}{circuit}{SETTLE_CONTROL.format(load=load)}\n.end\n",
+                     f"loop_settle_{load}", newton_only=False)
+            return nodesets(folder / f"loop_settled_{load}.txt")
+
+        lightest = settle(settle_load)
+        for load in loads:
+            one_load = LOAD_LOOP.sub(f"foreach load {load}", control)
+            failures = []
+            for seeds in (lambda: lightest, lambda: settle(load)):
+                try:
+                    simulate(folder, f"{title}\n{includes}{seeds()}{circuit}{one_load}\n\n.end\n", f"loop_{load}")
+                    break
+                except MeasureError as error:
+                    failures.append(str(error))
+            else:
+                raise MeasureError(f"no Newton operating point at load {load}: {'; then '.join(failures)}")
         post.loop(loads)
     except MeasureError as error:
         print(f"loop_{argv[1]}: {error}", file=sys.stderr)

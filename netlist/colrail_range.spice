@@ -13,8 +13,10 @@ xmlp1n lpn lp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.14
 xmlp2p lp_b lpn vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp2n lp_b lpn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* start-up hold delay: 1.44 MOhm and 5 pF, about 5 us to the inverter threshold
-xrdly en_b dly vss sky130_fd_pr__res_high_po w=0.35 l=1550
+* start-up hold delay: 2.9 MOhm and 5 pF, about 10 us to the inverter threshold
+* The hold must outlast the recovery of the booster's sink-side bias node, which the rise of
+* VOUT pumps above VIN and only the ibst sink pulls back (about 7 us at 0.75 uA).
+xrdly en_b dly vss sky130_fd_pr__res_high_po w=0.35 l=3100
 xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * reset while disabled, so a quick EN toggle restarts the full hold
 xmrst dly enb_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -53,7 +53,7 @@ The tail boost adds tail current while one branch carries more than twice the ot
 The booster's source side would fight a start-up, so its bias resistor is shorted while the pair is far from balance (hold, from the balance detector: the FB sense branch below half the REF sense branch) and during the start-up hold (sthold from colrail_range). The sink side's resistor is shorted during sthold only, because a rising VOUT would otherwise leave that node high and the standing current missing for several us.
 
 ### Range and start-up hold
-colrail_range holds the full-range tail, bleeder and booster bias for about 5 us after EN rises (1.44 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold.
+colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node about 0.6 V above VIN, and only the ibst sink pulls it back (about 7 us at the full range's 0.75 uA), so the hold must outlast that recovery at the shortest RC.
 
 ### Body-bias generator
 Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of the string current (twice the transfer current, sunk by two copies of the transfer device) across 15 units, 15/22 of V_BE or about 0.42 V at 27 C. Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.

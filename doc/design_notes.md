@@ -46,3 +46,6 @@ At 1 to 10 mA the loop gain at the pass gate levels off above the Miller zero. W
 | 3 | Rz 2.8 kOhm bypassed by 1 pF | 12.7 dB (1 mA) | 10.8 dB (ss_cold, 1 mA) | 54.1 deg (ff_hot) | 114.3 / 109.0 mV |
 
 The first attempt left ss_cold under 10 dB, and the second missed both step rows because the larger Miller capacitor takes more charge per volt of gate swing. The third keeps Rz near its old value below a few MHz, where the step is decided, and lets the 1 pF bypass pull the plateau down above about 10 MHz. It went in. Bypasses of 2 to 4 pF raised the gain margin to 11 to 14 dB but pushed the ss_hot droop to 118 to 122 mV. With the drawn core extracted the droop at ss_hot reads 117.7 mV (2 % margin), which is the figure to watch in any later change of the loop.
+
+## Low-power start-up wandered for 30 us at a crossing
+The extracted core missed startup_lp at ss, 1.6 V, 85 C with resistors and capacitors low: 35.3 us against 20 us, where the schematic read 6.3 us. Both netlists showed the same waveform. The rise of VOUT couples through the booster's 4 pF onto its sink-side bias node and pumps it to about 2.2 V, above VIN, where the ibst diode cannot take the charge back, so only the ibst sink discharges it. With low RC the start-up hold ended after about 3.5 us, and the low-power range's 0.25 uA took 30 us more, while the missing standing current of the sink side moved VOUT by up to 37 mV. The schematic stayed 1 mV inside the 13 mV band, the extraction 1 mV outside. The hold resistor went from 1.44 to 2.9 MOhm (about 10 us), so the full range's 0.75 uA finishes the recovery inside the hold. At that crossing startup_lp then read 6.8 us, at ss_cold 12.0 us and at tt 8.4 us, because the low-power figure now includes the step at the end of the hold.
