@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colrail import measure
+from colrail import measure, post
 from colrail.measure import MeasureError
 from colrail.post import bias_fault, report, run_folder
 
@@ -242,15 +242,7 @@ BENCHES = {"ota_boost": ota_boost}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m colrail.blocks BENCH, with BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]]()
-    except MeasureError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.dispatch("blocks", BENCHES, argv)
 
 
 if __name__ == "__main__":

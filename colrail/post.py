@@ -417,16 +417,21 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m colrail.post BENCH, with BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
+def dispatch(module, benches, argv):
+    """Runs the post named on the command line; 2 for a bad call, 1 for a failed measurement."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m colrail.{module} BENCH, with BENCH one of {', '.join(benches)}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]]()
+        benches[argv[1]]()
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return dispatch("post", BENCHES, argv)
 
 
 if __name__ == "__main__":

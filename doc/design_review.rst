@@ -280,3 +280,43 @@ The plan as changed for the loop repair, the drawn core, the block benches and t
      - The text now says the string current, twice the transfer current, flows in the VBP string (15/22 V_BE).
      - bbgen_startup (VIN - VBP printed)
      - VIN - VBP 0.428 V at tt, 0.33 to 0.50 V over the corners
+
+Review of the start-up hold and the loop benches' operating points
+------------------------------------------------------------------
+
+The start-up hold was lengthened after the review above, because the crossings showed a low-power start-up of 35 us (design notes). The plan with that change, the seeding of the loop benches' operating points, the peak-current row and the divider fault was read once more by a reviewer given only the specification and the plan, by hand. Its findings, checked against simulation (``make crossings`` at commit 0adebb8 on the extracted core, and ``make signoff``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - F1
+     - With resistors and MIM low and an early buffer trip, the 10 us hold could end about 0.9 us before the booster's bias node recovers, and the leftover charge would upset VOUT at the end of the hold.
+     - moderate
+     - None beyond the longer hold: the measured start-up at the low-RC crossings settles well inside the limit, with the end of the hold included in the settling time. The reviewer's alternative, a hold timed from a copy of ibst, would track the recovery better and is kept in mind for a later change of colrail_range.
+     - startup_lp and startup_full at ss_hot_rc_low, ff_hot_bottom and ff_cold_bottom
+     - startup_lp 6.8 us at ss_hot_rc_low, worst 11.0 us at any crossing (ff_hot_rc_high) and 12.0 us at the corners (ss_cold)
+   * - F2
+     - The plan text still described one seed and the gate-current test alone, which passes every converged point; a point in the generator's zero-current state would regulate VOUT and FB normally.
+     - serious (text)
+     - The plan now states the seeding, the fallback to a start at the load itself and every acceptance window; the generator windows were already checked by the post at every operating point.
+     - loop_full and loop_lp; tests of the post
+     - every operating point of both loop benches accepted at the four corners and eight crossings
+   * - F3
+     - The peak-current figure of ota_boost and its limit were not in the plan.
+     - noted
+     - Added to the bench table (at most 2).
+     - ota_boost
+     - 1.28 worst (ff_hot), 1.23 worst of 30 mismatch samples
+   * - F4
+     - The plan said the divider fault waited for the model; the model's agreement row could not see that fault, because the model is refitted from the faulted copy.
+     - noted
+     - The fault is built against accuracy_full; the plan now names the model's predicted output error as the figure it must move.
+     - faults of signoff/colrail.toml
+     - caught (accuracy_full)

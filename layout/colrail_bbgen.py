@@ -251,7 +251,6 @@ def build():
     for j in range(3):
         rect(NWELL, npn_x + 0.41, npn_y + j * pitch_y + 0.41,
              npn_x + 4 * pitch_x + 1.18, npn_y + j * pitch_y + 1.18)
-    npn_right = npn_x + 4 * pitch_x + 1.18
     emitter_x = [npn_x + i * pitch_x + 4.31 for i in range(4)]
     rise = {"rbot": npn_x + pitch_x + 4.31, "rtop": npn_x + 2 * pitch_x + 1.9,
             "collector": npn_x + 3 * pitch_x + 0.795}

@@ -26,7 +26,26 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 | EN | input | 1 enables; 0 turns every current off (the IBIAS diode stays connected) and pulls the pass gate to VIN |
 | LP | input | 1 selects the low-power range |
 
-RESULTS_PLACEHOLDER
+## Results
+
+The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit COMMIT, ending SIGNOFF OPEN with only the model row open. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the pass device, divider, range switch and wells from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner; a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The rows gm_full and gm_lp are the project's own, in signoff/colrail.toml. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
+
+RESULTS_TABLE
+
+The model row has no bench yet, and PSRR (a stretch row) is about 15 dB at 100 kHz against 30 dB. Every open item is listed in signoff/pending, which CI prints. The crossings outside the four corners are in doc/crossings_extracted.md (extracted core) and doc/crossings_schematic.md (schematics), each naming its run.
+
+### Drawn core
+
+| Cell | Size | Area | Wiring capacitance | DRC | LVS | Block rows (worst of four corners) |
+|---|---|---|---|---|---|---|
+| colrail_ota | 103.8 x 111.8 um | 11,600 um2 | 1711 fF | clean (KLayout deck and Magic) | match, 52 devices | boost hysteresis 0.012 mV (at most 5), balance-current shift 1.2e-4 % (at most 1), peak current ratio PEAK (at most 2) |
+| colrail_bbgen | 76.0 x 81.0 um | 6,156 um2 | 381 fF | clean (KLayout deck and Magic) | match | loop phase margin 68.9 deg (at least 50), gain margin 12.3 dB (at least 10) |
+
+Both come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The regulator's configuration plants the Miller capacitor returned to VIN (pm_full falls to about -20 deg) and a divider unit dropped from the bottom string (accuracy_full fails).
+
+![colrail_ota layout](doc/img/colrail_ota_layout.png)
+![colrail_bbgen layout](doc/img/colrail_bbgen_layout.png)
+
 ## Use
 
 Two commands do all of the set-up on a fresh machine (Python packages from requirements.txt):

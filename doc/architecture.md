@@ -82,7 +82,7 @@ Dropout. 1500 um a half gives about 26 mA at 270 mV of headroom with the gate at
 
 ## Benches
 
-Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA source with 20 MOhm and 1 pF, EN and LP through 1 kOhm with 10 ns edges, and VOUT loaded with 100 pF. Start-up and function benches use resistive loads. Loop benches use bench/colrail_probe.spice, a copy of the top level with Tian probes in the gate wire (judged) and at FB (printed). Newton iteration rarely finds the regulator's operating point from scratch, and a transient start is no equilibrium when a loop rings, so the loop benches are run by colrail/loop.py: one transient start at the lightest load writes every node voltage, and those seed Newton operating points at each load, which must leave under 10 nA in the gate wire. Python post scripts in colrail/post.py turn the written vectors into figures with colrail/measure.py.
+Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA source with 20 MOhm and 1 pF, EN and LP through 1 kOhm with 10 ns edges, and VOUT loaded with 100 pF. Start-up and function benches use resistive loads. Loop benches use bench/colrail_probe.spice, a copy of the top level with Tian probes in the gate wire (judged) and at FB (printed). Newton iteration rarely finds the regulator's operating point from scratch, and a transient start is no equilibrium when a loop rings, so the loop benches are run by colrail/loop.py. A 150 us transient start at the lightest load writes every node voltage, and those seed a Newton operating point at each load; where that seed fails, the load gets a transient start of its own. A point is accepted only with VOUT within 5 % of 1.30 V, FB within 5 mV of VREF, the generator's core voltage, VBN and VIN - VBP inside the windows of bbgen_startup (which exclude its zero-current state) and under 10 nA in the gate wire (a transient snapshot of a loop that is still slewing leaves hundreds of nA there). A load that no seed passes fails its rows. Python post scripts in colrail/post.py turn the written vectors into figures with colrail/measure.py.
 
 | Bench | Figures |
 |---|---|
@@ -101,7 +101,7 @@ The drawn cells each have a configuration of their own (kind analog), with one b
 | Bench | Configuration | Figures |
 |---|---|---|
 | bbgen_loop | colrail_bbgen | pm_deg and gm_db of the generator's own loop, broken at the gate of its transfer device (the one MOS from collector to pgate, found by its terminals in the netlist that signoff supplies, and checked to be the only terminal moved), with Tian probes there; VBN and VBP loaded by the wells and the drain halves they bias |
-| ota_boost | colrail_ota | the OTA alone, loaded by the pass gate and Miller network, FB swept 100 mV each way of REF and back at 1 mV/ms in both ranges; hysteresis of the tail boost's turn-off point and the shift of the VIN-port current at balance, at every corner and over 30 mismatch samples |
+| ota_boost | colrail_ota | the OTA alone, loaded by the pass gate and Miller network, FB swept 100 mV each way of REF and back at 1 mV/ms in both ranges; hysteresis of the tail boost's turn-off point (at most 5 mV), the shift of the VIN-port current at balance (at most 1 %) and the peak VIN-port current over the sweep against its balance value (at most 2, because the boost at most doubles the tail while a boost with a loop gain of 1 or more runs away), at every corner and over 30 mismatch samples |
 
 ## Layout
 
@@ -124,4 +124,4 @@ signoff/colrail.toml (kind models) includes the locked limits, lists the six lea
 | ss_hot_rc_low | ss | 1.6 V | 85 C | low |
 | ff_hot_rc_high | ff | 1.95 V | 85 C | high |
 
-Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail pm_full), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). The fault of a divider unit dropped from the bottom string waits for the behavioural model, which it must also move.
+Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail pm_full), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). A divider unit dropped from the bottom string gives 1.35 V, 3.8 % high, and must fail accuracy_full; once the behavioural model exists it must also move the model's predicted output error.
