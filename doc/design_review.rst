@@ -221,7 +221,7 @@ This review read the landed netlists and loop benches of the first cut. Figures 
      - moderate
      - ``make crossings`` runs each block's benches at eight crossings and writes signoff's verdicts into doc/; run on the schematic core and on the extracted core.
      - make crossings, make crossings-schematic
-     - see the crossings tables in doc/
+     - schematic core (commit a84abbd): every row met. Extracted core (commit 0adebb8): the first run missed startup_lp at ss_hot_rc_low (35.3 us) and found no Newton point at three cold crossings; after the longer hold and the per-load seeding every row is met, least margin in the full-range droop (117.8 mV at ff_hot_rc_high) and gain margin (10.6 dB at ss_cold_top)
    * - D5
      - No planted fault guarded the compensation.
      - moderate

@@ -1,6 +1,6 @@
 # Colrail datasheet
 
-Colrail regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full range and 1 mA in the low-power range, into an on-chip 100 pF load, from -20 to 85 C. Every figure below comes from the `signoff run` of signoff/colrail.toml in the CI run of commit COMMIT, with the drawn core (colrail_ota and colrail_bbgen) simulated from its extracted layout, capacitance only, and the pass device, divider, range switch and wells as schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C). The full table, every row at every corner, is in the README.
+Colrail regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full range and 1 mA in the low-power range, into an on-chip 100 pF load, from -20 to 85 C. Every figure below comes from the `signoff run` of signoff/colrail.toml in the CI run of commit 9b34cee, with the drawn core (colrail_ota and colrail_bbgen) simulated from its extracted layout, capacitance only, and the pass device, divider, range switch and wells as schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C). The full table, every row at every corner, is in the README.
 
 ## Main figures
 
@@ -14,13 +14,13 @@ Colrail regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full rang
 | Settling to 1 % after a step | step_full, step_lp | full / low-power | 1.3 / 1.8 us | 1.4 (ff_hot) / 3.1 us (ss_hot) | 5 / 20 us |
 | Phase margin | loop_full, loop_lp | over each range's load span, full / low-power | 60 / 68 deg | 54 / 65 deg (ff_hot) | 50 deg |
 | Gain margin | loop_full, loop_lp | over each range's load span, full / low-power | 11.8 / 21.7 dB | 10.9 / 19.8 dB (ss_cold) | 10 dB |
-| Start-up from EN to 1 % | startup_full, startup_lp | full / low-power | 2.6 / 4.3 us | 4.4 / 9.0 us (ss_cold) | 20 us |
-| Start-up overshoot | startup_full, startup_lp | full / low-power | 0.25 / 1.5 % | 0.46 (ss_cold) / 1.48 % (tt) | 5 % |
-| Quiescent current | iq_full, iq_lp | no load, full / low-power | 88.4 / 17.0 uA | 87.7 / 17.4 uA (ff_hot) | 100 / 20 uA (tt), 250 / 60 uA (ff_hot) |
+| Start-up from EN to 1 % | startup_full, startup_lp | full / low-power | 2.6 / 8.4 us | 4.4 / 12.0 us (ss_cold) | 20 us |
+| Start-up overshoot | startup_full, startup_lp | full / low-power | 0.31 / 1.9 % | 0.53 (ss_cold) / 2.3 % (ss_hot) | 5 % |
+| Quiescent current | iq_full, iq_lp | no load, full / low-power | 88.4 / 17.0 uA | 87.7 / 17.5 uA (ff_hot) | 100 / 20 uA (tt), 250 / 60 uA (ff_hot) |
 | PSRR | psrr | 100 kHz, 10 mA | 16.0 dB | 15.2 dB (ss_hot) | 30 dB (stretch, not met) |
 | Output noise | noise | 10 Hz to 100 kHz, 10 mA, from .noise | 31.3 uVrms | 35.0 uVrms (ff_hot) | 60 uVrms (stretch) |
 
-The gain margin is the gain under unity where the loop phase at the pass gate first reaches -180 deg, at each load of the range's span (0.1, 0.3, 1, 3 and 10 mA; 0.05, 0.1, 0.3 and 1 mA). The worst load is 1 mA at ss_cold. At the crossings outside the four corners, run by `make crossings` and listed in doc/crossings_extracted.md, the figures stay within their limits, with the least margin in the same two rows: CROSSING_SUMMARY
+The gain margin is the gain under unity where the loop phase at the pass gate first reaches -180 deg, at each load of the range's span (0.1, 0.3, 1, 3 and 10 mA; 0.05, 0.1, 0.3 and 1 mA). The worst load is 1 mA at ss_cold. In the crossings outside the four corners, run by `make crossings` and listed in the table Crossings, extracted core (doc/), every row is met, with the least margin in the full-range droop (117.8 mV at ff, 1.95 V, 85 C, resistors and capacitors high) and the full-range gain margin (10.6 dB at ss, 1.95 V, -20 C).
 
 ## Curves
 

@@ -49,3 +49,6 @@ The first attempt left ss_cold under 10 dB, and the second missed both step rows
 
 ## Low-power start-up wandered for 30 us at a crossing
 The extracted core missed startup_lp at ss, 1.6 V, 85 C with resistors and capacitors low: 35.3 us against 20 us, where the schematic read 6.3 us. Both netlists showed the same waveform. The rise of VOUT couples through the booster's 4 pF onto its sink-side bias node and pumps it to about 2.2 V, above VIN, where the ibst diode cannot take the charge back, so only the ibst sink discharges it. With low RC the start-up hold ended after about 3.5 us, and the low-power range's 0.25 uA took 30 us more, while the missing standing current of the sink side moved VOUT by up to 37 mV. The schematic stayed 1 mV inside the 13 mV band, the extraction 1 mV outside. The hold resistor went from 1.44 to 2.9 MOhm (about 10 us), so the full range's 0.75 uA finishes the recovery inside the hold. At that crossing startup_lp then read 6.8 us, at ss_cold 12.0 us and at tt 8.4 us, because the low-power figure now includes the step at the end of the hold.
+
+## Loop benches found no operating point at cold crossings
+The loop benches first seeded every load's Newton operating point from one settled start at the lightest load. At ff and sf, 1.6 V and -20 C, Newton and both stepping methods failed from that seed at the heavier loads, ngspice fell back to a transient operating point, and the bench refused it. A load whose seed fails now gets a transient start of its own, and its Newton point is taken from there. Before that change the benches took every operating point from a 150 us transient start. Such a point is no equilibrium when the loop rings (with the planted Miller fault, one run at tt had not finished after 15 minutes and was stopped), and at 1 mA and tt it left 434 nA in the gate wire, where a Newton point leaves 26 pA. Phase margins moved by under 0.4 deg between the two methods at tt.
