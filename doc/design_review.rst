@@ -186,7 +186,7 @@ Review of the changed plan
 Review of the first cut
 -----------------------
 
-This review read the landed netlists and loop benches of the first cut. Figures come from ``make signoff`` on commit 6a1d0d2 or later with the drawn core extracted (capacitance only) and the other blocks as schematics, worst over the four corners unless a corner is named, and from ``make crossings`` where the crossings are named.
+This review read the landed netlists and loop benches of the first cut. Figures come from the ``signoff run`` of each configuration in the CI run of commit 9b34cee, with the drawn core extracted (capacitance only) and the other blocks as schematics, worst over the four corners unless a corner is named, and from ``make crossings`` where the crossings are named.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ This review read the landed netlists and loop benches of the first cut. Figures 
      - moderate
      - fault_miller_to_vin returns the Miller capacitor to VIN. Its first runs never finished, because a transient operating point of a ringing loop is no equilibrium; the loop benches now seed Newton operating points from one settled start.
      - faults of signoff/colrail.toml
-     - caught: pm_full falls to -21 deg at ss_cold
+     - caught in CI; in a ``signoff sim`` of the patched copy pm_full fell to -21 deg at ss_cold and -19 deg at tt
    * - D6
      - The review document said the plan was broken by hand.
      - noted
