@@ -249,7 +249,7 @@ def loop(loads):
             raise MeasureError(f"FB sits {1e3 * error:.2f} mV from VREF at the operating point (load {label}), "
                                f"so the loop is not in regulation there")
 
-        # no load lies outside the range's span, so its margins are printed under names of their own
+        # zero load lies outside the range's span, so its margins get names of their own
         freq, gain = loop_gain(load, "gate")
         margin, unity = measure.phase_margin(freq, gain)
         report("pm_noload_deg" if label == "0ua" else "pm_deg", margin)
