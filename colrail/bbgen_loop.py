@@ -236,9 +236,9 @@ def simulate(folder, deck, name="bbgen_loop", newton_only=True):
     if failures:
         raise MeasureError(f"ngspice reported: {failures[0].strip()} (see {log})")
 
-    # After a transient operating point, ngspice-45 linearised this circuit wrongly for AC (a DC
-    # loop gain of -0.09 in place of +2750 at tt, from the same node voltages), so only a
-    # Newton operating point is accepted.
+    # After a transient operating point, ngspice-45 linearised the body-bias generator wrongly for
+    # AC (a DC loop gain of -0.09 in place of +2750 at tt, from the same node voltages), so every
+    # AC run here takes a Newton operating point; only a seeding start may be transient.
     if newton_only and "transient op" in text.lower():
         raise MeasureError(f"Newton iteration found no operating point and ngspice fell back to a transient one (see {log})")
 
