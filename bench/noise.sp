@@ -32,6 +32,8 @@ optran 0 0 0 100n 150u 0
 op
 wrdata noise_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 noise v(vout) Vref dec 20 10 100k
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms

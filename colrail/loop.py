@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from colrail import post
-from colrail.bbgen_loop import environment, simulate
+from colrail.spice import environment, simulate
 from colrail.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,5 +1,6 @@
 """Datasheet plots, drawn from the vectors that `signoff run signoff/colrail.toml` leaves in build/."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -9,10 +10,12 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from colrail import measure
+from colrail import measure, model
 
 SPEC = Path("build/signoff/colrail/spec")
 OUT = Path("doc/img")
+CORNERS = {"tt": 1.8, "ss_cold": 1.6, "ss_hot": 1.6, "ff_hot": 1.95}
+SPANS = {"full": (0.1, 10, "full range"), "lp": (0.05, 1, "low-power range")}
 
 
 def vectors(bench, corner, name, columns):
@@ -69,9 +72,102 @@ def loop_plot():
     return figure, "loop_full_tt.png"
 
 
+def startup_plot():
+    figure, axis = plt.subplots(figsize=(6, 2.6))
+    for bench, label in (("startup_full", "full range, 10 mA"), ("startup_lp", "low-power range, 1 mA")):
+        data = vectors(bench, "tt", "enable_heavy.txt", ["time", "v(vout)"])
+        axis.plot(data["time"] * 1e6, data["v(vout)"], linewidth=0.8, label=label)
+    axis.set_xlim(0, 30)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("startup_full, startup_lp, tt: EN rises at 5 us", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    return figure, "startup_tt.png"
+
+
+def psrr_plot():
+    figure, axis = plt.subplots(figsize=(6, 2.6))
+    for corner in CORNERS:
+        data = vectors("psrr", corner, "psrr.txt", ["frequency", "v(vout)"])
+        axis.semilogx(data["frequency"].real, -20 * np.log10(np.abs(data["v(vout)"])), linewidth=0.8, label=corner)
+    axis.axvline(1e5, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("psrr: 10 mA, full range", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    return figure, "psrr.png"
+
+
+def noise_plot():
+    figure, axis = plt.subplots(figsize=(6, 2.6))
+    for corner in CORNERS:
+        data = vectors("noise", corner, "noise_spectrum.txt", ["frequency", "onoise_spectrum"])
+        axis.loglog(data["frequency"].real, 1e9 * np.abs(data["onoise_spectrum"]), linewidth=0.8, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("noise: 10 mA, full range, from .noise", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    return figure, "noise.png"
+
+
+def model_run(corner):
+    folder = SPEC / "model" / corner
+    for name in ("model_parameters.json", "model_points.json"):
+        if not (folder / name).is_file():
+            raise measure.MeasureError(f"no {name} in {folder}")
+    regulator, _ = model.from_dict(json.loads((folder / "model_parameters.json").read_text()))
+    return regulator, json.loads((folder / "model_points.json").read_text())
+
+
+def loadreg_plot():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
+    for axis, (span, (lightest, heaviest, title)) in zip(axes, SPANS.items()):
+        for number, (corner, vin) in enumerate(CORNERS.items()):
+            regulator, points = model_run(corner)
+            loads = np.geomspace(lightest, heaviest, 60)
+            vout, _ = regulator.regulate(span, vin, loads * 1e-3)
+            colour = f"C{number}"
+            axis.semilogx(loads, 1e3 * (vout - model.NOMINAL), color=colour, linewidth=0.8, label=f"{corner}, {vin} V")
+            chosen = [p for p in points if p["span"] == span and p["vin"] == vin and abs(p["ref"] - model.REFERENCE) < 5e-3]
+            axis.semilogx([1e3 * p["load"] for p in chosen], [1e3 * (p["vout"] - model.NOMINAL) for p in chosen],
+                          "o", color=colour, markersize=3, fillstyle="none")
+        axis.set_xlabel("load (mA)")
+        axis.set_title(f"{title}: model (lines), transistors (circles)", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT - 1.30 V (mV)")
+    axes[1].legend(fontsize=6)
+    return figure, "model_loadreg.png"
+
+
+def linereg_plot():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
+    supplies = np.linspace(1.6, 1.95, 36)
+    for axis, (span, (lightest, heaviest, title)) in zip(axes, SPANS.items()):
+        for number, corner in enumerate(CORNERS):
+            regulator, points = model_run(corner)
+            colour = f"C{number}"
+            for load, style in ((lightest, "-"), (heaviest, "--")):
+                vout, _ = regulator.regulate(span, supplies, load * 1e-3)
+                axis.plot(supplies, 1e3 * (vout - model.NOMINAL), style, color=colour, linewidth=0.8,
+                          label=f"{corner}, {load:g} mA")
+                chosen = [p for p in points if p["span"] == span and abs(p["load"] - load * 1e-3) < 1e-9
+                          and abs(p["ref"] - model.REFERENCE) < 5e-3]
+                axis.plot([p["vin"] for p in chosen], [1e3 * (p["vout"] - model.NOMINAL) for p in chosen],
+                          "o", color=colour, markersize=3, fillstyle="none")
+        axis.set_xlabel("VIN (V)")
+        axis.set_title(f"{title}: model (lines), transistors (circles)", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT - 1.30 V (mV)")
+    axes[1].legend(fontsize=5, ncol=2)
+    return figure, "model_linereg.png"
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for make in (function_plot, step_plot, loop_plot):
+    for make in (function_plot, step_plot, loop_plot, startup_plot, psrr_plot, noise_plot, loadreg_plot, linereg_plot):
         try:
             figure, name = make()
         except measure.MeasureError as error:

@@ -1,0 +1,407 @@
+"""Fits the behavioural model at one corner from block simulations and compares it with the transistors."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from colrail import model, post
+from colrail.measure import MeasureError, read_table
+from colrail.spice import environment, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SUPPLIES = [1.6, 1.65, 1.7, 1.75, 1.8, 1.85, 1.9, 1.95]
+PASS_SUPPLIES = [1.6, 1.8, 1.95]
+MOVED_REFERENCE = 0.92
+LOADS = {"full": [0.1, 0.2, 0.5, 1, 2, 5, 10], "lp": [0.05, 0.1, 0.2, 0.5, 1]}  # mA
+RANGE_PINS = {"full": "Rlp lp 0 1k", "lp": "Rlp vin lp 1k"}
+
+GATE_STEP = 0.025
+SWEEP_MARGIN = 0.05
+GATE_FLOOR = 0.25
+FB_STEPS = [-3e-3, 0.0, 3e-3]
+OPERATING_CURRENT = (20e-6, 15e-3)
+REFERENCE_LOAD = 1e-3
+
+# mismatch: fixed seeds, one ngspice run a sample
+MISMATCH_SAMPLES = 30
+MISMATCH_SEED = 7001
+MISMATCH_FB_STEPS = [-12e-3, -6e-3, 0.0, 6e-3, 12e-3]
+
+# transistor staircase
+LEVEL = 50e-6
+# The first level of each pass follows a VIN or REF step and the step up from the lightest load.
+# The low-power loop settles from it with a tail of 10 to 15 us that still shows 0.3 to 1.2 mV
+# at 50 us, so that level is held longer.
+LEAD = {"full": 50e-6, "lp": 150e-6}
+SETTLED = 10e-6
+START = 20e-6
+
+CONTROL_HEAD = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+BIAS_VECTORS = "v(vin) v(vbn) v(vbp) v(xbbgen.rtop) v(xbbgen.rbot)"
+
+
+def deck(name, **fields):
+    text = (ROOT / "bench" / f"{name}.sp").read_text()
+    text = text.replace(".include ../netlist/colrail.spice", f".include {ROOT / 'netlist' / 'colrail.spice'}")
+    return text.format(**fields) if fields else text
+
+
+def run(folder, includes, name, circuit, control, newton_only=True):
+    title, _, body = circuit.partition("\n")
+    simulate(folder, f"{title}\n{includes}{body}\n{CONTROL_HEAD}{control}.endc\n.end\n", name, newton_only)
+
+
+def check_generator(data, what):
+    """The generator must run at every point of a block sweep."""
+    levels = {
+        "core": data["v(xbbgen.rtop)"] - data["v(xbbgen.rbot)"],
+        "VBN": data["v(vbn)"],
+        "VIN - VBP": data["v(vin)"] - data["v(vbp)"],
+    }
+    for name, values in levels.items():
+        for value in (values.min(), values.max()):
+            fault = post.bias_fault(name, float(value))
+            if fault:
+                raise MeasureError(f"body-bias generator off in the {what}: {fault}")
+
+
+def columns(extra):
+    return ["v(gate)"] + extra + ["v(vin)", "v(vbn)", "v(vbp)", "v(xbbgen.rtop)", "v(xbbgen.rbot)"]
+
+
+# divider
+
+def characterise_divider(folder, includes):
+    control = "dc vout 1.2 1.4 0.05\nwrdata model_divider.txt v(vout) v(fb) i(vout)\n"
+    run(folder, includes, "model_divider", deck("model_divider"), control)
+    data = read_table(folder / "model_divider.txt", ["v(vout)", "v(fb)", "i(vout)"])
+    return model.fit_divider(data["v(vout)"], data["v(fb)"], -data["i(vout)"])
+
+
+# pass device
+
+def characterise_pass(folder, includes):
+    control, names = [], []
+    for supply in PASS_SUPPLIES:
+        name = f"model_pass_{supply:.2f}.txt"
+        control.append(f"alter vin dc = {supply}\n"
+                       f"dc vgate {GATE_FLOOR} {supply - model.GATE_TOP + 1e-6:.4f} {GATE_STEP} "
+                       f"vout {supply - 0.76:.3f} {supply - 0.0099:.4f} 0.025\n"
+                       f"wrdata {name} v(gate) v(vout) i(vdrain) {BIAS_VECTORS}\n")
+        names.append(name)
+    run(folder, includes, "model_pass", deck("model_pass"), "".join(control))
+
+    grids, drains, currents = [], [], []
+    for supply, name in zip(PASS_SUPPLIES, names):
+        data = read_table(folder / name, columns(["v(vout)", "i(vdrain)"]))
+        check_generator(data, f"pass sweep at {supply} V")
+        gate, vout, current = data["v(gate)"], data["v(vout)"], data["i(vdrain)"]
+        gates, vouts = np.unique(np.round(gate, 6)), np.unique(np.round(vout, 6))
+        if len(gates) * len(vouts) != len(gate):
+            raise MeasureError(f"the pass sweep at {supply} V is not a full grid")
+        surface = np.full((len(gates), len(vouts)), np.nan)
+        surface[np.searchsorted(gates, np.round(gate, 6)), np.searchsorted(vouts, np.round(vout, 6))] = current
+        # rising V_SG and V_SD
+        grids.append(list(supply - gates[::-1]))
+        drains.append(list(supply - vouts[::-1]))
+        currents.append(surface[::-1, ::-1].tolist())
+    return model.PassDevice(PASS_SUPPLIES, grids, drains, currents)
+
+
+# error amplifier
+
+def ota_sweep(supply, reference, vout, steps, tag, span, pass_device):
+    """Control lines of one OTA sweep, over the gates that the pass device's operating span needs."""
+    fb_low, fb_high = reference + steps[0], reference + steps[-1]
+    fb_step = steps[1] - steps[0]
+    (low, high), _ = operating_gates(pass_device, supply, vout, 0.0)
+    low = max(GATE_FLOOR, GATE_STEP * np.floor((low - SWEEP_MARGIN) / GATE_STEP))
+    high = min(supply - model.GATE_TOP, GATE_STEP * np.ceil((high + SWEEP_MARGIN) / GATE_STEP))
+    name = f"model_ota_{span}_{tag}.txt"
+    return name, (f"alter vin dc = {supply}\nalter vref dc = {reference}\nalter vout dc = {vout:.5f}\n"
+                  f"dc vgate {low:.4f} {high + 1e-6:.4f} {GATE_STEP} "
+                  f"vfb {fb_low:.5f} {fb_high + 1e-7:.6f} {fb_step:.5f}\n"
+                  f"wrdata {name} v(gate) v(fb) i(vgate) i(vbleed) {BIAS_VECTORS}\n")
+
+
+def read_ota(folder, name, reference, what):
+    data = read_table(folder / name, columns(["v(fb)", "i(vgate)", "i(vbleed)"]))
+    check_generator(data, what)
+    gate, fb, current = data["v(gate)"], data["v(fb)"], data["i(vgate)"]
+    gates, fbs = np.unique(np.round(gate, 6)), np.unique(np.round(fb, 7))
+    if len(gates) * len(fbs) != len(gate):
+        raise MeasureError(f"the OTA sweep {name} is not a full grid")
+    order = np.lexsort((np.round(gate, 6), np.round(fb, 7)))
+    current = current[order].reshape(len(fbs), len(gates))
+    fb_points = fb[order].reshape(len(fbs), len(gates))[:, 0]
+    input_error, slope = model.zero_crossings(fb_points, current, reference)
+    bleeder = -float(np.median(data["i(vbleed)"]))
+    if bleeder <= 0:
+        raise MeasureError(f"the bleeder carries no current in {name}")
+    return gates, input_error, slope, bleeder
+
+
+def characterise_ota(folder, includes, span, pass_device, divider, corner_vin):
+    control, names = [], []
+    for supply in SUPPLIES:
+        name, lines = ota_sweep(supply, model.REFERENCE, model.NOMINAL, FB_STEPS, f"{supply:.2f}", span, pass_device)
+        control.append(lines)
+        names.append(name)
+    moved_vout = model.NOMINAL * MOVED_REFERENCE / model.REFERENCE
+    moved_name, lines = ota_sweep(corner_vin, MOVED_REFERENCE, moved_vout, FB_STEPS, "moved", span, pass_device)
+    control.append(lines)
+    run(folder, includes, f"model_ota_{span}", deck("model_ota", range=RANGE_PINS[span]), "".join(control))
+
+    terms = {key: [] for key in ("offset", "gain", "curvature", "gate_ref", "transconductance", "bleeder")}
+    residuals = []
+    for supply, name in zip(SUPPLIES, names):
+        gates, input_error, slope, bleeder = read_ota(folder, name, model.REFERENCE, f"{span} OTA sweep at {supply} V")
+        window, gate_ref = operating_gates(pass_device, supply, model.NOMINAL, divider.current(model.NOMINAL) + bleeder)
+        offset, gain, curvature, residual = model.fit_ota_terms(gates, input_error, window, gate_ref)
+        for key, value in zip(terms, (offset, gain, curvature, gate_ref, float(np.median(slope)), bleeder)):
+            terms[key].append(value)
+        residuals.append(residual)
+
+    # common mode: offset at the moved reference against the same fit at the corner's VIN
+    gates, input_error, _, bleeder = read_ota(folder, moved_name, MOVED_REFERENCE, f"{span} OTA sweep at REF {MOVED_REFERENCE} V")
+    window, gate_ref = operating_gates(pass_device, corner_vin, moved_vout, divider.current(moved_vout) + bleeder)
+    moved_offset, *_ = model.fit_ota_terms(gates, input_error, window, gate_ref)
+    ota = model.Ota(SUPPLIES, terms["offset"], terms["gain"], terms["curvature"], terms["gate_ref"],
+                    terms["transconductance"], 0.0, GATE_FLOOR)
+    plain = ota.input_error(np.array(gate_ref), corner_vin)
+    ota.common_mode = float((moved_offset - plain) / (MOVED_REFERENCE - model.REFERENCE))
+    return ota, terms["bleeder"], max(residuals)
+
+
+def operating_gates(pass_device, supply, vout, standing):
+    """Gate span over which the pass device carries 20 uA to 15 mA, and the gate at 1 mA of load
+    over the standing current of the divider and the bleeder."""
+    gates = np.arange(GATE_FLOOR, supply - model.GATE_TOP, 0.001)
+    current = pass_device.drain_current(supply - gates, supply - vout, supply)
+    conducting = current > 1e-6
+    if np.any(np.diff(current[conducting]) >= 0):
+        raise MeasureError(f"the pass device's current does not fall with its gate at {supply} V")
+    gates, rising = gates[conducting][::-1], current[conducting][::-1]
+    low, high = np.interp(OPERATING_CURRENT[::-1], rising, gates)
+    gate_ref = float(np.interp(REFERENCE_LOAD + standing, rising, gates))
+    return (float(low), float(high)), gate_ref
+
+
+# mismatch
+
+def mismatch_header(header, seed):
+    text = Path(header).read_text()
+    if ".param MC_MM_SWITCH=0" not in text or not re.search(r"^\.option seed=\d+", text, re.MULTILINE):
+        raise MeasureError("the corner header has no mismatch switch or seed to set")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    return re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
+
+
+def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
+    """Input offset of each range's OTA at its 1 mA gate, and the divider's ratio, over fixed seeds."""
+    blocks = {span: deck("model_ota", range=RANGE_PINS[span]).partition("\n")[2] for span in regulator.ota}
+    circuit = ["* Colrail model: mismatch of the OTA and the divider (run by colrail.model_bench)"]
+    for span, text in blocks.items():
+        circuit.append(rename(text, span))
+    circuit.append(deck("model_divider").partition("\n")[2])
+
+    control = [f"alter vin_{span} dc = {corner_vin}\n" for span in blocks]
+    for span, ota in regulator.ota.items():
+        gate = float(np.interp(corner_vin, ota.supplies, ota.gate_ref))
+        control.append(f"alter vgate_{span} dc = {gate:.5f}\n")
+    control.append("op\nwrdata model_mismatch_divider.txt v(vout) v(fb)\n")
+    for span in blocks:
+        low, high = model.REFERENCE + MISMATCH_FB_STEPS[0], model.REFERENCE + MISMATCH_FB_STEPS[-1]
+        step = MISMATCH_FB_STEPS[1] - MISMATCH_FB_STEPS[0]
+        control.append(f"dc vfb_{span} {low:.4f} {high + 1e-7:.6f} {step:.4f}\n"
+                       f"wrdata model_mismatch_{span}.txt v(fb_{span}) i(vgate_{span})\n")
+
+    offsets = {span: [] for span in blocks}
+    ratios = []
+    for sample in range(MISMATCH_SAMPLES):
+        seeded = folder / "model_mismatch_header.spice"
+        seeded.write_text(mismatch_header(header, MISMATCH_SEED + sample))
+        includes = f".include {seeded}\n.include {netlist}\n"
+        run(folder, includes, "model_mismatch", "\n".join(circuit), "".join(control))
+        divider = read_table(folder / "model_mismatch_divider.txt", ["v(vout)", "v(fb)"])
+        ratios.append(float(divider["v(fb)"][0] / divider["v(vout)"][0]))
+        for span in blocks:
+            data = read_table(folder / f"model_mismatch_{span}.txt", [f"v(fb_{span})", f"i(vgate_{span})"])
+            crossing, _ = model.zero_crossings(data[f"v(fb_{span})"], data[f"i(vgate_{span})"][:, None], model.REFERENCE)
+            offsets[span].append(float(crossing[0]))
+
+    nominal = regulator.divider.ratio
+    result = {"ratio_sigma": float(np.std(np.array(ratios) / nominal - 1, ddof=1)),
+              "ratio_mean_shift": float(np.mean(ratios) / nominal - 1), "samples": MISMATCH_SAMPLES,
+              "seeds": [MISMATCH_SEED, MISMATCH_SEED + MISMATCH_SAMPLES - 1]}
+    for span, values in offsets.items():
+        ota = regulator.ota[span]
+        gate = np.interp(corner_vin, ota.supplies, ota.gate_ref)
+        result[f"offset_sigma_{span}"] = float(np.std(values, ddof=1))
+        result[f"offset_mean_shift_{span}"] = float(np.mean(values) - ota.input_error(gate, corner_vin))
+    return result
+
+
+def rename(text, span):
+    """One copy of the OTA block with its own sources and nets, so both ranges share a run."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.startswith("."):
+            lines.append(line)
+            continue
+        tokens = line.split()
+        if tokens[0][0].lower() == "x":
+            plain = [i for i, token in enumerate(tokens) if "=" not in token]
+            last = plain[-1]
+        else:
+            last = 3
+        nodes = [token if token == "0" else f"{token}_{span}" for token in tokens[1:last]]
+        lines.append(" ".join([f"{tokens[0]}_{span}"] + nodes + tokens[last:]))
+    return "\n".join(lines)
+
+
+# transistors
+
+def segments(corner_vin):
+    """(VIN, REF) of each pass through the loads: the corner first, then both ends, then REF moved."""
+    supplies = [corner_vin] + [end for end in (1.6, 1.95) if abs(end - corner_vin) > 1e-6]
+    return [(supply, model.REFERENCE) for supply in supplies] + [(corner_vin, MOVED_REFERENCE)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value:.6g}" for time, value in points) + ")"
+
+
+def levels(span, corner_vin):
+    """(VIN, REF, load in mA, start, end) of every level, in time order."""
+    time, result = START, []
+    for vin, ref in segments(corner_vin):
+        for number, load in enumerate(LOADS[span][::-1]):
+            length = LEVEL + (LEAD[span] if number == 0 else 0.0)
+            result.append((vin, ref, load, time, time + length))
+            time += length
+    return result
+
+
+def staircase(span, corner_vin):
+    supply, reference, pattern = [(0, corner_vin)], [(0, model.REFERENCE)], [(0, 0.0), (START - 1e-6, 0.0)]
+    for vin, ref, load, start, end in levels(span, corner_vin):
+        if (vin, ref) != (supply[-1][1], reference[-1][1]) or start == START:
+            supply += [(start - 1e-6, supply[-1][1]), (start, vin)]
+            reference += [(start - 1e-6, reference[-1][1]), (start, ref)]
+        pattern += [(start, load), (end - 1e-6, load)]
+    return (f"Vin vin 0 {pwl(supply)}", f"Vref vref_source 0 {pwl(reference)}",
+            f"Vpattern pattern 0 {pwl(pattern)}", end)
+
+
+def transistor_curves(folder, includes, span, corner_vin):
+    supply, reference, pattern, end = staircase(span, corner_vin)
+    circuit = deck("model_loadreg", supply=supply, reference=reference, range=RANGE_PINS[span], pattern=pattern)
+    name = f"model_loadreg_{span}"
+    control = ("save vin vout vref xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot\n"
+               f"tran 100n {end * 1e6:.6g}u 0 1u\n"
+               f"wrdata {name}.txt v(vout) v(vref) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)\n")
+    run(folder, includes, name, circuit, control, newton_only=False)
+
+    data = read_table(folder / f"{name}.txt", ["time", "v(vout)", "v(vref)"] + post.BIAS_COLUMNS)
+    t = data["time"]
+    points = []
+    for vin, ref, load, start, end in levels(span, corner_vin):
+        window = (end - 1e-6 - SETTLED, end - 1e-6)
+        level_vin = post.mean(t, data["v(vin)"], *window)
+        if abs(level_vin - vin) > 1e-3:
+            raise MeasureError(f"VIN is {level_vin:.3f} V where the staircase expects {vin:.2f} V")
+        inside = np.flatnonzero((t >= window[0]) & (t <= window[1]))
+        post.check_bias(data, lambda i: f"{1e6 * t[i]:.4g} us", inside)
+        points.append({"vin": vin, "ref": post.mean(t, data["v(vref)"], *window), "load": load * 1e-3,
+                       "vout": post.mean(t, data["v(vout)"], *window), "span": span})
+    return points
+
+
+# figures
+
+def compare(regulator, points, corner_vin):
+    vin = np.array([p["vin"] for p in points])
+    ref = np.array([p["ref"] for p in points])
+    load = np.array([p["load"] for p in points])
+    transistors = np.array([p["vout"] for p in points])
+    predicted = np.empty(len(points))
+    for span in regulator.ota:
+        chosen = np.array([p["span"] == span for p in points])
+        predicted[chosen], _ = regulator.regulate(span, vin[chosen], load[chosen], ref[chosen])
+    for point, value in zip(points, predicted):
+        point["model"] = float(value)
+    error = 1e3 * (predicted - transistors)
+
+    moved = np.abs(ref - model.REFERENCE) > 5e-3
+    at_corner = (np.abs(vin - corner_vin) < 1e-6) & ~moved
+    at_ends = ((np.abs(vin - 1.6) < 1e-6) | (np.abs(vin - 1.95) < 1e-6)) & ~moved
+
+    # shape: each curve against its own 1 mA point
+    shape = np.zeros(len(points))
+    curves = {(p["span"], p["vin"], round(p["ref"], 2)) for p in points}
+    for span, supply, reference in curves:
+        members = np.array([(p["span"], p["vin"], round(p["ref"], 2)) == (span, supply, reference) for p in points])
+        anchor = members & (np.abs(load - 1e-3) < 1e-9)
+        if anchor.sum() != 1:
+            raise MeasureError(f"the {span} curve at {supply} V has no single 1 mA point")
+        shape[members] = error[members] - error[anchor][0]
+
+    return {
+        "loadreg_err_mv": float(np.max(np.abs(error[at_corner]))),
+        "vin_err_mv": float(np.max(np.abs(error[at_ends]))),
+        "vref_err_mv": float(np.max(np.abs(error[moved]))),
+        "shape_err_mv": float(np.max(np.abs(shape))),
+    }
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        corner_vin = float(environment("SIGNOFF_VDD"))
+        includes = f".include {header}\n.include {netlist}\n"
+
+        divider = characterise_divider(folder, includes)
+        pass_device = characterise_pass(folder, includes)
+        otas, bleeders, residuals = {}, {}, {}
+        for span in LOADS:
+            otas[span], bleeders[span], residuals[span] = characterise_ota(folder, includes, span, pass_device, divider, corner_vin)
+            otas[span].bleeder = bleeders[span]
+        regulator = model.Regulator(divider, otas, pass_device)
+
+        points = []
+        for span in LOADS:
+            points += transistor_curves(folder, includes, span, corner_vin)
+        figures = compare(regulator, points, corner_vin)
+
+        mismatch = characterise_mismatch(folder, netlist, header, regulator, corner_vin)
+
+        nominal, _ = regulator.regulate("full", corner_vin, REFERENCE_LOAD)
+        figures["vout_model_v"] = float(nominal)
+        for span, ota in otas.items():
+            gate = np.interp(corner_vin, ota.supplies, ota.gate_ref)
+            figures[f"offset_{span}_mv"] = 1e3 * float(ota.input_error(gate, corner_vin))
+            figures[f"gain_{span}_db"] = 20 * float(np.log10(np.interp(corner_vin, ota.supplies, ota.gain)))
+            figures[f"offset_sigma_{span}_mv"] = 1e3 * mismatch[f"offset_sigma_{span}"]
+            figures[f"ota_fit_residual_{span}_uv"] = 1e6 * residuals[span]
+        figures["ratio_sigma_pct"] = 100 * mismatch["ratio_sigma"]
+
+        (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(regulator, mismatch), indent=1))
+        (folder / "model_points.json").write_text(json.dumps(points, indent=1))
+        for name, value in figures.items():
+            post.report(name, value)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+import numpy as np
+import pytest
+
+from colrail import model
+from colrail.measure import MeasureError
+from colrail.yields import bands
+
+# square-law pass device with a triode region: I = K (2 Vov VSD - VSD^2), saturating at VSD = Vov
+K, VT = 0.1, 0.4
+
+
+def square_law(vsg, vsd):
+    overdrive = np.maximum(vsg - VT, 0.0)
+    vsd = np.minimum(vsd, overdrive)
+    return K * (2 * overdrive * vsd - vsd ** 2)
+
+
+def pass_table(supplies):
+    vsg = np.linspace(0.1, 1.9, 181)
+    vsd = np.linspace(0.005, 0.8, 160)
+    surface = square_law(vsg[:, None], vsd[None, :]) + 1e-9
+    return model.PassDevice(list(supplies), [list(vsg)] * len(supplies), [list(vsd)] * len(supplies),
+                            [surface.tolist()] * len(supplies))
+
+
+def ota(gain, offset=0.0, curvature=0.0, gate_ref=1.0, floor=0.25):
+    supplies = [1.6, 1.95]
+    return model.Ota(supplies, [offset] * 2, [gain] * 2, [curvature] * 2, [gate_ref] * 2, [1e-4] * 2,
+                     0.0, floor, [0.0, 0.0])
+
+
+def regulator(gain=400.0, offset=0.0, curvature=0.0):
+    return model.Regulator(model.Divider(9 / 13, 1e15), {"full": ota(gain, offset, curvature)}, pass_table([1.6, 1.95]))
+
+
+def expected_vout(vin, load, gain, ratio=9 / 13, ref=0.9, gate_ref=1.0):
+    # saturated pass device: the gate follows from the load, VOUT from the OTA's input error
+    gate = vin - VT - np.sqrt(load / K)
+    return (ref + (gate - gate_ref) / gain) / ratio
+
+
+# divider
+
+def test_divider_fit_recovers_ratio_and_resistance():
+    vout = np.array([1.2, 1.3, 1.4])
+    divider = model.fit_divider(vout, 0.7 * vout, vout / 5e5)
+    assert divider.ratio == pytest.approx(0.7)
+    assert divider.resistance == pytest.approx(5e5)
+
+
+@pytest.mark.parametrize("vout, fb, current", [([1.3], [0.9], [2e-6]), ([1.2, np.nan], [0.8, 0.9], [2e-6, 2e-6]),
+                                               ([1.2, 1.3], [1.3, 1.4], [2e-6, 2e-6])])
+def test_divider_fit_rejects_bad_sweeps(vout, fb, current):
+    with pytest.raises(MeasureError):
+        model.fit_divider(vout, fb, current)
+
+
+# OTA
+
+def test_zero_crossing_of_a_straight_current():
+    fb = np.array([0.897, 0.9, 0.903])
+    gm, crossing = 2.4e-4, np.array([-1e-3, 2e-3])
+    current = gm * ((fb[:, None] - 0.9) - crossing[None, :])
+    found, slope = model.zero_crossings(fb, current, 0.9)
+    assert found == pytest.approx(crossing, abs=1e-9)
+    assert slope == pytest.approx([gm, gm])
+
+
+def test_zero_crossing_rejects_a_falling_current():
+    fb = np.array([0.897, 0.9, 0.903])
+    with pytest.raises(MeasureError):
+        model.zero_crossings(fb, -(fb[:, None] - 0.9), 0.9)
+
+
+def test_ota_fit_recovers_offset_gain_and_curvature():
+    gate = np.linspace(0.5, 1.5, 41)
+    error = -4e-4 + (gate - 1.0) / 350 + 7e-4 * (gate - 1.0) ** 2
+    offset, gain, curvature, residual = model.fit_ota_terms(gate, error, (0.7, 1.3), 1.0)
+    assert (offset, gain, curvature) == pytest.approx((-4e-4, 350, 7e-4), rel=1e-6)
+    assert residual < 1e-12
+
+
+def test_ota_fit_needs_points_in_its_window():
+    gate = np.linspace(0.5, 1.5, 41)
+    with pytest.raises(MeasureError):
+        model.fit_ota_terms(gate, gate / 400, (1.6, 1.9), 1.7)
+
+
+# pass device
+
+def test_pass_surface_interpolates_between_supplies():
+    vsg, vsd = np.linspace(0.1, 1.9, 181), np.linspace(0.005, 0.8, 160)
+    low, high = square_law(vsg[:, None], vsd[None, :]) + 1e-9, 2 * square_law(vsg[:, None], vsd[None, :]) + 1e-9
+    device = model.PassDevice([1.6, 1.8], [list(vsg)] * 2, [list(vsd)] * 2, [low.tolist(), high.tolist()])
+    at_ends = device.drain_current([1.0, 1.0], [0.3, 0.3], [1.6, 1.8])
+    assert at_ends == pytest.approx([square_law(1.0, 0.3), 2 * square_law(1.0, 0.3)], rel=1e-4)
+    assert device.drain_current(1.0, 0.3, 1.7) == pytest.approx(1.5 * square_law(1.0, 0.3), rel=1e-3)
+
+
+def test_pass_table_must_match_its_grid():
+    with pytest.raises(MeasureError):
+        model.PassDevice([1.6, 1.8], [[0.1, 0.2, 0.3, 0.4]] * 2, [[0.1, 0.2, 0.3, 0.4]] * 2, [[[1e-3] * 3] * 4] * 2)
+
+
+# closed loop
+
+def test_load_regulation_follows_the_ota_gain():
+    vin, loads = 1.8, np.array([1e-3, 1e-2])
+    vout, _ = regulator(gain=400.0).regulate("full", vin, loads)
+    assert vout == pytest.approx(expected_vout(vin, loads, 400.0), abs=2e-6)
+    # the light load sits higher, by the gate swing over gain and ratio
+    assert vout[0] - vout[1] == pytest.approx((np.sqrt(1e-2 / K) - np.sqrt(1e-3 / K)) / 400 * 13 / 9, rel=1e-3)
+
+
+def test_infinite_gain_gives_a_flat_curve():
+    vout, _ = regulator(gain=1e12).regulate("full", 1.8, np.array([1e-4, 1e-3, 1e-2]))
+    assert np.ptp(vout) < 1e-6
+    assert vout[0] == pytest.approx(0.9 * 13 / 9, abs=1e-6)
+
+
+def test_offset_and_ratio_error_move_vout():
+    plain, _ = regulator().regulate("full", 1.8, 1e-3)
+    shifted, _ = regulator().regulate("full", 1.8, 1e-3, offset=2e-3)
+    scaled, _ = regulator().regulate("full", 1.8, 1e-3, ratio_error=0.01)
+    assert shifted - plain == pytest.approx(2e-3 * 13 / 9, rel=1e-4)
+    assert scaled / plain == pytest.approx(1 / 1.01, rel=1e-5)
+
+
+def test_dropout_comes_from_the_pass_device_at_the_floor():
+    vin, load = 1.35, 1e-2
+    vout, gate = regulator().regulate("full", vin, load)
+    overdrive = vin - 0.25 - VT
+    drop = overdrive - np.sqrt(overdrive ** 2 - load / K)
+    assert gate == pytest.approx(0.25)
+    assert vout == pytest.approx(vin - drop, abs=1e-5)
+
+
+def test_parameters_survive_a_round_trip():
+    plain = regulator()
+    rebuilt, mismatch = model.from_dict(model.to_dict(plain, {"ratio_sigma": 1e-3}))
+    assert mismatch == {"ratio_sigma": 1e-3}
+    assert rebuilt.regulate("full", 1.8, 1e-3)[0] == pytest.approx(plain.regulate("full", 1.8, 1e-3)[0], abs=1e-9)
+
+
+def test_incomplete_parameters_fail():
+    data = model.to_dict(regulator(), {})
+    del data["divider"]
+    with pytest.raises(MeasureError):
+        model.from_dict(data)
+
+
+# yield bands
+
+def test_bands_bracket_a_known_sample():
+    values = np.array([1.0, 2.0, 3.0, 4.0, 5.0] * 6)
+    (mean_low, mean_high), (sigma_low, sigma_high) = bands(values)
+    sigma = values.std(ddof=1)
+    assert (mean_low + mean_high) / 2 == pytest.approx(3.0)
+    assert mean_high - 3.0 == pytest.approx(2.045 * sigma / np.sqrt(30), rel=1e-3)
+    assert sigma_low < sigma < sigma_high
+    assert sigma_high / sigma == pytest.approx(1.344, rel=2e-3)
