@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main setup test unit signoff layout crossings crossings-schematic gmid clean
+.PHONY: main setup test unit signoff layout crossings crossings-schematic gmid yield plots clean
 
 # function bench at the typical corner: VOUT through enable, load steps and range changes
 main: setup
@@ -32,6 +32,14 @@ crossings: layout
 
 crossings-schematic: setup
 	$(PYTHON) -m colrail.crossings --schematic
+
+# outside CI, after a signoff run of colrail.toml: the model's yield table in doc/yield.md
+yield: setup
+	$(PYTHON) -m colrail.yields
+
+# datasheet plots in doc/img, from the vectors of the last signoff run of colrail.toml
+plots: setup
+	$(PYTHON) -m colrail.plots
 
 gmid: setup
 	$(PYTHON) -m colrail.gmid

@@ -23,13 +23,14 @@ GATE_STEP = 0.025
 SWEEP_MARGIN = 0.05
 GATE_FLOOR = 0.25
 FB_STEPS = [-3e-3, 0.0, 3e-3]
-OPERATING_CURRENT = (20e-6, 15e-3)
+# pass-device currents over which each range's OTA terms are fitted
+OPERATING_CURRENT = {"full": (20e-6, 15e-3), "lp": (20e-6, 2e-3)}
 REFERENCE_LOAD = 1e-3
 
 # mismatch: fixed seeds, one ngspice run a sample
 MISMATCH_SAMPLES = 30
 MISMATCH_SEED = 7001
-MISMATCH_FB_STEPS = [-12e-3, -6e-3, 0.0, 6e-3, 12e-3]
+MISMATCH_FB_STEPS = [-10e-3, 0.0, 10e-3]
 
 # transistor staircase
 LEVEL = 50e-6
@@ -115,16 +116,19 @@ def characterise_pass(folder, includes):
 # error amplifier
 
 def ota_sweep(supply, reference, vout, steps, tag, span, pass_device):
-    """Control lines of one OTA sweep, over the gates that the pass device's operating span needs."""
+    """Control lines of one OTA sweep, over the gates that the pass device's operating span needs.
+
+    FB is the inner sweep: each return of the gate from the top of its span to the bottom needed
+    gmin stepping in the low-power range, where the OTA's nodes are slow to follow."""
     fb_low, fb_high = reference + steps[0], reference + steps[-1]
     fb_step = steps[1] - steps[0]
-    (low, high), _ = operating_gates(pass_device, supply, vout, 0.0)
+    (low, high), _ = operating_gates(pass_device, supply, vout, 0.0, span)
     low = max(GATE_FLOOR, GATE_STEP * np.floor((low - SWEEP_MARGIN) / GATE_STEP))
     high = min(supply - model.GATE_TOP, GATE_STEP * np.ceil((high + SWEEP_MARGIN) / GATE_STEP))
     name = f"model_ota_{span}_{tag}.txt"
     return name, (f"alter vin dc = {supply}\nalter vref dc = {reference}\nalter vout dc = {vout:.5f}\n"
-                  f"dc vgate {low:.4f} {high + 1e-6:.4f} {GATE_STEP} "
-                  f"vfb {fb_low:.5f} {fb_high + 1e-7:.6f} {fb_step:.5f}\n"
+                  f"dc vfb {fb_low:.5f} {fb_high + 1e-7:.6f} {fb_step:.5f} "
+                  f"vgate {low:.4f} {high + 1e-6:.4f} {GATE_STEP}\n"
                   f"wrdata {name} v(gate) v(fb) i(vgate) i(vbleed) {BIAS_VECTORS}\n")
 
 
@@ -160,7 +164,7 @@ def characterise_ota(folder, includes, span, pass_device, divider, corner_vin):
     residuals = []
     for supply, name in zip(SUPPLIES, names):
         gates, input_error, slope, bleeder = read_ota(folder, name, model.REFERENCE, f"{span} OTA sweep at {supply} V")
-        window, gate_ref = operating_gates(pass_device, supply, model.NOMINAL, divider.current(model.NOMINAL) + bleeder)
+        window, gate_ref = operating_gates(pass_device, supply, model.NOMINAL, divider.current(model.NOMINAL) + bleeder, span)
         offset, gain, curvature, residual = model.fit_ota_terms(gates, input_error, window, gate_ref)
         for key, value in zip(terms, (offset, gain, curvature, gate_ref, float(np.median(slope)), bleeder)):
             terms[key].append(value)
@@ -168,7 +172,7 @@ def characterise_ota(folder, includes, span, pass_device, divider, corner_vin):
 
     # common mode: offset at the moved reference against the same fit at the corner's VIN
     gates, input_error, _, bleeder = read_ota(folder, moved_name, MOVED_REFERENCE, f"{span} OTA sweep at REF {MOVED_REFERENCE} V")
-    window, gate_ref = operating_gates(pass_device, corner_vin, moved_vout, divider.current(moved_vout) + bleeder)
+    window, gate_ref = operating_gates(pass_device, corner_vin, moved_vout, divider.current(moved_vout) + bleeder, span)
     moved_offset, *_ = model.fit_ota_terms(gates, input_error, window, gate_ref)
     ota = model.Ota(SUPPLIES, terms["offset"], terms["gain"], terms["curvature"], terms["gate_ref"],
                     terms["transconductance"], 0.0, GATE_FLOOR)
@@ -177,16 +181,16 @@ def characterise_ota(folder, includes, span, pass_device, divider, corner_vin):
     return ota, terms["bleeder"], max(residuals)
 
 
-def operating_gates(pass_device, supply, vout, standing):
-    """Gate span over which the pass device carries 20 uA to 15 mA, and the gate at 1 mA of load
-    over the standing current of the divider and the bleeder."""
+def operating_gates(pass_device, supply, vout, standing, span):
+    """Gate span over which the pass device carries the range's operating currents, and the gate
+    at 1 mA of load over the standing current of the divider and the bleeder."""
     gates = np.arange(GATE_FLOOR, supply - model.GATE_TOP, 0.001)
     current = pass_device.drain_current(supply - gates, supply - vout, supply)
     conducting = current > 1e-6
     if np.any(np.diff(current[conducting]) >= 0):
         raise MeasureError(f"the pass device's current does not fall with its gate at {supply} V")
     gates, rising = gates[conducting][::-1], current[conducting][::-1]
-    low, high = np.interp(OPERATING_CURRENT[::-1], rising, gates)
+    low, high = np.interp(OPERATING_CURRENT[span][::-1], rising, gates)
     gate_ref = float(np.interp(REFERENCE_LOAD + standing, rising, gates))
     return (float(low), float(high)), gate_ref
 

@@ -161,7 +161,8 @@ def linereg_plot():
         axis.set_title(f"{title}: model (lines), transistors (circles)", fontsize=8)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("VOUT - 1.30 V (mV)")
-    axes[1].legend(fontsize=5, ncol=2)
+    for axis in axes:
+        axis.legend(fontsize=5, ncol=2)
     return figure, "model_linereg.png"
 
 

@@ -35,7 +35,10 @@ def worst(row, numbers):
 def table(rows, values):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
-        bound = f"min {row['min']:g}" if "min" in row else f"max {row['max']:g}"
+        if "min" in row and "max" in row:
+            bound = f"{row['min']:g} to {row['max']:g}"
+        else:
+            bound = f"min {row['min']:g}" if "min" in row else f"max {row['max']:g}"
         cells, missed, measured = [], False, False
         for corner in CORNERS:
             numbers = values.get(row["name"], {}).get(corner)

@@ -5,6 +5,7 @@ import hashlib
 import json
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,20 +22,21 @@ ROWS = {"full": "accuracy_full_mismatch", "lp": "accuracy_lp_mismatch"}
 LIMIT = 2.5   # %
 
 SAMPLES = 100_000
-SEED = 2025
+SEED = 2025         # the stream of corner c and range r is seeded SEED + 2 c + r
 CHUNK = 5_000
+STEPS = 26          # bisection steps, 20 nV on the gate
 
 
-def sample_errors(regulator, mismatch, span, rng):
+def sample_errors(regulator, mismatch, span, rng, samples=SAMPLES):
     """Worst |VOUT - 1.30 V| over each range's accuracy grid, in %, for every drawn sample."""
     vin, load = np.meshgrid(SUPPLIES, np.array(LOADS[span]) * 1e-3, indexing="ij")
     vin, load = vin.ravel(), load.ravel()
     errors = []
-    for start in range(0, SAMPLES, CHUNK):
-        count = min(CHUNK, SAMPLES - start)
+    for start in range(0, samples, CHUNK):
+        count = min(CHUNK, samples - start)
         offset = rng.normal(0.0, mismatch[f"offset_sigma_{span}"], count)[:, None]
         ratio_error = rng.normal(0.0, mismatch["ratio_sigma"], count)[:, None]
-        vout, _ = regulator.regulate(span, vin[None, :], load[None, :], offset=offset, ratio_error=ratio_error)
+        vout, _ = regulator.regulate(span, vin[None, :], load[None, :], offset=offset, ratio_error=ratio_error, steps=STEPS)
         errors.append(np.max(np.abs(vout - model.NOMINAL), axis=1) / model.NOMINAL * 100)
     return np.concatenate(errors)
 
@@ -75,34 +77,42 @@ def source_commit():
     return commit + (" with uncommitted changes" if dirty else "")
 
 
+def corner_errors(job):
+    corner, span, seed = job
+    path = RUN / "spec" / "model" / corner / "model_parameters.json"
+    if not path.is_file():
+        raise MeasureError(f"no model parameters at {path}")
+    regulator, mismatch = model.from_dict(json.loads(path.read_text()))
+    return sample_errors(regulator, mismatch, span, np.random.default_rng(seed))
+
+
 def main():
     try:
         commit = source_commit()
         measured = transistor_run(RUN / "spec" / "values.csv")
-        rng = np.random.default_rng(SEED)
+        jobs = [(corner, span, SEED + 2 * number + index)
+                for number, corner in enumerate(CORNERS) for index, span in enumerate(ROWS)]
+        with ProcessPoolExecutor(max_workers=4) as pool:
+            results = list(pool.map(corner_errors, jobs))
+
         lines, notes = [], []
-        for corner in CORNERS:
-            path = RUN / "spec" / "model" / corner / "model_parameters.json"
-            if not path.is_file():
-                raise MeasureError(f"no model parameters at {path}")
-            regulator, mismatch = model.from_dict(json.loads(path.read_text()))
-            for span, row in ROWS.items():
-                errors = sample_errors(regulator, mismatch, span, rng)
-                transistors = measured.get((row, corner))
-                if not transistors or len(transistors) < 10:
-                    raise MeasureError(f"the signoff run holds no mismatch samples of {row} at {corner}")
-                (mean_low, mean_high), (sigma_low, sigma_high) = bands(transistors)
-                mean, sigma = errors.mean(), errors.std(ddof=1)
-                yield_pct = 100 * np.mean(errors <= LIMIT)
-                lines.append(f"| {corner} | {span} | {mean:.3f} | {sigma:.3f} | {np.percentile(errors, 99.9):.3f} | "
-                             f"{yield_pct:.3f} | {np.mean(transistors):.3f} ({mean_low:.3f} to {mean_high:.3f}) | "
-                             f"{np.std(transistors, ddof=1):.3f} ({sigma_low:.3f} to {sigma_high:.3f}) | "
-                             f"{max(transistors):.3f} |")
-                for name, value, low, high in (("mean", mean, mean_low, mean_high), ("sigma", sigma, sigma_low, sigma_high)):
-                    if not low <= value <= high:
-                        gap = value - high if value > high else value - low
-                        notes.append(f"At {corner}, {span} range, the model's {name} of {value:.3f} % lies outside "
-                                     f"the transistors' band of {low:.3f} to {high:.3f} % by {gap:+.3f} %.")
+        for (corner, span, _), errors in zip(jobs, results):
+            row = ROWS[span]
+            transistors = measured.get((row, corner))
+            if not transistors or len(transistors) < 10:
+                raise MeasureError(f"the signoff run holds no mismatch samples of {row} at {corner}")
+            (mean_low, mean_high), (sigma_low, sigma_high) = bands(transistors)
+            mean, sigma = errors.mean(), errors.std(ddof=1)
+            failures = int(np.sum(errors > LIMIT))
+            lines.append(f"| {corner} | {span} | {mean:.3f} | {sigma:.3f} | {np.percentile(errors, 99.9):.3f} | "
+                         f"{100 * (1 - failures / len(errors)):.3f} ({failures} of {len(errors):,} over) | {np.mean(transistors):.3f} ({mean_low:.3f} to {mean_high:.3f}) | "
+                         f"{np.std(transistors, ddof=1):.3f} ({sigma_low:.3f} to {sigma_high:.3f}) | "
+                         f"{max(transistors):.3f} |")
+            for name, value, low, high in (("mean", mean, mean_low, mean_high), ("sigma", sigma, sigma_low, sigma_high)):
+                if not low <= value <= high:
+                    gap = value - high if value > high else value - low
+                    notes.append(f"At {corner}, {span} range, the model's {name} of {value:.3f} % lies outside "
+                                 f"the transistors' band of {low:.3f} to {high:.3f} % by {gap:+.3f} %.")
         write(commit, lines, notes)
     except MeasureError as error:
         print(f"yield: {error}", file=sys.stderr)
@@ -121,7 +131,7 @@ def write(commit, lines, notes):
         "with the drawn core extracted. At each corner the model's blocks were fitted from that run's block "
         "simulations, and its mismatch terms (the OTA's input offset in each range and the divider's ratio) from "
         f"its fixed-seed runs of those blocks alone. The model then drew {SAMPLES:,} samples of those terms "
-        f"(seed {SEED}, one stream through the table in order) and solved VOUT on each range's accuracy grid "
+        f"(seeds {SEED} to {SEED + 2 * len(CORNERS) - 1}, one stream for each row of the table) and solved VOUT on each range's accuracy grid "
         "(VIN 1.6 to 1.95 V in 50 mV steps, at every load level of the accuracy bench). Each sample's figure "
         "is its worst error from 1.30 V, as in the accuracy benches.",
         "",

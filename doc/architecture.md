@@ -124,4 +124,20 @@ signoff/colrail.toml (kind models) includes the locked limits, lists the six lea
 | ss_hot_rc_low | ss | 1.6 V | 85 C | low |
 | ff_hot_rc_high | ff | 1.95 V | 85 C | high |
 
-Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail pm_full), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). A divider unit dropped from the bottom string gives 1.35 V, 3.8 % high, and must fail accuracy_full; once the behavioural model exists it must also move the model's predicted output error.
+Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail pm_full), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). A divider unit dropped from the bottom string gives 1.35 V, 3.8 % high, and must fail accuracy_full on the transistors and vout_model_v in the model, which fits its divider from the patched netlist. The model's own guard gives its OTA infinite gain, which flattens the load-regulation curve and must fail model_shape.
+
+## Behavioural model
+
+colrail/model.py holds one equation per block, and VOUT is the point where the four agree. It is no fit of the regulator's curve.
+
+| Block | Equation | Fitted from |
+|---|---|---|
+| divider | FB = k (1 + dk) VOUT, with VOUT / R drawn from VOUT | model_divider.sp, VOUT swept 1.2 to 1.4 V |
+| OTA | FB - REF = Vos + c (REF - 0.9 V) + (VG - VG1) / A + a (VG - VG1)^2 + dVos, at zero output current | model_ota.sp, for each range at every VIN step of the accuracy benches: the gate held by a source, FB stepped 3 mV each way of REF, and the crossing of the gate current read at every gate (25 mV steps) |
+| pass device | ID (VSG, VSD), a bicubic surface of asinh (ID / 1 uA) for each of 1.6, 1.8 and 1.95 V, linear in VIN between them | model_pass.sp, gate and drain swept with the generator and wells running |
+| bleeder | a current for each range and VIN | read in the OTA run, where the range switch sinks it from VOUT |
+
+VG1 is the gate that carries 1 mA of load at that VIN, and the OTA's terms are fitted over the gates that carry 20 uA to 15 mA (full range) or 20 uA to 2 mA (low-power range). The loop is solved by bisection on the gate. When the pass device cannot carry the load even with the gate at 0.25 V, the lowest gate characterised, the model is in dropout and VOUT alone is solved from the pass device's surface. The mismatch terms dVos (one for each range) and dk come from 30 fixed-seed runs of the OTA at its 1 mA gate and of the divider, alone.
+
+The model bench (colrail/model_bench.py, a command bench that lists all six blocks) runs these block decks through the corner's header and netlist, then runs the whole regulator on transistors in model_loadreg.sp: 0.1 to 10 mA and 0.05 to 1 mA, falling through the loads, at the corner's VIN, at 1.6 and 1.95 V, and with REF at 0.92 V. It prints loadreg_err_mv (the locked row, at the corner's VIN), shape_err_mv (each curve less its 1 mA point), vin_err_mv, vref_err_mv and the model's nominal output vout_model_v. `make yield` draws 100,000 samples of the mismatch terms at each corner from the last signoff run and writes doc/yield.md.
+

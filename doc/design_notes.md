@@ -52,3 +52,9 @@ The extracted core missed startup_lp at ss, 1.6 V, 85 C with resistors and capac
 
 ## Loop benches found no operating point at cold crossings
 The loop benches first seeded every load's Newton operating point from one settled start at the lightest load. At ff and sf, 1.6 V and -20 C, Newton and both stepping methods failed from that seed at the heavier loads, ngspice fell back to a transient operating point, and the bench refused it. A load whose seed fails now gets a transient start of its own, and its Newton point is taken from there. Before that change the benches took every operating point from a 150 us transient start. Such a point is no equilibrium when the loop rings (with the planted Miller fault, one run at tt had not finished after 15 minutes and was stopped), and at 1 mA and tt it left 434 nA in the gate wire, where a Newton point leaves 26 pA. Phase margins moved by under 0.4 deg between the two methods at tt.
+
+## Model's low-power points read up to 1.2 mV off the transistors
+The first model bench stepped the transistors up through the loads in each pass, as the accuracy benches do, and the low-power points after each VIN step read 0.3 to 1.2 mV away from the model, where every other point agreed within 50 uV. The transistors had not settled. After a VIN step together with a load change the low-power loop recovers with a tail of 10 to 15 us, which still shows about 1 mV after 50 us, well inside the 1 % band that the step rows judge. The bench now falls through the loads in each pass, so no level follows a large release, and holds the first level of each pass 150 us longer in the low-power range (50 us in the full range). At tt the largest difference dropped from 1.37 to 0.03 mV.
+
+## ngspice log checks read a deck title as a failure
+The OTA deck of the model bench was first titled after the error amplifier, and the word "error" in the title, which ngspice echoes into its log, tripped the log check that looks for ngspice errors. The deck is now titled after the OTA. Deck titles and vector names must stay clear of the words that check looks for.
