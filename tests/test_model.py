@@ -159,3 +159,85 @@ def test_bands_bracket_a_known_sample():
     assert mean_high - 3.0 == pytest.approx(2.045 * sigma / np.sqrt(30), rel=1e-3)
     assert sigma_low < sigma < sigma_high
     assert sigma_high / sigma == pytest.approx(1.344, rel=2e-3)
+
+
+# model bench
+
+from colrail import model_bench  # noqa: E402
+
+
+class Shifted:
+    """Stands in for the regulator: the transistors' VOUT moved by a chosen error for each load."""
+
+    ota = {"full": None}
+
+    def __init__(self, points, error):
+        self.points, self.error = points, error
+
+    def regulate(self, span, vin, load, ref):
+        return np.array([p["vout"] + self.error(p) for p in self.points if p["span"] == span]), None
+
+
+def bench_points(corner_vin=1.8):
+    points = []
+    for vin, ref, load, _, _ in model_bench.levels("full", corner_vin):
+        points.append({"span": "full", "vin": vin, "ref": ref, "load": load * 1e-3, "vout": 1.3 + 0.2 * ref - 0.18})
+    return points
+
+
+def test_compare_separates_level_from_shape():
+    points = bench_points()
+    figures = model_bench.compare(Shifted(points, lambda p: 1e-3), points, 1.8)
+    assert figures["loadreg_err_mv"] == pytest.approx(1.0)
+    assert figures["shape_err_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_compare_finds_each_kind_of_miss():
+    points = bench_points()
+    light = lambda p: 0.4e-3 if p["load"] < 0.15e-3 else 0.0
+    assert model_bench.compare(Shifted(points, light), points, 1.8)["shape_err_mv"] == pytest.approx(0.4)
+    ends = lambda p: -0.7e-3 if p["vin"] == 1.95 else 0.0
+    figures = model_bench.compare(Shifted(points, ends), points, 1.8)
+    assert figures["vin_err_mv"] == pytest.approx(0.7)
+    assert figures["loadreg_err_mv"] == pytest.approx(0.0, abs=1e-9)
+    moved = lambda p: 0.3e-3 if p["ref"] > 0.91 else 0.0
+    figures = model_bench.compare(Shifted(points, moved), points, 1.8)
+    assert (figures["vref_err_mv"], figures["vin_err_mv"]) == pytest.approx((0.3, 0.0), abs=1e-9)
+
+
+def test_compare_needs_a_1_ma_point():
+    points = [p for p in bench_points() if abs(p["load"] - 1e-3) > 1e-9]
+    with pytest.raises(MeasureError):
+        model_bench.compare(Shifted(points, lambda p: 0.0), points, 1.8)
+
+
+def test_staircase_visits_every_supply_and_reference():
+    levels = model_bench.levels("lp", 1.8)
+    assert {(vin, ref) for vin, ref, *_ in levels} == {(1.8, 0.9), (1.6, 0.9), (1.95, 0.9), (1.8, 0.92)}
+    assert [load for *_, load, _, _ in levels[:5]] == [1, 0.5, 0.2, 0.1, 0.05]
+    starts = [start for *_, start, _ in levels]
+    assert starts == sorted(starts) and levels[0][4] - levels[0][3] == pytest.approx(200e-6)
+    supply, _, pattern, end = model_bench.staircase("lp", 1.6)
+    for source in (supply, pattern):
+        times = [float(token[:-1]) for token in source[source.index("(") + 1:-1].split()[::2]]
+        assert times == sorted(set(times))
+    assert end == pytest.approx(model_bench.levels("lp", 1.6)[-1][4])
+
+
+def test_mismatch_header_needs_its_switch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n")
+    text = model_bench.mismatch_header(header, 7005)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7005 reltol=1e-4" in text
+    header.write_text(".option seed=1\n")
+    with pytest.raises(MeasureError):
+        model_bench.mismatch_header(header, 7005)
+
+
+def test_rename_gives_each_copy_its_own_nets():
+    text = "xota vin 0 ref fb gate colrail_ota\nVin vin 0 1.8\nRref vref_source ref 10k\n.option itl1=500\n"
+    lines = model_bench.rename(text, "lp").splitlines()
+    assert lines[0] == "xota_lp vin_lp 0 ref_lp fb_lp gate_lp colrail_ota"
+    assert lines[1] == "Vin_lp vin_lp 0 1.8"
+    assert lines[2] == "Rref_lp vref_source_lp ref_lp 10k"
+    assert lines[3] == ".option itl1=500"
