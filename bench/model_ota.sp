@@ -1,6 +1,6 @@
 * Colrail model: OTA with its range switch, generator and pass gate (run by colrail.model_bench)
 
-xrange vin 0 ibias en lp range_vout ib ibst en_b enb_b lp_b sthold colrail_range
+xrange vin 0 ibias en lp range_vout ib ibst en_b enb_b lp_b sthold gate colrail_range
 xbbgen vin 0 en_b enb_b vbn vbp colrail_bbgen
 xwells vin 0 vbn vbp colrail_wells
 xota vin 0 ref fb gate vout ib ibst en_b enb_b vbn vbp sthold colrail_ota

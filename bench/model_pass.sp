@@ -1,6 +1,6 @@
 * Colrail model: pass device with its generator, swept in gate and drain (run by colrail.model_bench)
 
-xrange vin 0 ibias en lp vout ib ibst en_b enb_b lp_b sthold colrail_range
+xrange vin 0 ibias en lp vout ib ibst en_b enb_b lp_b sthold gate colrail_range
 xbbgen vin 0 en_b enb_b vbn vbp colrail_bbgen
 xwells vin 0 vbn vbp colrail_wells
 xpass vin drain gate vbp en_b 0 colrail_pass

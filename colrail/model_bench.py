@@ -3,6 +3,7 @@
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,10 @@ REFERENCE_LOAD = 1e-3
 MISMATCH_SAMPLES = 30
 MISMATCH_SEED = 7001
 MISMATCH_FB_STEPS = [-10e-3, 0.0, 10e-3]
+NODES_RAW = "model_mismatch_nodes.raw"
+
+# ngspice runs at once within one corner, each in a folder of its own
+WORKERS = 2
 
 # transistor staircase
 LEVEL = 50e-6
@@ -213,30 +218,53 @@ def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
         circuit.append(rename(text, span))
     circuit.append(deck("model_divider").partition("\n")[2])
 
-    control = [f"alter vin_{span} dc = {corner_vin}\n" for span in blocks]
+    alters = [f"alter vin_{span} dc = {corner_vin}\n" for span in blocks]
     for span, ota in regulator.ota.items():
         gate = float(np.interp(corner_vin, ota.supplies, ota.gate_ref))
-        control.append(f"alter vgate_{span} dc = {gate:.5f}\n")
-    control.append("op\nwrdata model_mismatch_divider.txt v(vout) v(fb)\n")
+        alters.append(f"alter vgate_{span} dc = {gate:.5f}\n")
+    sweeps = []
     for span in blocks:
         low, high = model.REFERENCE + MISMATCH_FB_STEPS[0], model.REFERENCE + MISMATCH_FB_STEPS[-1]
         step = MISMATCH_FB_STEPS[1] - MISMATCH_FB_STEPS[0]
-        control.append(f"dc vfb_{span} {low:.4f} {high + 1e-7:.6f} {step:.4f}\n"
-                       f"wrdata model_mismatch_{span}.txt v(fb_{span}) i(vgate_{span})\n")
+        sweeps.append(f"dc vfb_{span} {low:.4f} {high + 1e-7:.6f} {step:.4f}\n"
+                      f"wrdata model_mismatch_{span}.txt v(fb_{span}) i(vgate_{span})\n")
 
-    offsets = {span: [] for span in blocks}
-    ratios = []
-    for sample in range(MISMATCH_SAMPLES):
-        seeded = folder / "model_mismatch_header.spice"
-        seeded.write_text(mismatch_header(header, MISMATCH_SEED + sample))
-        includes = f".include {seeded}\n.include {netlist}\n"
-        run(folder, includes, "model_mismatch", "\n".join(circuit), "".join(control))
-        divider = read_table(folder / "model_mismatch_divider.txt", ["v(vout)", "v(fb)"])
-        ratios.append(float(divider["v(fb)"][0] / divider["v(vout)"][0]))
-        for span in blocks:
-            data = read_table(folder / f"model_mismatch_{span}.txt", [f"v(fb_{span})", f"i(vgate_{span})"])
-            crossing, _ = model.zero_crossings(data[f"v(fb_{span})"], data[f"i(vgate_{span})"][:, None], model.REFERENCE)
-            offsets[span].append(float(crossing[0]))
+    # The first sample's operating point seeds the others' Newton iterations, which at ss_cold
+    # otherwise fall back to gmin stepping at about 7 s a sample.
+    def control(first):
+        keep = f"set filetype=ascii\nwrite {NODES_RAW} all\n" if first else ""
+        return "".join(alters) + f"op\n{keep}wrdata model_mismatch_divider.txt v(vout) v(fb)\n" + "".join(sweeps)
+
+    def samples(worker):
+        """Every WORKERS-th sample, in a folder of its own."""
+        where = folder / f"mismatch_{worker + 1}"
+        where.mkdir(exist_ok=True)
+        (where / NODES_RAW).unlink(missing_ok=True)
+        seeds = where / "model_mismatch_nodeset.spice"
+        nodesets, found = "", {}
+        for count, sample in enumerate(range(worker, MISMATCH_SAMPLES, WORKERS)):
+            seeded = where / "model_mismatch_header.spice"
+            seeded.write_text(mismatch_header(header, MISMATCH_SEED + sample))
+            includes = f".include {seeded}\n.include {netlist}\n{nodesets}"
+            run(where, includes, "model_mismatch", "\n".join(circuit), control(count == 0))
+            if count == 0:
+                seeds.write_text(nodeset((where / NODES_RAW).read_text()))
+                nodesets = f".include {seeds}\n"
+            divider = read_table(where / "model_mismatch_divider.txt", ["v(vout)", "v(fb)"])
+            offsets = {}
+            for span in blocks:
+                data = read_table(where / f"model_mismatch_{span}.txt", [f"v(fb_{span})", f"i(vgate_{span})"])
+                crossing, _ = model.zero_crossings(data[f"v(fb_{span})"], data[f"i(vgate_{span})"][:, None], model.REFERENCE)
+                offsets[span] = float(crossing[0])
+            found[sample] = (float(divider["v(fb)"][0] / divider["v(vout)"][0]), offsets)
+        return found
+
+    found = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for part in pool.map(samples, range(WORKERS)):
+            found.update(part)
+    ratios = [found[sample][0] for sample in sorted(found)]
+    offsets = {span: [found[sample][1][span] for sample in sorted(found)] for span in blocks}
 
     nominal = regulator.divider.ratio
     result = {"ratio_sigma": float(np.std(np.array(ratios) / nominal - 1, ddof=1)),
@@ -248,6 +276,28 @@ def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
         result[f"offset_sigma_{span}"] = float(np.std(values, ddof=1))
         result[f"offset_mean_shift_{span}"] = float(np.mean(values) - ota.input_error(gate, corner_vin))
     return result
+
+
+def nodeset(raw):
+    """.nodeset lines for every node voltage of an ASCII raw file from one operating point."""
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as missing:
+        raise MeasureError(f"the operating point file has no variable table ({missing})")
+    names = [lines[start + index].split() for index in range(count)]
+    values = " ".join(lines[values_at:]).split()[1:]
+    if len(values) != count:
+        raise MeasureError(f"the operating point file holds {len(values)} values for {count} variables")
+
+    # device-internal nodes (names with #) are not accepted by .nodeset
+    settings = [f"v({name[1][2:-1]})={float(value):.9g}" for name, value in zip(names, values)
+                if name[2] == "voltage" and name[1].startswith("v(") and "#" not in name[1]]
+    if not settings:
+        raise MeasureError("the operating point file holds no node voltages")
+    return "".join(".nodeset " + " ".join(settings[index:index + 8]) + "\n" for index in range(0, len(settings), 8))
 
 
 def rename(text, span):
@@ -374,15 +424,19 @@ def main():
 
         divider = characterise_divider(folder, includes)
         pass_device = characterise_pass(folder, includes)
-        otas, bleeders, residuals = {}, {}, {}
-        for span in LOADS:
-            otas[span], bleeders[span], residuals[span] = characterise_ota(folder, includes, span, pass_device, divider, corner_vin)
-            otas[span].bleeder = bleeders[span]
-        regulator = model.Regulator(divider, otas, pass_device)
+        def one_range(span):
+            where = folder / span
+            where.mkdir(exist_ok=True)
+            ota, bleeder, residual = characterise_ota(where, includes, span, pass_device, divider, corner_vin)
+            ota.bleeder = bleeder
+            return ota, residual, transistor_curves(where, includes, span, corner_vin)
 
-        points = []
-        for span in LOADS:
-            points += transistor_curves(folder, includes, span, corner_vin)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            ranges = dict(zip(LOADS, pool.map(one_range, LOADS)))
+        otas = {span: ranges[span][0] for span in LOADS}
+        residuals = {span: ranges[span][1] for span in LOADS}
+        points = [point for span in LOADS for point in ranges[span][2]]
+        regulator = model.Regulator(divider, otas, pass_device)
         figures = compare(regulator, points, corner_vin)
 
         mismatch = characterise_mismatch(folder, netlist, header, regulator, corner_vin)

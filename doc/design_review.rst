@@ -1,7 +1,7 @@
 Colrail design review
 =====================
 
-The plan was read in three rounds by reviewers who were given only the specification and the plan, and who worked concrete cases through it by hand calculation: the first round on the original plan (R1 to R11), a second reading of that plan (S1 to S5), and a review of the changed plan that went with the first transistor cut (C1 to C7). A fourth review read the landed netlists and loop benches of the first cut (D1 to D6). Every finding below was then checked against simulation. Figures in the first three tables come from the ``signoff run`` of ``signoff/colrail.toml`` on the schematic netlists of commit ade9cd0 (tt unless another corner is named), before any layout was drawn. Figures in the last table name their own run.
+The plan was read in three rounds by reviewers who were given only the specification and the plan, and who worked concrete cases through it by hand calculation: the first round on the original plan (R1 to R11), a second reading of that plan (S1 to S5), and a review of the changed plan that went with the first transistor cut (C1 to C7). A fourth review read the landed netlists and loop benches of the first cut (D1 to D6). Later reviews of changed plans follow at the end. Every finding below was then checked against simulation. Figures in the first three tables come from the ``signoff run`` of ``signoff/colrail.toml`` on the schematic netlists of commit ade9cd0 (tt unless another corner is named), before any layout was drawn. Figures in the last table name their own run.
 
 Review of the plan
 ------------------
@@ -320,3 +320,45 @@ The start-up hold was lengthened after the review above, because the crossings s
      - The fault is built against accuracy_full; the plan now names the model's predicted output error as the figure it must move.
      - faults of signoff/colrail.toml
      - caught (accuracy_full)
+
+Review of the supply feedforward
+--------------------------------
+
+The supply feedforward in colrail_range (second attempt at PSRR, design notes) changed the plan. That plan was read by a reviewer given only the specification and the changed plan, by hand. Its findings were checked against the ``signoff run`` of ``signoff/colrail.toml`` on commit 6284fd4 with the feedforward applied, on the extracted core, and against ``signoff sim`` of the function bench where named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - P1
+     - The sources and sinks add about 1.3 uS at the gate, so across the full-range load span the net gate current drifts by about 0.6 uA, 3.7 mV at VOUT by hand. Their mismatch adds about 0.27 uA sigma, 1.7 mV at VOUT. A model fitted without colrail_range on the held gate would miss both.
+     - moderate
+     - The model's OTA runs and mismatch runs already hold colrail_range's gate port on the held gate, and the plan now says so. The longer devices proposed (8/2 and 64/2 in the differentiator) were not tried, because accuracy stays far inside 2.5 % and longer differentiator devices lowered the mirror pole in the second attempt.
+     - accuracy_full and its mismatch run; model rows; ``make yield``
+     - accuracy_full worst 0.27 % (ff_hot), worst of 30 samples 0.82 % (ff_hot), against 0.19 % and 0.55 % before; model_loadreg at most 0.097 mV
+   * - P2
+     - The replica's bias falls to 0.25 uA in the low-power range and slews back through 1 MOhm, so on the return to the full range the gate is about 1.5 uA short and VOUT sits about 9 mV high for about 7 us.
+     - minor
+     - Keeping the replica bias at 0.75 uA in both ranges was tried and lowered the ss_cold peak only from 53.6 to 47.5 mV, so it was not kept. The overshoot is stated in the datasheet's operating notes.
+     - function at ss_cold (``signoff sim``), function rows
+     - range-return peak 42 to 54 mV above 1.30 V, against 30 mV at ss_cold before; function row 0.45 % worst
+   * - P3
+     - The plan's 5 uVrms of added noise is low; kT/C on the replica's gate and the 8x copy of the differentiator's bias noise give about 11 uVrms by hand.
+     - minor (stretch row)
+     - The plan now gives the measured addition.
+     - noise
+     - 35.0 uVrms at tt and 39.6 uVrms at ff_hot, against 31.3 and 35.0 before, 16 to 19 uVrms in quadrature
+   * - P4
+     - The text gave 6.5 uA for the feedforward and the budget row 6.6 uA.
+     - minor (text)
+     - The text now reads 6.6 uA.
+     - iq_full_typ
+     - 94.8 uA at tt (limit 100)
+
+The reviewer found nothing in loop stability at every load, the low-power range, dropout, the start-up hold, disable, load steps or temperature. It could not work through the order in which the sources and sinks switch off when LP rises, and pointed at the function bench. Its change to the low-power range at 125 us keeps VOUT between 1.294 and 1.306 V at ss_cold, as it did before the change (1.293 to 1.305 V).

@@ -1,6 +1,6 @@
 * Colrail top level
 .subckt colrail vin vss vout vref ibias en lp
-xrange vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold colrail_range
+xrange vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold gate colrail_range
 xbbgen vin vss en_b enb_b vbn vbp colrail_bbgen
 xota vin vss vref fb gate vout ib ibst en_b enb_b vbn vbp sthold colrail_ota
 xpass vin vout gate vbp en_b vss colrail_pass

@@ -1,5 +1,5 @@
 * Colrail range switch, enable buffers and start-up hold
-.subckt colrail_range vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold
+.subckt colrail_range vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold gate
 
 * EN buffer, two inverters
 xmen1p enb_b en vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,4 +62,62 @@ xmib0 st ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2
 xmib0s ibst en_b st vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib1 stf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib1s ibst full_on stf vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply ripple feedforward, full range only
+* The booster's sink-side PMOS has its source at VIN and its gate held to VOUT by 4 pF above
+* 80 kHz, so VIN ripple reaches the pass gate through the NMOS mirror. The gate must also follow
+* VIN against the Miller capacitor. Two PMOS sources from VIN supply both currents in place of
+* the loop. Neither sees VOUT, so the loop gain does not change.
+
+* replica bias, a copy of the ibst diode, mirrors and pull-up: 0.25 uA always, 0.75 uA in the
+* full range
+* It has a diode of its own, because the start-up pump on ibst would drag the replica's
+* capacitor along, which stretched start-up to 26 us.
+xmrb rbias rbias vin vin sky130_fd_pr__pfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrbpu rbias en_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrb0 rb0 ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb0s rbias en_b rb0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb1 rb1 ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb1s rbias full_on rb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* booster replica, capacitor at VSS
+* 24/4 is three quarters of the booster's 32/4 (2.25 uA), and 1 MOhm with 2 pF keeps its 2 us
+* with half the start-up charge; all three were tuned in the psrr bench
+xmrp fo rpg vin vin sky130_fd_pr__pfet_01v8 l=4 w=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrrp rbias rpg vss sky130_fd_pr__res_high_po w=0.35 l=1080
+xcrp rpg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* minimum switch, shorted during the hold, so the diode charges the capacitor directly
+xmrsh rpg sthold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* differentiator: 3.2 pF holds the mirror input at VSS, so the 8x output carries 26 pF worth
+* of VIN's slope up to about 0.3 MHz
+* 4/0.5 at 0.4 uA and 32/0.5 at 3.2 uA, near weak inversion. L = 4 costs 9 dB of PSRR, because
+* the larger gate area lowers the mirror pole.
+xmdd dd dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdd dd vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xmdo fo dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* input bias: two 1/10 units of IBIAS, 0.2 uA each; pulled to VIN while disabled
+xmdb db ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xmdbs dd en_b db vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdpu dd en_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* differentiator start-up
+* 0.4 uA alone needs 9 us to pull 3.2 pF down from VIN, so during the hold a 16/0.5 diode with
+* 1.6 uA more joins the input at the same current density. Its switch sits in the helper's
+* drain, so a late 1.6 uA stays in the helper's own branch. The 1.6 uA is eight 0.2 uA units.
+xmdh dh dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmdhs dh sthold dd vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdhb dhb ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xmdhb1 dhb1 en_b dhb vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdhb2 dh sthold dhb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs and sinks reach the gate in the full range only; 2 um keeps the drop small at 5.45 uA
+xmfo fo fulln gate vin sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsk sk full_on gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate sinks for both DC currents (5.45 uA), in fingers of their mirrors' own width
+* Wider fingers ran 20 % high at ff and 85 C.
+xmrs0 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmrs1 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmds sk ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
 .ends colrail_range

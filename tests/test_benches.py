@@ -80,10 +80,12 @@ def test_probe_nets_sit_on_the_broken_wires():
     _, probe = probe_level()
     users = {net: [line for line in probe if net in line and line[0] not in PROBE_SOURCES] for net in PROBE_NETS}
 
-    # colrail_ota ports: vin vss ref fb out ...; colrail_divider ports: vout fb vss
-    assert len(users["gate_ota"]) == 1
-    assert users["gate_ota"][0][-1] == "colrail_ota"
-    assert users["gate_ota"][0].index("gate_ota") == 5
+    # colrail_ota ports: vin vss ref fb out ...; colrail_range ends in gate;
+    # colrail_divider ports: vout fb vss
+    drivers = {line[-1]: line for line in users["gate_ota"]}
+    assert sorted(drivers) == ["colrail_ota", "colrail_range"]
+    assert drivers["colrail_ota"].index("gate_ota") == 5
+    assert drivers["colrail_range"].index("gate_ota") == 13
     assert len(users["fb_div"]) == 1
     assert users["fb_div"][0][-1] == "colrail_divider"
     assert users["fb_div"][0].index("fb_div") == 2

@@ -58,3 +58,15 @@ The first model bench stepped the transistors up through the loads in each pass,
 
 ## ngspice log checks read a deck title as a failure
 The OTA deck of the model bench was first titled after the error amplifier, and the word "error" in the title, which ngspice echoes into its log, tripped the log check that looks for ngspice errors. The deck is now titled after the OTA. Deck titles and vector names must stay clear of the words that check looks for.
+
+## Supply rejection stopped at 16 dB
+PSRR at 100 kHz and 10 mA read 16.0 dB at tt and 15.2 dB at ss_hot, against the 30 dB stretch limit. The figures in this note come from runs of the psrr bench on working copies of commit 9c5aff1 (extracted core), except where a run is named. At tt the loop gain at the gate wire is 26.5 dB at 100 kHz, and the gate moves 1.11 times the ripple while VOUT keeps 0.16 of it. The Miller capacitor ties the gate to VOUT, so the gate follows VIN only as far as the loop drives it. Holding the OTA's own supply quiet raised the figure to 25.8 dB, close to the loop gain, and holding only the booster's bias diode and sink-side PMOS quiet gave 26.4 dB. The booster's coupled PMOS has its source at VIN, and above the 80 kHz corner of its 0.5 MOhm and 4 pF its gate follows VOUT, so ripple on VIN turns it on and the NMOS mirror pulls the gate down. The body-bias generator, the wells and the range switch moved the figure by under 0.1 dB. Forcing VBP onto VIN gained only 0.4 dB.
+
+The first attempt copied the booster's sink side into colrail_range, with the same 32/4 device and the same 0.5 MOhm from ibst but with its 4 pF at VSS, sourcing into the gate against an NMOS sink of the same 3 uA. PSRR rose to 24.7 dB at tt and 21.7 dB at ss_hot. It was dropped, because startup_full at ss_cold took 26.5 us (limit 20) and the loop benches refused their operating points. The start-up pump on ibst also charged the replica's 4 pF, and ibst recovered only after the hold. The gate probe carried the mismatch between replica and sink, 35 nA against the 10 nA check, and 600 nA while the sink's fingers were 4 um wide, which run 20 % high at ff and 85 C.
+
+The second attempt is the supply feedforward of the architecture document: a replica bias diode of its own, a 24/4 replica on 1 MOhm and 2 pF, and a differentiator (a 4/0.5 diode held at VSS by 3.2 pF, mirrored 8 times into the gate) that supplies the current moving the gate against the Miller capacitor. Both sources work in the full range only, and the loop probe sees them on the OTA's side. A differentiator with L = 4 reached only 27 dB, because its gate area lowered the mirror pole. The differentiator's input at first took 10 us to come down from VIN, so VOUT sat 2 % high until then, and a helper diode now joins that input during the hold while the replica's capacitor is shorted to its diode. Switching the outputs in only at the end of the hold left a 16 mV spike on VOUT and was not kept. Replacing both sources with ideal currents removed the extra droop listed below, and holding their inputs quiet, cascoding their outputs or a self-cascode differentiator output each gave back 0.1 mV at most.
+
+The signoff run of signoff/colrail.toml on commit 6284fd4 with the second attempt applied met every row, with PSRR of 38.3, 36.4, 35.3 and 37.0 dB at tt, ss_cold, ss_hot and ff_hot. It cost quiescent current (iq_full_typ 88.4 to 94.8 uA, iq_lp_typ 17.0 to 17.7 uA), noise (31.3 to 35.0 uVrms at tt, 35.0 to 39.6 uVrms at ff_hot, about 16 to 19 uVrms added in quadrature) and full-range droop (117.7 to 118.0 mV at ss_hot, 115.6 to 116.4 mV at ff_hot). Phase and gain margins moved by under 0.1. The DC conductance and mismatch of the sources and sinks show in accuracy_full, whose worst mismatch sample rose from 0.55 % to 0.82 % (ff_hot). No third attempt was made.
+
+## Range return overshoots more with the feedforward
+With the supply feedforward, the return from the low-power to the full range in the function bench peaks at 47, 54, 49 and 42 mV above 1.30 V at tt, ss_cold, ss_hot and ff_hot (signoff run named in the note above), where commit 6284fd4 peaked at 30 mV at ss_cold. The review of the changed plan traced part of it to the replica, whose bias drops to 0.25 uA in the low-power range and must slew back through 1 MOhm. Keeping that bias at 0.75 uA in both ranges lowered the ss_cold peak only to 47.5 mV in the function bench, for 0.5 uA more low-power current, and was not kept. VOUT is back within 1 mV about 9 us after LP falls (12 us at ss_hot). No row of the specification judges the range change beyond the function row, which stays under 0.45 %.
