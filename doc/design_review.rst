@@ -362,3 +362,5 @@ The supply feedforward in colrail_range (second attempt at PSRR, design notes) c
      - 94.8 uA at tt (limit 100)
 
 The reviewer found nothing in loop stability at every load, the low-power range, dropout, the start-up hold, disable, load steps or temperature. It could not work through the order in which the sources and sinks switch off when LP rises, and pointed at the function bench. Its change to the low-power range at 125 us keeps VOUT between 1.294 and 1.306 V at ss_cold, as it did before the change (1.293 to 1.305 V).
+
+After this review, ``make crossings`` at commit 6141a6b on the extracted core showed the hazard of F1 at ss_hot_rc_low. The booster's bias node is still recovering when the short hold ends, and its late bump now leaves the 1 % band, so startup_lp settles in 29.7 us there (design notes). F1's proposed fix, a hold timed from a copy of ibst, has not been made, and the miss is listed in signoff/pending.

@@ -70,3 +70,9 @@ The signoff run of signoff/colrail.toml on commit 6284fd4 with the second attemp
 
 ## Range return overshoots more with the feedforward
 With the supply feedforward, the return from the low-power to the full range in the function bench peaks at 47, 54, 49 and 42 mV above 1.30 V at tt, ss_cold, ss_hot and ff_hot (signoff run named in the note above), where commit 6284fd4 peaked at 30 mV at ss_cold. The review of the changed plan traced part of it to the replica, whose bias drops to 0.25 uA in the low-power range and must slew back through 1 MOhm. Keeping that bias at 0.75 uA in both ranges lowered the ss_cold peak only to 47.5 mV in the function bench, for 0.5 uA more low-power current, and was not kept. VOUT is back within 1 mV about 9 us after LP falls (12 us at ss_hot). No row of the specification judges the range change beyond the function row, which stays under 0.45 %.
+
+## Model bench set the length of CI
+With the supply feedforward in place, the signoff run of colrail.toml took 33 minutes, and the model bench was the last to finish in both its spec rows and its faults (11 and 16 minutes at ss_cold). At ss_cold most of its 30 mismatch samples fell back to gmin stepping, at 7 to 21 s a sample. Each sample now starts Newton from a .nodeset of the first sample's operating point, and the two ranges' OTA runs and the mismatch samples run two at a time, each in a folder of its own. The bench at ss_cold went from 7.2 to 4.7 minutes with the same figures to the printed digit (`signoff sim` at commit 6284fd4 with the feedforward applied), and the whole CI run of commit 6141a6b took 19 minutes. Some samples still need gmin stepping at ss_cold.
+
+## Low-power start-up missed at one crossing
+With the supply feedforward, `make crossings` on the extracted core at commit 6141a6b gave startup_lp a settling time of 29.7 us at ss_hot_rc_low (limit 20), where commit 6284fd4 gave 6.8 us. Both circuits show the same late bump. The rise of VOUT pumps the booster's bias node (ibst) to about 1.94 V, and at this crossing's short RC the start-up hold ends about 6.5 us after EN, while ibst is still at 1.55 V. From there only the low-power range's 0.25 uA pulls it back, and as it reaches the booster's bias (about 0.65 V, near 30 us after EN) the booster's standing currents return and VOUT rises by 13 mV for about 20 us. At commit 6284fd4 the bump stayed 0.03 mV inside the 1 % band, and with the feedforward it leaves the band by 0.23 mV, so the settling time jumps to the end of the bump (heavy load, rerun of the bench with the internal nodes saved). The schematic crossing still settles in 6.8 us. The earlier review of the hold (F1) proposed timing the hold from a copy of ibst, and that change, or a faster recovery of ibst after the hold, is what the crossing needs. It has not been made, and the miss is listed in signoff/pending.
