@@ -363,4 +363,32 @@ The supply feedforward in colrail_range (second attempt at PSRR, design notes) c
 
 The reviewer found nothing in loop stability at every load, the low-power range, dropout, the start-up hold, disable, load steps or temperature. It could not work through the order in which the sources and sinks switch off when LP rises, and pointed at the function bench. Its change to the low-power range at 125 us keeps VOUT between 1.294 and 1.306 V at ss_cold, as it did before the change (1.293 to 1.305 V).
 
-After this review, ``make crossings`` at commit 6141a6b on the extracted core showed the hazard of F1 at ss_hot_rc_low. The booster's bias node is still recovering when the short hold ends, and its late bump now leaves the 1 % band, so startup_lp settles in 29.7 us there (design notes). F1's proposed fix, a hold timed from a copy of ibst, has not been made, and the miss is listed in signoff/pending.
+After this review, ``make crossings`` at commit 6141a6b on the extracted core showed the hazard of F1 at ss_hot_rc_low. The booster's bias node was still recovering when the short hold ended, and its late bump left the 1 % band, so startup_lp settled in 29.7 us there (design notes).
+
+Review of the start-up hold's recovery sink
+-------------------------------------------
+
+The fix adds a mirror of IBIAS that sinks from ibst while EN is high and the hold lasts. The plan with that change was read by a reviewer given only the specification and the plan, by hand, while the sink was 0.5 uA. Its findings were checked with ``signoff sim`` at the crossings and with ``make crossings`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - H1
+     - If the pump leaves the same charge on ibst whatever the sink, 1.25 uA in place of 0.75 uA cannot clear it within a short hold, so the 13 mV bump only moves earlier, to 17 to 25 us after EN.
+     - serious
+     - None beyond the sink. In simulation the larger sink also holds the pump down during VOUT's rise (ibst peaks at 1.81 V with 0.25 uA more, against 1.94 V), and the bump shrinks and comes earlier, inside the 1 % band. The hold timed from a copy of the booster, which the reviewer proposed, has not been built. The case of LP rising a few us after a full-range hold was not simulated.
+     - startup_lp at ss_hot_rc_low, extracted core
+     - bump 11.1 mV about 23 us after EN, 1.9 mV inside the band; settling 7.0 us
+   * - H2
+     - The extra sink raises the booster's coupled PMOS current while its NMOS copy stays at 3 uA, so about 2 uA more is pulled from the gate during the hold; at 85 C that is about 1.2 % at VOUT, and the start-up cannot settle before the hold ends.
+     - moderate
+     - Confirmed at 0.5 uA, at the crossing with the longest hold (ff_cold_top_rc_high), where startup_lp took 21.9 us. The sink was halved to 0.25 uA, and the offset then stays inside the band.
+     - startup_lp and startup_full at every crossing, extracted core
+     - startup_lp 10.2 us and startup_full 1.9 us at ff_cold_top_rc_high

@@ -62,11 +62,12 @@ xmib0 st ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2
 xmib0s ibst en_b st vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib1 stf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib1s ibst full_on stf vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold-time recovery sink, 0.5x, while EN is high and the hold lasts
+* hold-time recovery sink, 0.25x, while EN is high and the hold lasts
 * At the shortest hold RC the pumped node was still at 1.55 V when the hold ended, and the
 * low-power 0.25 uA took 20 us more to bring the booster back, which left a 13 mV bump on VOUT.
-* A larger sink shifts VOUT by over 1 % during the hold in the full range.
-xmib2 sth ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A larger sink unbalances the booster during the hold, and at 0.5 uA the low-power start-up
+* then waited for the end of a long hold (22 us at ff, -20 C, RC high).
+xmib2 sth ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib2e sthe en_b sth vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib2s ibst sthold sthe vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -53,7 +53,7 @@ The tail boost adds tail current while one branch carries more than twice the ot
 The booster's source side would fight a start-up, so its bias resistor is shorted while the pair is far from balance (hold, from the balance detector: the FB sense branch below half the REF sense branch) and during the start-up hold (sthold from colrail_range). The sink side's resistor is shorted during sthold only, because a rising VOUT would otherwise leave that node high and the standing current missing for several us.
 
 ### Range and start-up hold
-colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node (ibst) about 0.3 to 0.6 V above VIN, and only the ibst sink pulls it back, so the hold must outlast that recovery at the shortest RC. During the hold, and only while EN is high, a further 0.5 uA mirror of IBIAS sinks from ibst, so it pulls back 1.25 uA in all (about 5 us from the pumped level). Without it, at the shortest hold RC the node was still at 1.55 V when the hold ended, the low-power range's 0.25 uA took another 20 us to bring the booster back, and its return put a 13 mV bump on VOUT about 30 us after EN. A larger sink is not used, because the booster's standing current then moves VOUT by over 1 % during the hold, and the full-range start-up waits for the hold to end.
+colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node (ibst) about 0.3 to 0.6 V above VIN, and only the ibst sink pulls it back, so the hold must outlast that recovery at the shortest RC. During the hold, and only while EN is high, a further 0.25 uA mirror of IBIAS sinks from ibst, so it pulls back 1.0 uA in all. Without it, at the shortest hold RC the node was still at 1.55 V when the hold ended, the low-power range's 0.25 uA took another 20 us to bring the booster back, and its return put a 13 mV bump on VOUT about 30 us after EN. The extra sink also raises the booster's coupled PMOS current while its NMOS copy stays put, so the pair must cancel the difference at the gate until the hold ends. A larger sink is not used, because at 0.5 uA that offset held VOUT outside 1 % for the whole of a long hold at ff, -20 C, with resistors and capacitors high.
 
 ### Supply feedforward
 Left to the loop, a 100 kHz ripple on VIN reaches VOUT only 16 dB down at 10 mA. The Miller capacitor ties the gate to VOUT, so the gate follows VIN only as far as the loop drives it, and the loop gain at the gate is about 26 dB at 100 kHz. The booster costs another 10 dB: its sink-side PMOS has its source at VIN, and above the 80 kHz corner of its bias network its gate follows VOUT, so VIN ripple turns it on and the NMOS mirror pulls the gate down. colrail_range therefore sources the gate's share of the ripple current directly from VIN in the full range:
