@@ -368,7 +368,7 @@ After this review, ``make crossings`` at commit 6141a6b on the extracted core sh
 Review of the start-up hold's recovery sink
 -------------------------------------------
 
-The fix adds a mirror of IBIAS that sinks from ibst while EN is high and the hold lasts. The plan with that change was read by a reviewer given only the specification and the plan, by hand, while the sink was 0.5 uA. Its findings were checked with ``signoff sim`` at the crossings and with ``make crossings`` on the extracted core.
+The fix adds a mirror of IBIAS that sinks from ibst while EN is high and the hold lasts. The plan with that change was read by a reviewer given only the specification and the plan, by hand, while the sink was 0.5 uA. Its findings were checked with ``signoff sim`` at the crossings, and with ``make crossings`` on the extracted core at commits c2c87b3 (0.5 uA) and 24c2b15 (0.25 uA), whose figures the last column gives.
 
 .. list-table::
    :header-rows: 1

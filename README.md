@@ -28,45 +28,45 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 
 ## Results
 
-The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 6141a6b, ending SIGNOFF PASS. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the pass device, divider, range switch and wells from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner; a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The rows gm_full and gm_lp and the model's own rows (model_shape, model_vin_ends, model_vref_moved and vout_model_v) are the project's, in signoff/colrail.toml; the model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
+The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 24c2b15, ending SIGNOFF PASS. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the pass device, divider, range switch and wells from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner; a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The rows gm_full and gm_lp and the model's own rows (model_shape, model_vin_ends, model_vref_moved and vout_model_v) are the project's, in signoff/colrail.toml; the model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_typ (%) | max 2.5 | 0.3613 |  |  |  | met |
-| function (%) | max 2.5 | 0.3613 | 0.4492 | 0.3033 | 0.1951 | met |
+| function (%) | max 2.5 | 0.3613 | 0.4492 | 0.3033 | 0.1901 | met |
 | accuracy_full (%) | max 2.5 | 0.09377 | 0.07237 | 0.1918 | 0.2676 | met |
-| accuracy_lp (%) | max 2.5 | 0.3757 | 0.5268 | 0.2806 | 0.1591 | met |
-| accuracy_full_mismatch (%) | max 2.5 | 0.6203 (30) | 0.557 (30) | 0.7395 (30) | 0.8202 (30) | met |
-| accuracy_lp_mismatch (%) | max 2.5 | 0.9032 (30) | 1.095 (30) | 0.7253 (30) | 0.8446 (30) | met |
+| accuracy_lp (%) | max 2.5 | 0.3757 | 0.5267 | 0.2816 | 0.1176 | met |
+| accuracy_full_mismatch (%) | max 2.5 | 0.5472 (30) | 0.5411 (30) | 0.542 (30) | 0.6201 (30) | met |
+| accuracy_lp_mismatch (%) | max 2.5 | 0.9923 (30) | 1.131 (30) | 0.8153 (30) | 0.6945 (30) | met |
 | dropout (mV) | max 280 |  | 112.6 | 105.9 |  | met |
 | step_full_droop (mV) | max 120 | 93.72 | 77.22 | 118 | 116.4 | met |
-| step_full_peak (mV) | max 120 | 86.02 | 70.24 | 111.8 | 107.6 | met |
+| step_full_peak (mV) | max 120 | 86.29 | 70.24 | 111.8 | 107.6 | met |
 | step_full_settle (us) | max 5 | 1.285 | 1.128 | 1.353 | 1.377 | met |
 | step_lp_droop (mV) | max 120 | 89.24 | 70.94 | 111.5 | 111.6 | met |
 | step_lp_peak (mV) | max 120 | 88.06 | 70.85 | 111.8 | 109.6 | met |
-| step_lp_settle (us) | max 20 | 1.793 | 1.519 | 3.094 | 3.053 | met |
+| step_lp_settle (us) | max 20 | 1.792 | 1.519 | 3.093 | 3.052 | met |
 | pm_full (deg) | min 50 | 60.01 (5) | 66.09 (5) | 64.53 (5) | 53.69 (5) | met |
 | pm_lp (deg) | min 50 | 67.97 (4) | 72.21 (4) | 72.76 (4) | 65.1 (4) | met |
-| startup_full_settle (us) | max 20 | 1.812 | 3.666 | 2.458 | 1.53 | met |
-| startup_full_overshoot (%) | max 5 | 0.7207 | 0.5473 | 0.5067 | 0.6437 | met |
-| startup_lp_settle (us) | max 20 | 8.535 | 12.05 | 11.81 | 6.944 | met |
-| startup_lp_overshoot (%) | max 5 | 2.072 | 1.763 | 2.499 | 2.08 | met |
-| bbgen_startup (us) | max 20 | 7.997 | 12.76 | 11.73 | 5.459 | met |
+| startup_full_settle (us) | max 20 | 1.807 | 3.655 | 2.453 | 1.524 | met |
+| startup_full_overshoot (%) | max 5 | 0.7242 | 0.5377 | 0.5103 | 0.647 | met |
+| startup_lp_settle (us) | max 20 | 8.535 | 12.09 | 11.42 | 6.901 | met |
+| startup_lp_overshoot (%) | max 5 | 2.082 | 1.803 | 2.315 | 2.054 | met |
+| bbgen_startup (us) | max 20 | 7.997 | 12.76 | 11.74 | 5.458 | met |
 | iq_full_typ (uA) | max 100 | 94.83 |  |  |  | met |
-| iq_lp_typ (uA) | max 20 | 17.71 |  |  |  | met |
+| iq_lp_typ (uA) | max 20 | 17.72 |  |  |  | met |
 | iq_full_hot (uA) | max 250 |  |  |  | 94.33 | met |
 | iq_lp_hot (uA) | max 60 |  |  |  | 18.15 | met |
-| model_loadreg (mV) | max 2 | 0.03387 | 0.04824 | 0.08187 | 0.09669 | met |
-| psrr (dB) | min 30 | 38.28 | 36.41 | 35.34 | 37.02 | met (stretch) |
+| model_loadreg (mV) | max 2 | 0.0337 | 0.04824 | 0.08171 | 0.09669 | met |
+| psrr (dB) | min 30 | 38.41 | 36.34 | 35.43 | 37.12 | met (stretch) |
 | noise (uVrms) | max 60 | 35.05 | 32 | 37.45 | 39.57 | met (stretch) |
 | gm_full (dB) | min 10 | 11.76 (5) | 10.9 (5) | 12.69 (5) | 13.14 (5) | met |
 | gm_lp (dB) | min 10 | 21.71 (4) | 19.78 (4) | 22.66 (4) | 22.27 (4) | met |
-| model_shape (mV) | max 0.25 | 0.04258 | 0.07712 | 0.1034 | 0.09769 | met |
-| model_vin_ends (mV) | max 2 | 0.04799 | 0.06896 | 0.08448 | 0.09669 | met |
-| model_vref_moved (mV) | max 2 | 0.03261 | 0.04736 | 0.07936 | 0.09952 | met |
+| model_shape (mV) | max 0.25 | 0.04264 | 0.0771 | 0.1035 | 0.0977 | met |
+| model_vin_ends (mV) | max 2 | 0.04799 | 0.06894 | 0.08448 | 0.09669 | met |
+| model_vref_moved (mV) | max 2 | 0.03261 | 0.04736 | 0.07939 | 0.09952 | met |
 | vout_model_v (V) | 1.2675 to 1.3325 | 1.3 | 1.3 | 1.301 | 1.302 | met |
 
-Every row is met at every corner, model_loadreg and the model's own rows included, and PSRR (a stretch row) is 35 to 38 dB at 100 kHz with the supply feedforward into the pass gate. signoff/pending, which CI prints, holds two open items: the overshoot of a VIN ramp with EN tied to VIN, a printed figure that no row of the specification judges, and the low-power start-up at one crossing outside the four corners. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core every row is met at every crossing except startup_lp at ss_hot_rc_low, which settles in 29.7 us against 20 us because a late 13 mV bump from the booster's bias recovery leaves the 1 % band (signoff/pending, design notes). The least margins elsewhere are the full-range droop (118.3 mV at ff_hot_rc_high) and the full-range gain margin (10.6 dB at ss_cold_top). The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
+Every row is met at every corner, model_loadreg and the model's own rows included, and PSRR (a stretch row) is 35 to 38 dB at 100 kHz with the supply feedforward into the pass gate. The only open item in signoff/pending, which CI prints, is the overshoot of a VIN ramp with EN tied to VIN, a printed figure that no row of the specification judges. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core every row is met at every crossing, with the least margin in the full-range droop (118.3 mV at ff_hot_rc_high) and the full-range gain margin (10.6 dB at ss_cold_top). The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
 
 ### Drawn core
 

@@ -1,47 +1,47 @@
 # Crossings, extracted core
 
-Written by `python3 -m colrail.crossings` (make crossings) at commit 6141a6b on 2026-12-25, with colrail_ota and colrail_bbgen extracted from build/gds (capacitance only), the other blocks as schematics. Each row is the verdict that `signoff sim` printed for one bench at one crossing of crossings/, with no mismatch. Logs are in build/crossings/extracted/.
+Written by `python3 -m colrail.crossings` (make crossings) at commit 24c2b15 on 2026-12-25, with colrail_ota and colrail_bbgen extracted from build/gds (capacitance only), the other blocks as schematics. Each row is the verdict that `signoff sim` printed for one bench at one crossing of crossings/, with no mismatch. Logs are in build/crossings/extracted/.
 
 | Configuration | Bench | Row | Corner | Limit | Worst | Status |
 |---|---|---|---|---|---|---|
 | colrail | function | Whole circuit regulates through enable, load and range changes, typical | ss_cold_top | at most 2.5 % | 0.52464 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes | ss_cold_top | at most 2.5 % | 0.52464 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes, typical | ff_hot_bottom | at most 2.5 % | 0.13707 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes | ff_hot_bottom | at most 2.5 % | 0.13707 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes, typical | ff_hot_bottom | at most 2.5 % | 0.1322 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes | ff_hot_bottom | at most 2.5 % | 0.1322 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes, typical | ff_cold_bottom | at most 2.5 % | 0.32712 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes | ff_cold_bottom | at most 2.5 % | 0.32712 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes, typical | ff_cold_top_rc_high | at most 2.5 % | 0.42549 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes | ff_cold_top_rc_high | at most 2.5 % | 0.42549 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes, typical | sf_cold_bottom | at most 2.5 % | 0.33827 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes | sf_cold_bottom | at most 2.5 % | 0.33827 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes, typical | fs_hot_bottom | at most 2.5 % | 0.38665 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes | fs_hot_bottom | at most 2.5 % | 0.38665 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes, typical | sf_cold_bottom | at most 2.5 % | 0.33828 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes | sf_cold_bottom | at most 2.5 % | 0.33828 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes, typical | fs_hot_bottom | at most 2.5 % | 0.31925 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes | fs_hot_bottom | at most 2.5 % | 0.31925 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes, typical | ss_hot_rc_low | at most 2.5 % | 0.26271 | met on the schematic |
 | colrail | function | Whole circuit regulates through enable, load and range changes | ss_hot_rc_low | at most 2.5 % | 0.26271 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes, typical | ff_hot_rc_high | at most 2.5 % | 0.23632 | met on the schematic |
-| colrail | function | Whole circuit regulates through enable, load and range changes | ff_hot_rc_high | at most 2.5 % | 0.23632 | met on the schematic |
-| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ss_cold_top | at most 2.5 % | 0.072789 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes, typical | ff_hot_rc_high | at most 2.5 % | 0.23625 | met on the schematic |
+| colrail | function | Whole circuit regulates through enable, load and range changes | ff_hot_rc_high | at most 2.5 % | 0.23625 | met on the schematic |
+| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ss_cold_top | at most 2.5 % | 0.07228 | met on the schematic |
 | colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_hot_bottom | at most 2.5 % | 0.26764 | met on the schematic |
-| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_cold_bottom | at most 2.5 % | 0.12081 | met on the schematic |
-| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_cold_top_rc_high | at most 2.5 % | 0.12 | met on the schematic |
-| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | sf_cold_bottom | at most 2.5 % | 0.28181 | met on the schematic |
+| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_cold_bottom | at most 2.5 % | 0.1208 | met on the schematic |
+| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_cold_top_rc_high | at most 2.5 % | 0.11978 | met on the schematic |
+| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | sf_cold_bottom | at most 2.5 % | 0.282 | met on the schematic |
 | colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | fs_hot_bottom | at most 2.5 % | 0.44077 | met on the schematic |
 | colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ss_hot_rc_low | at most 2.5 % | 0.19133 | met on the schematic |
-| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_hot_rc_high | at most 2.5 % | 0.26819 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ss_cold_top | at most 2.5 % | 0.52673 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_hot_bottom | at most 2.5 % | 0.13007 | met on the schematic |
+| colrail | accuracy_full | VOUT error from 1.30 V, 0.1 to 10 mA, VIN 1.6 to 1.95 V, full range | ff_hot_rc_high | at most 2.5 % | 0.26817 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ss_cold_top | at most 2.5 % | 0.52702 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_hot_bottom | at most 2.5 % | 0.11654 | met on the schematic |
 | colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_cold_bottom | at most 2.5 % | 0.42098 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_cold_top_rc_high | at most 2.5 % | 0.42347 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | sf_cold_bottom | at most 2.5 % | 0.42418 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | fs_hot_bottom | at most 2.5 % | 0.25741 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ss_hot_rc_low | at most 2.5 % | 0.27307 | met on the schematic |
-| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_hot_rc_high | at most 2.5 % | 0.24079 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_cold_top_rc_high | at most 2.5 % | 0.42309 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | sf_cold_bottom | at most 2.5 % | 0.42419 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | fs_hot_bottom | at most 2.5 % | 0.25722 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ss_hot_rc_low | at most 2.5 % | 0.27298 | met on the schematic |
+| colrail | accuracy_lp | VOUT error from 1.30 V, 0.05 to 1 mA, VIN 1.6 to 1.95 V, low-power range | ff_hot_rc_high | at most 2.5 % | 0.18333 | met on the schematic |
 | colrail | step_full | Undershoot, 0.1 to 10 mA step | ss_cold_top | at most 120 mV | 76.015 | met on the schematic |
 | colrail | step_full | Overshoot, 10 to 0.1 mA step | ss_cold_top | at most 120 mV | 68.745 | met on the schematic |
 | colrail | step_full | Settling to 1% after each edge, full range | ss_cold_top | at most 5 us | 1.1266 | met on the schematic |
 | colrail | step_full | Undershoot, 0.1 to 10 mA step | ff_hot_bottom | at most 120 mV | 118.1 | met on the schematic |
-| colrail | step_full | Overshoot, 10 to 0.1 mA step | ff_hot_bottom | at most 120 mV | 111.34 | met on the schematic |
-| colrail | step_full | Settling to 1% after each edge, full range | ff_hot_bottom | at most 5 us | 1.3864 | met on the schematic |
+| colrail | step_full | Overshoot, 10 to 0.1 mA step | ff_hot_bottom | at most 120 mV | 111.57 | met on the schematic |
+| colrail | step_full | Settling to 1% after each edge, full range | ff_hot_bottom | at most 5 us | 1.3862 | met on the schematic |
 | colrail | step_full | Undershoot, 0.1 to 10 mA step | ff_cold_bottom | at most 120 mV | 76.536 | met on the schematic |
 | colrail | step_full | Overshoot, 10 to 0.1 mA step | ff_cold_bottom | at most 120 mV | 71.629 | met on the schematic |
 | colrail | step_full | Settling to 1% after each edge, full range | ff_cold_bottom | at most 5 us | 1.242 | met on the schematic |
@@ -49,7 +49,7 @@ Written by `python3 -m colrail.crossings` (make crossings) at commit 6141a6b on 
 | colrail | step_full | Overshoot, 10 to 0.1 mA step | ff_cold_top_rc_high | at most 120 mV | 72.544 | met on the schematic |
 | colrail | step_full | Settling to 1% after each edge, full range | ff_cold_top_rc_high | at most 5 us | 1.136 | met on the schematic |
 | colrail | step_full | Undershoot, 0.1 to 10 mA step | sf_cold_bottom | at most 120 mV | 77.282 | met on the schematic |
-| colrail | step_full | Overshoot, 10 to 0.1 mA step | sf_cold_bottom | at most 120 mV | 73.126 | met on the schematic |
+| colrail | step_full | Overshoot, 10 to 0.1 mA step | sf_cold_bottom | at most 120 mV | 73.129 | met on the schematic |
 | colrail | step_full | Settling to 1% after each edge, full range | sf_cold_bottom | at most 5 us | 1.1327 | met on the schematic |
 | colrail | step_full | Undershoot, 0.1 to 10 mA step | fs_hot_bottom | at most 120 mV | 117.35 | met on the schematic |
 | colrail | step_full | Overshoot, 10 to 0.1 mA step | fs_hot_bottom | at most 120 mV | 109.65 | met on the schematic |
@@ -65,9 +65,9 @@ Written by `python3 -m colrail.crossings` (make crossings) at commit 6141a6b on 
 | colrail | step_lp | Settling to 1% after each edge, low-power range | ss_cold_top | at most 20 us | 1.5644 | met on the schematic |
 | colrail | step_lp | Undershoot, 0.05 to 1 mA step | ff_hot_bottom | at most 120 mV | 112.71 | met on the schematic |
 | colrail | step_lp | Overshoot, 1 to 0.05 mA step | ff_hot_bottom | at most 120 mV | 111.79 | met on the schematic |
-| colrail | step_lp | Settling to 1% after each edge, low-power range | ff_hot_bottom | at most 20 us | 2.9132 | met on the schematic |
+| colrail | step_lp | Settling to 1% after each edge, low-power range | ff_hot_bottom | at most 20 us | 2.9129 | met on the schematic |
 | colrail | step_lp | Undershoot, 0.05 to 1 mA step | ff_cold_bottom | at most 120 mV | 71.308 | met on the schematic |
-| colrail | step_lp | Overshoot, 1 to 0.05 mA step | ff_cold_bottom | at most 120 mV | 71.799 | met on the schematic |
+| colrail | step_lp | Overshoot, 1 to 0.05 mA step | ff_cold_bottom | at most 120 mV | 71.798 | met on the schematic |
 | colrail | step_lp | Settling to 1% after each edge, low-power range | ff_cold_bottom | at most 20 us | 1.4017 | met on the schematic |
 | colrail | step_lp | Undershoot, 0.05 to 1 mA step | ff_cold_top_rc_high | at most 120 mV | 69.955 | met on the schematic |
 | colrail | step_lp | Overshoot, 1 to 0.05 mA step | ff_cold_top_rc_high | at most 120 mV | 71.574 | met on the schematic |
@@ -77,15 +77,15 @@ Written by `python3 -m colrail.crossings` (make crossings) at commit 6141a6b on 
 | colrail | step_lp | Settling to 1% after each edge, low-power range | sf_cold_bottom | at most 20 us | 1.4303 | met on the schematic |
 | colrail | step_lp | Undershoot, 0.05 to 1 mA step | fs_hot_bottom | at most 120 mV | 113.06 | met on the schematic |
 | colrail | step_lp | Overshoot, 1 to 0.05 mA step | fs_hot_bottom | at most 120 mV | 110.76 | met on the schematic |
-| colrail | step_lp | Settling to 1% after each edge, low-power range | fs_hot_bottom | at most 20 us | 3.1281 | met on the schematic |
+| colrail | step_lp | Settling to 1% after each edge, low-power range | fs_hot_bottom | at most 20 us | 3.1277 | met on the schematic |
 | colrail | step_lp | Undershoot, 0.05 to 1 mA step | ss_hot_rc_low | at most 120 mV | 111.43 | met on the schematic |
 | colrail | step_lp | Overshoot, 1 to 0.05 mA step | ss_hot_rc_low | at most 120 mV | 108.41 | met on the schematic |
-| colrail | step_lp | Settling to 1% after each edge, low-power range | ss_hot_rc_low | at most 20 us | 3.0935 | met on the schematic |
+| colrail | step_lp | Settling to 1% after each edge, low-power range | ss_hot_rc_low | at most 20 us | 3.092 | met on the schematic |
 | colrail | step_lp | Undershoot, 0.05 to 1 mA step | ff_hot_rc_high | at most 120 mV | 111.3 | met on the schematic |
 | colrail | step_lp | Overshoot, 1 to 0.05 mA step | ff_hot_rc_high | at most 120 mV | 112.64 | met on the schematic |
-| colrail | step_lp | Settling to 1% after each edge, low-power range | ff_hot_rc_high | at most 20 us | 2.3511 | met on the schematic |
+| colrail | step_lp | Settling to 1% after each edge, low-power range | ff_hot_rc_high | at most 20 us | 2.3507 | met on the schematic |
 | colrail | loop_full | Phase margin, 0.1 to 10 mA, full range | ss_cold_top | at least 50 deg | 65.76 | met on the schematic |
-| colrail | loop_full | Gain margin, 0.1 to 10 mA, full range | ss_cold_top | at least 10 dB | 10.553 | met on the schematic |
+| colrail | loop_full | Gain margin, 0.1 to 10 mA, full range | ss_cold_top | at least 10 dB | 10.552 | met on the schematic |
 | colrail | loop_full | Phase margin, 0.1 to 10 mA, full range | ff_hot_bottom | at least 50 deg | 54.333 | met on the schematic |
 | colrail | loop_full | Gain margin, 0.1 to 10 mA, full range | ff_hot_bottom | at least 10 dB | 13.94 | met on the schematic |
 | colrail | loop_full | Phase margin, 0.1 to 10 mA, full range | ff_cold_bottom | at least 50 deg | 56.592 | met on the schematic |
@@ -102,7 +102,7 @@ Written by `python3 -m colrail.crossings` (make crossings) at commit 6141a6b on 
 | colrail | loop_full | Gain margin, 0.1 to 10 mA, full range | ff_hot_rc_high | at least 10 dB | 12.445 | met on the schematic |
 | colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ss_cold_top | at least 50 deg | 71.56 | met on the schematic |
 | colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | ss_cold_top | at least 10 dB | 19.511 | met on the schematic |
-| colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ff_hot_bottom | at least 50 deg | 66.359 | met on the schematic |
+| colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ff_hot_bottom | at least 50 deg | 66.358 | met on the schematic |
 | colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | ff_hot_bottom | at least 10 dB | 22.429 | met on the schematic |
 | colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ff_cold_bottom | at least 50 deg | 65.172 | met on the schematic |
 | colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | ff_cold_bottom | at least 10 dB | 21.697 | met on the schematic |
@@ -114,47 +114,48 @@ Written by `python3 -m colrail.crossings` (make crossings) at commit 6141a6b on 
 | colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | fs_hot_bottom | at least 10 dB | 23.669 | met on the schematic |
 | colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ss_hot_rc_low | at least 50 deg | 67.219 | met on the schematic |
 | colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | ss_hot_rc_low | at least 10 dB | 22.497 | met on the schematic |
-| colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ff_hot_rc_high | at least 50 deg | 70.894 | met on the schematic |
-| colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | ff_hot_rc_high | at least 10 dB | 21.888 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | ss_cold_top | at most 20 us | 1.9843 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | ss_cold_top | at most 5 % | 0.7557 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | ff_hot_bottom | at most 20 us | 1.6713 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | ff_hot_bottom | at most 5 % | 0.57054 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | ff_cold_bottom | at most 20 us | 1.6839 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | ff_cold_bottom | at most 5 % | 0.74213 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | ff_cold_top_rc_high | at most 20 us | 1.9168 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | ff_cold_top_rc_high | at most 5 % | 0.81999 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | sf_cold_bottom | at most 20 us | 1.8837 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | sf_cold_bottom | at most 5 % | 0.90421 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | fs_hot_bottom | at most 20 us | 2.2928 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | fs_hot_bottom | at most 5 % | 0.42101 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | ss_hot_rc_low | at most 20 us | 1.9117 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | ss_hot_rc_low | at most 5 % | 0.49989 | met on the schematic |
-| colrail | startup_full | Enable to VOUT within 1%, full range | ff_hot_rc_high | at most 20 us | 1.9939 | met on the schematic |
-| colrail | startup_full | Start-up overshoot, full range | ff_hot_rc_high | at most 5 % | 0.6363 | met on the schematic |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ss_cold_top | at most 20 us | 10.117 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | ss_cold_top | at most 5 % | 2.0034 | met on the schematic |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_hot_bottom | at most 20 us | 7.4813 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | ff_hot_bottom | at most 5 % | 2.4236 | met on the schematic |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_cold_bottom | at most 20 us | 7.6235 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | ff_cold_bottom | at most 5 % | 1.7637 | met on the schematic |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_cold_top_rc_high | at most 20 us | 10.276 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | ff_cold_top_rc_high | at most 5 % | 1.8379 | met on the schematic |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | sf_cold_bottom | at most 20 us | 9.1143 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | sf_cold_bottom | at most 5 % | 1.5286 | met on the schematic |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | fs_hot_bottom | at most 20 us | 10.434 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | fs_hot_bottom | at most 5 % | 2.803 | met on the schematic |
-| colrail | startup_lp | | ss_hot_rc_low | | | run failed (exit 1), see its log |
-| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_hot_rc_high | at most 20 us | 11.16 | met on the schematic |
-| colrail | startup_lp | Start-up overshoot, low-power range | ff_hot_rc_high | at most 5 % | 2.0382 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ss_cold_top | at most 20 us | 8.1583 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_hot_bottom | at most 20 us | 7.4649 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_cold_bottom | at most 20 us | 8.4161 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_cold_top_rc_high | at most 20 us | 7.6242 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | sf_cold_bottom | at most 20 us | 10.004 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | fs_hot_bottom | at most 20 us | 10.182 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ss_hot_rc_low | at most 20 us | 9.6728 | met on the schematic |
-| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_hot_rc_high | at most 20 us | 6.7684 | met on the schematic |
+| colrail | loop_lp | Phase margin, 0.05 to 1 mA, low-power range | ff_hot_rc_high | at least 50 deg | 70.893 | met on the schematic |
+| colrail | loop_lp | Gain margin, 0.05 to 1 mA, low-power range | ff_hot_rc_high | at least 10 dB | 21.887 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | ss_cold_top | at most 20 us | 1.9797 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | ss_cold_top | at most 5 % | 0.75888 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | ff_hot_bottom | at most 20 us | 1.6661 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | ff_hot_bottom | at most 5 % | 0.57322 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | ff_cold_bottom | at most 20 us | 1.6783 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | ff_cold_bottom | at most 5 % | 0.74608 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | ff_cold_top_rc_high | at most 20 us | 1.9119 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | ff_cold_top_rc_high | at most 5 % | 0.82367 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | sf_cold_bottom | at most 20 us | 1.8779 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | sf_cold_bottom | at most 5 % | 0.90821 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | fs_hot_bottom | at most 20 us | 2.2878 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | fs_hot_bottom | at most 5 % | 0.42419 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | ss_hot_rc_low | at most 20 us | 1.9064 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | ss_hot_rc_low | at most 5 % | 0.50297 | met on the schematic |
+| colrail | startup_full | Enable to VOUT within 1%, full range | ff_hot_rc_high | at most 20 us | 1.9886 | met on the schematic |
+| colrail | startup_full | Start-up overshoot, full range | ff_hot_rc_high | at most 5 % | 0.63954 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ss_cold_top | at most 20 us | 10.146 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | ss_cold_top | at most 5 % | 2.0528 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_hot_bottom | at most 20 us | 7.4568 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | ff_hot_bottom | at most 5 % | 2.4205 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_cold_bottom | at most 20 us | 7.6462 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | ff_cold_bottom | at most 5 % | 1.8016 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_cold_top_rc_high | at most 20 us | 10.2 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | ff_cold_top_rc_high | at most 5 % | 1.8205 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | sf_cold_bottom | at most 20 us | 9.1483 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | sf_cold_bottom | at most 5 % | 1.5551 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | fs_hot_bottom | at most 20 us | 9.9351 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | fs_hot_bottom | at most 5 % | 2.4714 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ss_hot_rc_low | at most 20 us | 6.9733 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | ss_hot_rc_low | at most 5 % | 2.0437 | met on the schematic |
+| colrail | startup_lp | Enable to VOUT within 1%, low-power range | ff_hot_rc_high | at most 20 us | 10.684 | met on the schematic |
+| colrail | startup_lp | Start-up overshoot, low-power range | ff_hot_rc_high | at most 5 % | 1.6967 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ss_cold_top | at most 20 us | 8.1565 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_hot_bottom | at most 20 us | 7.4641 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_cold_bottom | at most 20 us | 8.4136 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_cold_top_rc_high | at most 20 us | 7.6185 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | sf_cold_bottom | at most 20 us | 10.002 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | fs_hot_bottom | at most 20 us | 10.186 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ss_hot_rc_low | at most 20 us | 9.6709 | met on the schematic |
+| colrail | bbgen_startup | Body-bias generator leaves its zero-current state and settles | ff_hot_rc_high | at most 20 us | 6.7656 | met on the schematic |
 | colrail_ota | ota_boost | FB hysteresis between the tail boost's turn-on and turn-off, worst side and range | ss_cold_top | at most 5 mV | 0.0096999 | met |
 | colrail_ota | ota_boost | VIN-port current at balance after the excursion against before it | ss_cold_top | at most 1 % | 2.3738e-06 | met |
 | colrail_ota | ota_boost | Peak VIN-port current over the sweep against its balance value, worst range | ss_cold_top | at most 2  | 1.2048 | met |

@@ -75,4 +75,4 @@ With the supply feedforward, the return from the low-power to the full range in 
 With the supply feedforward in place, the signoff run of colrail.toml took 33 minutes, and the model bench was the last to finish in both its spec rows and its faults (11 and 16 minutes at ss_cold). At ss_cold most of its 30 mismatch samples fell back to gmin stepping, at 7 to 21 s a sample. Each sample now starts Newton from a .nodeset of the first sample's operating point, and the two ranges' OTA runs and the mismatch samples run two at a time, each in a folder of its own. The bench at ss_cold went from 7.2 to 4.7 minutes with the same figures to the printed digit (`signoff sim` at commit 6284fd4 with the feedforward applied), and the whole CI run of commit 6141a6b took 19 minutes. Some samples still need gmin stepping at ss_cold.
 
 ## Low-power start-up missed at one crossing
-With the supply feedforward, `make crossings` on the extracted core at commit 6141a6b gave startup_lp a settling time of 29.7 us at ss_hot_rc_low (limit 20), where commit 6284fd4 gave 6.8 us. Both circuits show the same late bump. The rise of VOUT pumps the booster's bias node (ibst) to about 1.94 V, and at this crossing's short RC the start-up hold ends about 6.5 us after EN, while ibst is still at 1.55 V. From there only the low-power range's 0.25 uA pulls it back, and as it reaches the booster's bias (about 0.65 V, near 30 us after EN) the booster's standing currents return and VOUT rises by 13 mV for about 20 us. At commit 6284fd4 the bump stayed 0.03 mV inside the 1 % band, and with the feedforward it leaves the band by 0.23 mV, so the settling time jumps to the end of the bump (heavy load, rerun of the bench with the internal nodes saved). The schematic crossing still settles in 6.8 us. The earlier review of the hold (F1) proposed timing the hold from a copy of ibst. We chose a faster recovery instead: during the hold, while EN is high, a further mirror of IBIAS sinks from ibst. Runs of `signoff sim` at the crossings on working copies of commit 7523503 set its size. At 1.5 uA the crossing settled in 8.7 us, but startup_full slowed from 1.8 to 5.6 us at tt and from 3.7 to 7.4 us at ss_cold, because the booster's coupled PMOS then carries more than its NMOS copy and VOUT sat over 1 % off until the hold ended. At 0.5 uA (commit c2c87b3) the four corners were unchanged and the crossing settled in 6.9 us, with the bump down to 7.9 mV, but `make crossings` then found startup_lp at ff_cold_top_rc_high, where the hold is longest, at 21.9 us against 10.3 us before, for the same reason. At 0.25 uA the crossing settles in 7.0 us with an 11.1 mV bump, 1.9 mV inside the band, and startup_lp at ff_cold_top_rc_high takes 10.2 us. That size was kept.
+With the supply feedforward, `make crossings` on the extracted core at commit 6141a6b gave startup_lp a settling time of 29.7 us at ss_hot_rc_low (limit 20), where commit 6284fd4 gave 6.8 us. Both circuits show the same late bump. The rise of VOUT pumps the booster's bias node (ibst) to about 1.94 V, and at this crossing's short RC the start-up hold ends about 6.5 us after EN, while ibst is still at 1.55 V. From there only the low-power range's 0.25 uA pulls it back, and as it reaches the booster's bias (about 0.65 V, near 30 us after EN) the booster's standing currents return and VOUT rises by 13 mV for about 20 us. At commit 6284fd4 the bump stayed 0.03 mV inside the 1 % band, and with the feedforward it leaves the band by 0.23 mV, so the settling time jumps to the end of the bump (heavy load, rerun of the bench with the internal nodes saved). The schematic crossing still settles in 6.8 us. The earlier review of the hold (F1) proposed timing the hold from a copy of ibst. We chose a faster recovery instead: during the hold, while EN is high, a further mirror of IBIAS sinks from ibst. Runs of `signoff sim` at the crossings on working copies of commit 7523503 set its size. At 1.5 uA the crossing settled in 8.7 us, but startup_full slowed from 1.8 to 5.6 us at tt and from 3.7 to 7.4 us at ss_cold, because the booster's coupled PMOS then carries more than its NMOS copy and VOUT sat over 1 % off until the hold ended. At 0.5 uA (commit c2c87b3) the four corners were unchanged and the crossing settled in 6.9 us, with the bump down to 7.9 mV, but `make crossings` then found startup_lp at ff_cold_top_rc_high, where the hold is longest, at 21.9 us against 10.3 us before, for the same reason. At 0.25 uA the crossing settles in 7.0 us with an 11.1 mV bump, 1.9 mV inside the band, and startup_lp at ff_cold_top_rc_high takes 10.2 us. That size was kept. `make crossings` at commit 24c2b15 meets every row at every crossing on the extracted core and on the schematics, with startup_lp at 7.0 us (ss_hot_rc_low) and 10.2 us (ff_cold_top_rc_high).
