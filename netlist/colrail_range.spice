@@ -75,7 +75,7 @@ xmib2s ibst sthold sthe vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 * The booster's sink-side PMOS has its source at VIN and its gate held to VOUT by 4 pF above
 * 80 kHz, so VIN ripple reaches the pass gate through the NMOS mirror. The gate must also follow
 * VIN against the Miller capacitor. Two PMOS sources from VIN supply both currents in place of
-* the loop. Neither sees VOUT, so the loop gain does not change.
+* the loop. Neither sees VOUT, so neither adds a path around the loop.
 
 * replica bias, a copy of the ibst diode, mirrors and pull-up: 0.25 uA always, 0.75 uA in the
 * full range
