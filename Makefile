@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: main setup test unit signoff layout crossings crossings-schematic gmid yield plots clean
 
 # function bench at the typical corner: VOUT through enable, load steps and range changes
-main: setup
+# The bench simulates the drawn core from its extraction, so the layout is built first.
+main: layout
 	signoff sim signoff/colrail.toml function --corner tt
 
 setup:

@@ -25,6 +25,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin#branch vout
+* trapezoidal integration rings at alternate steps once the circuit has settled, which reads as
+* a supply-current ripple of several uA that is not in the circuit; gear does not
+option method=gear
 tran 50n 100u
 wrdata iq.txt i(vin) v(vout)
 .endc
