@@ -8,6 +8,11 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
+# load-step figure of merit: load capacitance times full-range droop times quiescent current, over the
+# load step squared
+LOAD_CAPACITANCE = 100e-12
+LOAD_STEP = 10e-3
+
 
 def load_rows(*paths):
     """Rows of the locked limits, then the configuration's own rows."""
@@ -61,13 +66,32 @@ def table(rows, values):
     return "\n".join(lines)
 
 
+def figure_of_merit(droop_mv, iq_ua):
+    """Load-step figure of merit in ps."""
+    if droop_mv <= 0 or iq_ua <= 0:
+        raise ValueError(f"a droop of {droop_mv} mV and a current of {iq_ua} uA give no figure of merit")
+    return 1e12 * LOAD_CAPACITANCE * 1e-3 * droop_mv * 1e-6 * iq_ua / LOAD_STEP ** 2
+
+
+def merit_line(values):
+    """Table row of the figure of merit at each corner, from that corner's worst droop and current."""
+    cells = []
+    for corner in CORNERS:
+        droop = values.get("step_full_droop", {}).get(corner)
+        current = values.get("iq_full_corners", {}).get(corner)
+        cells.append(f"{figure_of_merit(max(droop), max(current)):.3g}" if droop and current else "no value")
+    return "| load-step figure of merit (ps) | | " + " | ".join(cells) + " | computed |"
+
+
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(".")
     values_path = root / "build/signoff/colrail/spec/values.csv"
     if not values_path.is_file():
         sys.exit(f"no values from a signoff run at {values_path}")
     rows = load_rows(root / "signoff/colrail.limits.toml", root / "signoff/colrail.toml")
-    print(table(rows, load_values(values_path)))
+    values = load_values(values_path)
+    print(table(rows, values))
+    print(merit_line(values))
 
 
 if __name__ == "__main__":
