@@ -202,6 +202,40 @@ def step_lp():
     step(20e-6, 70e-6, 120e-6)
 
 
+# range-change deck: LP edges 50 us apart, at 0.1 mA and again at 1 mA
+RANGE_EDGES = {"100ua": (10e-6, 60e-6), "1000ua": (140e-6, 190e-6)}
+RANGE_WINDOW = 50e-6
+RANGE_BAND = 2e-3
+
+
+def range_edge(t, vout, edge):
+    """Largest deviation from the level before the edge, and settling to the level 50 us after it."""
+    before = mean(t, vout, edge - 2e-6, edge)
+    after = mean(t, vout, edge + RANGE_WINDOW - 2e-6, edge + RANGE_WINDOW)
+    low, high = measure.droop_peak(t, vout, edge, edge + RANGE_WINDOW, before)
+    window = t <= edge + RANGE_WINDOW
+    settle = measure.settling_time(t[window], vout[window], edge, after, RANGE_BAND)
+    return max(low, high), settle
+
+
+def range_change():
+    data = table("range.txt", ["time", "v(vout)"] + BIAS_COLUMNS)
+    t, vout = data["time"], data["v(vout)"]
+    check_bias(data, lambda i: f"{1e6 * t[i]:.3g} us", [0, len(t) - 1])
+
+    worst = {}
+    for label, edges in RANGE_EDGES.items():
+        for direction, edge in zip(("to_lp", "to_full"), edges):
+            excursion, settle = range_edge(t, vout, edge)
+            report(f"{direction}_excursion_{label}_mv", 1e3 * excursion)
+            report(f"{direction}_settle_{label}_us", 1e6 * settle)
+            worst[f"{direction}_excursion_mv"] = max(worst.get(f"{direction}_excursion_mv", 0.0), 1e3 * excursion)
+            worst[f"{direction}_settle_us"] = max(worst.get(f"{direction}_settle_us", 0.0), 1e6 * settle)
+
+    for name, value in worst.items():
+        report(name, value)
+
+
 def load_label(load):
     scale = {"": 1.0, "m": 1e-3, "u": 1e-6}
     amps = float(load.rstrip("mu")) * scale[load.lstrip("0123456789.")]
@@ -405,6 +439,7 @@ BENCHES = {
     "dropout": dropout,
     "step_full": step_full,
     "step_lp": step_lp,
+    "range_change": range_change,
     "loop_full": loop_full,
     "loop_lp": loop_lp,
     "startup_full": startup_full,

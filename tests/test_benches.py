@@ -531,3 +531,62 @@ def test_no_run_folder(monkeypatch, capsys):
 def test_unknown_bench(capsys):
     assert post.main(["post", "ripple"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def range_record(steps):
+    """Range-change record: after each LP edge, a jump decaying with tau onto the old level plus a shift."""
+    # a sample just after each edge carries the whole jump
+    t = np.union1d(np.arange(0, 240.001e-6, 20e-9), [edge + 1e-12 for edge in steps])
+    vout = np.full_like(t, 1.30)
+    for edge, (jump, tau, shift) in steps.items():
+        after = t > edge
+        level = vout[np.flatnonzero(after)[0] - 1]
+        vout = np.where(after, level + shift + jump * np.exp(-(t - edge) / tau), vout)
+    return {"time": t, "v(vout)": vout} | running_bias(np.full_like(t, 1.8))
+
+
+def test_range_change(run):
+    # into low power: a 10 mV dip, then 1.5 mV lower; back to full: a rise of 40 mV at 1 mA
+    steps = {10e-6: (-0.010, 1e-6, -0.0015), 60e-6: (0.020, 2e-6, 0.0015),
+             140e-6: (-0.006, 3e-6, -0.0015), 190e-6: (0.040, 1e-6, 0.0015)}
+    write_table(run.folder / "range.txt", range_record(steps))
+
+    figures = run("range_change")
+    assert figures["to_lp_excursion_100ua_mv"] == [pytest.approx(11.5, abs=0.05)]
+    assert figures["to_lp_excursion_1000ua_mv"] == [pytest.approx(7.5, abs=0.05)]
+    assert figures["to_full_excursion_100ua_mv"] == [pytest.approx(21.5, abs=0.05)]
+    assert figures["to_full_excursion_1000ua_mv"] == [pytest.approx(41.5, abs=0.05)]
+    assert figures["to_lp_excursion_mv"] == [pytest.approx(11.5, abs=0.05)]
+    assert figures["to_full_excursion_mv"] == [pytest.approx(41.5, abs=0.05)]
+
+    # settled within 2 mV of the new level: tau ln(jump / 2 mV)
+    assert figures["to_lp_settle_100ua_us"] == [pytest.approx(math.log(5), rel=0.01)]
+    assert figures["to_lp_settle_1000ua_us"] == [pytest.approx(3 * math.log(3), rel=0.01)]
+    assert figures["to_full_settle_100ua_us"] == [pytest.approx(2 * math.log(10), rel=0.01)]
+    assert figures["to_full_settle_1000ua_us"] == [pytest.approx(math.log(20), rel=0.01)]
+    assert figures["to_lp_settle_us"] == [pytest.approx(3 * math.log(3), rel=0.01)]
+    assert figures["to_full_settle_us"] == [pytest.approx(2 * math.log(10), rel=0.01)]
+
+
+def test_range_change_excursion_either_way(run):
+    # a rise on entering low power counts as much as a dip
+    write_table(run.folder / "range.txt", range_record({10e-6: (0.012, 1e-6, 0.0), 140e-6: (-0.008, 1e-6, 0.0)}))
+    figures = run("range_change")
+    assert figures["to_lp_excursion_mv"] == [pytest.approx(12, abs=0.05)]
+    assert figures["to_lp_excursion_1000ua_mv"] == [pytest.approx(8, abs=0.05)]
+
+
+def test_range_change_that_never_settles(run):
+    columns = range_record({})
+    columns["v(vout)"] = columns["v(vout)"] + 0.005 * (columns["time"] > 60e-6) * np.sin(2 * np.pi * 1e5 * columns["time"])
+    write_table(run.folder / "range.txt", columns)
+    with pytest.raises(MeasureError, match="outside"):
+        run("range_change")
+
+
+def test_range_change_short_record(run):
+    columns = range_record({})
+    keep = columns["time"] <= 200e-6
+    write_table(run.folder / "range.txt", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(MeasureError, match="outside the record"):
+        run("range_change")
