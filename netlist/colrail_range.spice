@@ -81,7 +81,11 @@ xmib2s ibst sthold sthe vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 * full range
 * It has a diode of its own, because the start-up pump on ibst would drag the replica's
 * capacitor along, which stretched start-up to 26 us.
+* diode in two parts, one finger always and two more in the full range only, so rbias and the
+* replica's gate stay put when the bias current steps by 3 on a range change
 xmrb rbias rbias vin vin sky130_fd_pr__pfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrbf rbf rbias vin vin sky130_fd_pr__pfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmrbfs rbf full_on rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrbpu rbias en_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrb0 rb0 ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrb0s rbias en_b rb0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,13 +93,19 @@ xmrb1 rb1 ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=
 xmrb1s rbias full_on rb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster replica, capacitor at VSS
-* 24/4 is three quarters of the booster's 32/4 (2.25 uA), and 1 MOhm with 2 pF keeps its 2 us
-* with half the start-up charge; all three were tuned in the psrr bench
-xmrp fo rpg vin vin sky130_fd_pr__pfet_01v8 l=4 w=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* 72/4 against the 24/4 diode carries three quarters of the booster's current (2.25 uA), and
+* 1 MOhm with 2 pF keeps its 2 us with half the start-up charge; tuned in the psrr bench
+xmrp gate rpg spo vin sky130_fd_pr__pfet_01v8 l=4 w=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
 xrrp rbias rpg vss sky130_fd_pr__res_high_po w=0.35 l=1080
 xcrp rpg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * minimum switch, shorted during the hold, so the diode charges the capacitor directly
 xmrsh rpg sthold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* also shorted outside the full range, until about 1.5 us after the outputs switch back in
+* The replica's source steps up by about 0.4 V on that edge and its gate capacitance kicked the
+* gate 40 mV, which the 1 MOhm took 15 us to remove, so VOUT sat up to 4 mV high.
+xrsd fulln fulld vss sky130_fd_pr__res_high_po w=0.35 l=3100
+xcsd fulld vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmrsl rpg fulld rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * differentiator: 3.2 pF holds the mirror input at VSS, so the 8x output carries 26 pF worth
 * of VIN's slope up to about 0.3 MHz
@@ -103,7 +113,7 @@ xmrsh rpg sthold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 
 * the larger gate area lowers the mirror pole.
 xmdd dd dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdd dd vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xmdo fo dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmdo gate dd spo vin sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * input bias: two 1/10 units of IBIAS, 0.2 uA each; pulled to VIN while disabled
 xmdb db ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmdbs dd en_b db vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,13 +129,16 @@ xmdhb dhb ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=8 nf=8 ad=1.16 as=1.45 pd
 xmdhb1 dhb1 en_b dhb vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdhb2 dh sthold dhb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* outputs and sinks reach the gate in the full range only; 2 um keeps the drop small at 5.45 uA
-xmfo fo fulln gate vin sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsk sk full_on gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* outputs and sinks switched at their sources, so their drains stay on the gate in both ranges
+* Drain switches left both drains at a rail in the low-power range, and their swing back onto the
+* gate kicked VOUT by about 50 mV on the return to the full range. The switches are wide, so the
+* drop at 5.45 uA stays under 0.5 mV and does not unbalance the weak-inversion mirrors.
+xmfo spo fulln vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmsk sks full_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * gate sinks for both DC currents (5.45 uA), in fingers of their mirrors' own width
 * Wider fingers ran 20 % high at ff and 85 C.
-xmrs0 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmrs1 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmds sk ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xmrs0 gate ibias sks vss sky130_fd_pr__nfet_01v8 l=8 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmrs1 gate ibias sks vss sky130_fd_pr__nfet_01v8 l=4 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmds gate ibias sks vss sky130_fd_pr__nfet_01v8 l=10 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
 .ends colrail_range
