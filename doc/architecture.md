@@ -60,12 +60,12 @@ Left to the loop, a 100 kHz ripple on VIN reaches VOUT only 16 dB down at 10 mA.
 
 | Part | Devices | Current (full) | What it supplies |
 |---|---|---|---|
-| replica bias | 8/4 diode and copies of the ibst mirrors | 0.75 uA (0.25 uA low-power) | gate bias of the replica |
-| booster replica | 24/4 PMOS, gate on the bias through 1 MOhm, 2 pF to VSS | 2.25 uA | the booster's ripple current, with the capacitor at VSS instead of VOUT |
+| replica bias | 24/4 diode (8/4 low-power) and copies of the ibst mirrors | 0.75 uA (0.25 uA low-power) | gate bias of the replica |
+| booster replica | 72/4 PMOS, gate on the bias through 1 MOhm, 2 pF to VSS | 2.25 uA | the booster's ripple current, with the capacitor at VSS instead of VOUT |
 | differentiator | 4/0.5 diode held at VSS by 3.2 pF, 32/0.5 output | 0.4 + 3.2 uA | about 26 pF of VIN's slope up to 0.3 MHz, for the Miller capacitor |
 | gate sinks | NMOS mirrors of IBIAS | 5.45 uA | the DC currents back out of the gate |
 
-Neither source sees VOUT, so neither adds a path around the loop, and the loop gain near crossover is unchanged. In the loop benches they sit on the OTA's side of the gate probe, because sources and sinks match only to a few per cent and the operating-point check allows 10 nA in the probe. During the start-up hold the replica's capacitor is shorted to its diode and a 16/0.5 helper diode with 1.6 uA joins the differentiator's input, so both inputs settle within about 4 us of EN. Outside the full range the outputs and sinks are switched off, while the two diodes keep their bias (0.65 uA) so that a return to the full range does not wait for them, although the replica's gate must still slew back through its 1 MOhm. PSRR at 100 kHz and 10 mA is 35 to 38 dB over the four corners (CI run of commit 6141a6b). The cost is 6.6 uA of quiescent current, 16 to 19 uVrms of noise added in quadrature, 0.3 to 0.8 mV of droop on the hot corners, and a larger overshoot when LP falls (design notes). The sources and sinks also load the gate, by about 1.3 uS from a hand estimate, which lowers the full range's DC gain at 1 mA (47 dB at tt in the model of the CI run of commit 6141a6b, against 51 dB at commit 6284fd4), and add their mismatch to the offset. The model's OTA runs and its mismatch runs therefore include colrail_range with its gate port on the held gate.
+Neither source sees VOUT, so neither adds a path around the loop, and the loop gain near crossover is unchanged. In the loop benches they sit on the OTA's side of the gate probe, because sources and sinks match only to a few per cent and the operating-point check allows 10 nA in the probe. During the start-up hold the replica's capacitor is shorted to its diode and a 16/0.5 helper diode with 1.6 uA joins the differentiator's input, so both inputs settle within about 4 us of EN. Outside the full range the outputs and sinks are switched off at their sources, so their drains stay on the gate and a return to the full range swings no node that touches it. The two diodes keep their bias (0.65 uA), and the replica's diode loses two of its three fingers together with two thirds of its current, so the replica's gate sits at the same voltage in both ranges. That gate is also shorted to its diode outside the full range and for about 1.5 us after it returns, because the replica's source rail steps by about 0.4 V on that edge. PSRR at 100 kHz and 10 mA is 35 to 38 dB over the four corners (CI run of commit 6141a6b). The cost is 6.6 uA of quiescent current, 16 to 19 uVrms of noise added in quadrature, 0.3 to 0.8 mV of droop on the hot corners, and a larger overshoot when LP falls (design notes). The sources and sinks also load the gate, by about 1.3 uS from a hand estimate, which lowers the full range's DC gain at 1 mA (47 dB at tt in the model of the CI run of commit 6141a6b, against 51 dB at commit 6284fd4), and add their mismatch to the offset. The model's OTA runs and its mismatch runs therefore include colrail_range with its gate port on the held gate.
 
 ### Body-bias generator
 Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of the string current (twice the transfer current, sunk by two copies of the transfer device) across 15 units, 15/22 of V_BE or about 0.42 V at 27 C. Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.

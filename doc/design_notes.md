@@ -76,3 +76,24 @@ With the supply feedforward in place, the signoff run of colrail.toml took 33 mi
 
 ## Low-power start-up missed at one crossing
 With the supply feedforward, `make crossings` on the extracted core at commit 6141a6b gave startup_lp a settling time of 29.7 us at ss_hot_rc_low (limit 20), where commit 6284fd4 gave 6.8 us. Both circuits show the same late bump. The rise of VOUT pumps the booster's bias node (ibst) to about 1.94 V, and at this crossing's short RC the start-up hold ends about 6.5 us after EN, while ibst is still at 1.55 V. From there only the low-power range's 0.25 uA pulls it back, and as it reaches the booster's bias (about 0.65 V, near 30 us after EN) the booster's standing currents return and VOUT rises by 13 mV for about 20 us. At commit 6284fd4 the bump stayed 0.03 mV inside the 1 % band, and with the feedforward it leaves the band by 0.23 mV, so the settling time jumps to the end of the bump (heavy load, rerun of the bench with the internal nodes saved). The schematic crossing still settles in 6.8 us. The earlier review of the hold (F1) proposed timing the hold from a copy of ibst. We chose a faster recovery instead: during the hold, while EN is high, a further mirror of IBIAS sinks from ibst. Runs of `signoff sim` at the crossings on working copies of commit 7523503 set its size. At 1.5 uA the crossing settled in 8.7 us, but startup_full slowed from 1.8 to 5.6 us at tt and from 3.7 to 7.4 us at ss_cold, because the booster's coupled PMOS then carries more than its NMOS copy and VOUT sat over 1 % off until the hold ended. At 0.5 uA (commit c2c87b3) the four corners were unchanged and the crossing settled in 6.9 us, with the bump down to 7.9 mV, but `make crossings` then found startup_lp at ff_cold_top_rc_high, where the hold is longest, at 21.9 us against 10.3 us before, for the same reason. At 0.25 uA the crossing settles in 7.0 us with an 11.1 mV bump, 1.9 mV inside the band, and startup_lp at ff_cold_top_rc_high takes 10.2 us. That size was kept. `make crossings` at commit 24c2b15 meets every row at every crossing on the extracted core and on the schematics, with startup_lp at 7.0 us (ss_hot_rc_low) and 10.2 us (ff_cold_top_rc_high).
+
+## Return to the full range kicked the pass gate
+The range_change bench (LP up and down, 50 us apart, at 0.1 and then 1 mA) showed a spike of about 100 ns on VOUT when LP fell at 1 mA, 52 to 67 mV over the four corners, followed by a tail of about 4 mV that took 5 to 8 us to settle within 2 mV (`signoff sim` of range_change at commit c9a18e8, extracted core). The waveforms of the range switch, saved in a scratch copy of the deck at ss_cold, show two causes. The feedforward's outputs and sinks were switched at their drains, so in the low-power range the source node sat at VIN and the sink node at VSS. When LP fell, both swung onto the gate, the sink node by 0.6 V, and the charge they took pulled the gate down 20 mV within 50 ns. The replica's diode current also steps from 0.25 to 0.75 uA, so its gate had to slew about 45 mV through the 1 MOhm, and the replica sourced too little for about 15 us.
+
+| Attempt | Change | Excursion after LP falls, 1 mA, ss_cold | Settling, worst corner |
+|---|---|---|---|
+| before | drain switches, one 8/4 replica diode | 66.7 mV | 7.8 us (ss_hot) |
+| 1 (scratch, ss_cold) | sources and sinks switched at their sources, drains always on the gate; replica diode split 2.67/4 plus 5.33/4 | about 20 mV | not run; VOUT sat 3 mV high, because the 2.67 um fingers fall in another model bin than the replica's 8 um fingers |
+| 2 (scratch, ss_cold) | as 1, diode split 8/4 plus 16/4 with 8 um fingers, replica 72/4 | 18.7 mV | not run; the rising source rail kicked the replica's gate 40 mV through its gate capacitance, and the tail came back |
+| 3 | as 2, replica's gate also shorted to its diode outside the full range and for about 1.5 us after (2.9 MOhm and 1 pF on fulln) | 18.7 mV | 5.9 us (ss_hot), 4.8 us (ff_hot), 3.3 us (tt), 0.9 us (ss_cold) |
+
+The third attempt went in (commit 84749b3). With the drains always on the gate, the sinks' source rail falls and the sources' source rail rises on the return, and neither node touches the gate. The replica now runs at a third of its old current density (0.75 uA in 24/4 in the full range, 0.25 uA in 8/4 in the low-power range), so its gate voltage is the same in both ranges. The remaining settling time at the hot corners comes from the booster's bias (ibst also steps from 0.25 to 0.75 uA inside the drawn OTA), and range_to_full_settle is still missed at ss_hot.
+
+## Supply ramp overshoot
+With EN tied to VIN and a 100 us ramp, VOUT overshot 6.20 % in the full range at ss_cold and 5.45 % in the low-power range at ff_hot (signoff run of commit 24c2b15). The two are different failures.
+
+In the full range at ss_cold the OTA cannot regulate until VIN reaches about 1.4 V, because its PMOS mirrors need about 1.15 V of VSG and the body-bias generator is still off. The feedforward's NMOS sinks are mirrors of IBIAS and work at any VIN, while its PMOS sources starve, so the sinks held the gate low and VOUT followed VIN up to 1.38 V. Taking the feedforward out of a scratch copy brought the peak to 1.3 %. With the source-switched feedforward above, whose replica needs less headroom, the full range reads 2.64 % (tt), 2.08 % (ss_cold), 0.21 % (ss_hot) and 1.77 % (ff_hot).
+
+In the low-power range at ff_hot the loop regulates through the ramp, but the booster's bias node (ba) is charged from ibst through 0.5 MOhm while its 4 pF goes to VOUT. At 19.5 mV/us it lags VIN by 35 mV, the coupled PMOS carries almost three times its standing current, and the OTA's 1 uA branches cannot cancel it, so FB sits 48 mV high at the end of the ramp. Forcing the start-up hold on until the ramp ends (which shorts ba to ibst) held the peak at 0.3 % in a scratch run. A slew detector on the delay capacitor (2 pF from VIN into a 1:40 NMOS mirror) did that in the circuit and brought the low-power figure to 4.51 % at ff_hot, but the full range then overshot 11.3 % at ss_cold and 9.0 % at tt, because the hold keeps the full-range currents on while the OTA has no headroom. It was taken out. The low-power figure is still 5.44 % at ff_hot (4.55 % at tt, 3.03 % at ss_hot).
+
+The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR at ss_hot falls from 35.4 to 32.2 dB, step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The larger replica's gate capacitance to its source rail is the likely cause of the PSRR loss, because the rail follows VIN. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, and the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB.
