@@ -96,4 +96,4 @@ In the full range at ss_cold the OTA cannot regulate until VIN reaches about 1.4
 
 In the low-power range at ff_hot the loop regulates through the ramp, but the booster's bias node (ba) is charged from ibst through 0.5 MOhm while its 4 pF goes to VOUT. At 19.5 mV/us it lags VIN by 35 mV, the coupled PMOS carries almost three times its standing current, and the OTA's 1 uA branches cannot cancel it, so FB sits 48 mV high at the end of the ramp. Forcing the start-up hold on until the ramp ends (which shorts ba to ibst) held the peak at 0.3 % in a scratch run. A slew detector on the delay capacitor (2 pF from VIN into a 1:40 NMOS mirror) did that in the circuit and brought the low-power figure to 4.51 % at ff_hot, but the full range then overshot 11.3 % at ss_cold and 9.0 % at tt, because the hold keeps the full-range currents on while the OTA has no headroom. It was taken out. The low-power figure is still 5.44 % at ff_hot (4.55 % at tt, 3.03 % at ss_hot).
 
-The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR at ss_hot falls from 35.4 to 32.2 dB, step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The larger replica's gate capacitance to its source rail is the likely cause of the PSRR loss, because the rail follows VIN. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, and the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB.
+The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR falls to 33.4, 33.8, 32.2 and 31.8 dB at tt, ss_cold, ss_hot and ff_hot (from 38.4, 36.3, 35.4 and 37.1 dB), step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The larger replica's gate capacitance to its source rail is the likely cause of the PSRR loss, because the rail follows VIN. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB, and the low-power range's phase margin at ff_hot reads 65.0 deg against 65.1 deg.
