@@ -28,11 +28,15 @@ xmd1n sthold dly vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.
 xmd2p expired sthold vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd2n expired sthold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* lpact = NAND(lp_b, expired): low once the low-power range may take over
+* lpact = NAND(lp_b, expired, slewn): low once the low-power range may take over
+* slewn is low while VIN rises fast, so a supply ramp with LP high runs in the full range
+* long channels on slewn keep the crowbar of its slow edge small
 xmn1pa lpact lp_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1pb lpact expired vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1na lpact lp_b n1s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1nb n1s expired vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1nb n1s expired n1t vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1pc lpact slewn vin vin sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn1nc n1t slewn vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * full_on = en_b AND lpact
 xmn2pa fulln en_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,6 +45,16 @@ xmn2na fulln en_b n2s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 xmn2nb n2s lpact vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfop full_on fulln vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfon full_on fulln vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* VIN slew sense: 2 pF into a 1/4 diode, mirrored 50 times against a weak pull-up
+* A 100 us ramp to 1.6 V gives 32 nA into the diode and 1.6 uA in the mirror, against 0.1 to
+* 0.6 uA of pull-up (two 0.42/8 PMOS with their gates at VSS). The pull-up carries nothing
+* while VIN is steady, so the sense costs no standing current.
+xcsl vin sld sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xmsld sld sld vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmslm slewn sld vss vss sky130_fd_pr__nfet_01v8 l=4 w=50 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96
+xmslp1 slp vss vin vin sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmslp2 slewn vss slp vin sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * IBIAS diode, W/L 2/4: 1 uA at gm/ID near 12, long for matching and output resistance
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,7 +119,13 @@ xmrsh rpg sthold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 
 * gate 40 mV, which the 1 MOhm took 15 us to remove, so VOUT sat up to 4 mV high.
 xrsd fulln fulld vss sky130_fd_pr__res_high_po w=0.35 l=3100
 xcsd fulld vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xmrsl rpg fulld rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrsl rpg fullhold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fulld buffered, so the short lasts until fulld crosses half of VIN and not only until it falls
+* one threshold above rbias (about 0.5 us)
+xmfd1p fdn fulld vin vin sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfd1n fdn fulld vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfd2p fullhold fdn vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfd2n fullhold fdn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * differentiator: 3.2 pF holds the mirror input at VSS, so the 8x output carries 26 pF worth
 * of VIN's slope up to about 0.3 MHz

@@ -87,13 +87,15 @@ The range_change bench (LP up and down, 50 us apart, at 0.1 and then 1 mA) showe
 | 2 (scratch, ss_cold) | as 1, diode split 8/4 plus 16/4 with 8 um fingers, replica 72/4 | 18.7 mV | not run; the rising source rail kicked the replica's gate 40 mV through its gate capacitance, and the tail came back |
 | 3 | as 2, replica's gate also shorted to its diode outside the full range and for about 1.5 us after (2.9 MOhm and 1 pF on fulln) | 18.7 mV | 5.9 us (ss_hot), 4.8 us (ff_hot), 3.3 us (tt), 0.9 us (ss_cold) |
 
-The third attempt went in (commit 84749b3). With the drains always on the gate, the sinks' source rail falls and the sources' source rail rises on the return, and neither node touches the gate. The replica now runs at a third of its old current density (0.75 uA in 24/4 in the full range, 0.25 uA in 8/4 in the low-power range), so its gate voltage is the same in both ranges. The remaining settling time at the hot corners comes from the booster's bias (ibst also steps from 0.25 to 0.75 uA inside the drawn OTA), and range_to_full_settle is still missed at ss_hot.
+The third attempt went in (commit 84749b3). With the drains always on the gate, the sinks' source rail falls and the sources' source rail rises on the return, and neither node touches the gate. The replica now runs at a third of its old current density (0.75 uA in 24/4 in the full range, 0.25 uA in 8/4 in the low-power range), so its gate voltage is the same in both ranges. The booster's bias looked like the cause of the remaining settling time, because ibst also steps from 0.25 to 0.75 uA inside the drawn OTA and its two bias nodes follow through 0.5 MOhm. A fourth attempt shorted both bias nodes to their diodes for about 2 us after the return (sthold raised by a pulse from full_on and the delayed fulln), and the settling at ss_hot grew to 8.1 us: ibst then had to drag the 4 pF of the sink side's node with its own 0.75 uA, and VOUT peaked 7 mV high during the short. The waveforms of a scratch copy at ss_hot showed the replica's gate still 10 mV above its diode 5 us after the return. The short of attempt 3 is an NMOS gated by the RC node itself, so it opened once fulld fell one threshold above rbias, about 0.5 us after the edge, long before the diode had settled. In the fifth attempt fulld drives the short through two inverters (fullhold), so it holds until fulld crosses half of VIN, about 2 us, and the booster's bias is left alone. range_to_full_settle then reads 0.70, 0.56, 1.04 and 0.69 us at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of range_change on the extracted core, working copy of commit cc5398d with the change), and the fifth attempt went in.
 
 ## Supply ramp overshoot
 With EN tied to VIN and a 100 us ramp, VOUT overshot 6.20 % in the full range at ss_cold and 5.45 % in the low-power range at ff_hot (signoff run of commit 24c2b15). The two are different failures.
 
 In the full range at ss_cold the OTA cannot regulate until VIN reaches about 1.4 V, because its PMOS mirrors need about 1.15 V of VSG and the body-bias generator is still off. The feedforward's NMOS sinks are mirrors of IBIAS and work at any VIN, while its PMOS sources starve, so the sinks held the gate low and VOUT followed VIN up to 1.38 V. Taking the feedforward out of a scratch copy brought the peak to 1.3 %. With the source-switched feedforward above, whose replica needs less headroom, the full range reads 2.64 % (tt), 2.08 % (ss_cold), 0.21 % (ss_hot) and 1.77 % (ff_hot).
 
-In the low-power range at ff_hot the loop regulates through the ramp, but the booster's bias node (ba) is charged from ibst through 0.5 MOhm while its 4 pF goes to VOUT. At 19.5 mV/us it lags VIN by 35 mV, the coupled PMOS carries almost three times its standing current, and the OTA's 1 uA branches cannot cancel it, so FB sits 48 mV high at the end of the ramp. Forcing the start-up hold on until the ramp ends (which shorts ba to ibst) held the peak at 0.3 % in a scratch run. A slew detector on the delay capacitor (2 pF from VIN into a 1:40 NMOS mirror) did that in the circuit and brought the low-power figure to 4.51 % at ff_hot, but the full range then overshot 11.3 % at ss_cold and 9.0 % at tt, because the hold keeps the full-range currents on while the OTA has no headroom. It was taken out. The low-power figure is still 5.44 % at ff_hot (4.55 % at tt, 3.03 % at ss_hot).
+In the low-power range at ff_hot the loop regulates through the ramp, but the booster's bias node (ba) is charged from ibst through 0.5 MOhm while its 4 pF goes to VOUT. At 19.5 mV/us it lags VIN by 35 mV, the coupled PMOS carries almost three times its standing current, and the OTA's 1 uA branches cannot cancel it, so FB sits 48 mV high at the end of the ramp. Forcing the start-up hold on until the ramp ends (which shorts ba to ibst) held the peak at 0.3 % in a scratch run. A slew detector on the delay capacitor (2 pF from VIN into a 1:40 NMOS mirror) did that in the circuit and brought the low-power figure to 4.51 % at ff_hot, but the full range then overshot 11.3 % at ss_cold and 9.0 % at tt, because the hold keeps the full-range currents on while the OTA has no headroom. It was taken out. The low-power figure was then 5.44 % at ff_hot (4.55 % at tt, 3.03 % at ss_hot).
+
+Two more attempts kept the full-range currents out of it. The start-up hold never holds during such a ramp anyway, because EN follows VIN and the delay node follows the buffered EN, so the hold has expired by the time VIN reaches 0.5 V. A slew sense (2 pF from VIN into a 1/4 NMOS diode, mirrored 50 times against a weak PMOS pull-up that carries nothing while VIN is steady) first shorted only the booster's bias nodes while VIN rose, through the OTA's sthold port. The low-power figure rose to 7.40 % at ff_hot, because ibst then had to drag the sink side's 4 pF, whose far end is VOUT, up the ramp with its 0.25 uA. The same sense now keeps the range switch in the full range while VIN rises (a third input of the NAND that makes lpact), so a ramp with LP high runs like the full-range ramp and drops into the low-power range when VIN stops. The low-power ramp then overshoots 3.52, 2.98, 1.74 and 2.35 % at tt, ss_cold, ss_hot and ff_hot, and the full range 2.64, 2.08, 0.21 and 1.77 % (`signoff sim` of startup_lp and startup_full on the extracted core, working copy of commit cc5398d with both changes). The low-power range's printed ramp settling grows to 33 us at ss_cold and 39 us at ss_hot, because it now includes the change into the low-power range at the end of the ramp. No row judges it. iq_lp and iq_full at tt read 17.72 and 94.80 uA, unchanged, because the sense's pull-up carries nothing once VIN is steady.
 
 The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR falls to 33.4, 33.8, 32.2 and 31.8 dB at tt, ss_cold, ss_hot and ff_hot (from 38.4, 36.3, 35.4 and 37.1 dB), step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The larger replica's gate capacitance to its source rail is the likely cause of the PSRR loss, because the rail follows VIN. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB, and the low-power range's phase margin at ff_hot reads 65.0 deg against 65.1 deg.
