@@ -55,6 +55,8 @@ The booster's source side would fight a start-up, so its bias resistor is shorte
 ### Range and start-up hold
 colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node (ibst) about 0.3 to 0.6 V above VIN, and only the ibst sink pulls it back, so the hold must outlast that recovery at the shortest RC. During the hold, and only while EN is high, a further 0.25 uA mirror of IBIAS sinks from ibst, so it pulls back 1.0 uA in all. Without it, at the shortest hold RC the node was still at 1.55 V when the hold ended, the low-power range's 0.25 uA took another 20 us to bring the booster back, and its return put a 13 mV bump on VOUT about 30 us after EN. The extra sink also raises the booster's coupled PMOS current while its NMOS copy stays put, so the pair must cancel the difference at the gate until the hold ends. A larger sink is not used, because at 0.5 uA that offset held VOUT outside 1 % for the whole of a long hold at ff, -20 C, with resistors and capacitors high.
 
+A VIN ramp with EN tied to VIN gets no hold, because the delay node follows the buffered EN up the ramp. A slew sense therefore keeps the range switch in the full range while VIN rises faster than a few mV/us: 2 pF from VIN into a 1/4 NMOS diode, mirrored 50 times against a weak PMOS pull-up, pulls slewn low, which is the third input of the NAND that makes lpact. A 100 us ramp gives 1.6 to 2 uA in the mirror against 0.1 to 0.6 uA of pull-up. With LP high the ramp then runs like a full-range ramp and drops into the low-power range when VIN stops. Without it, the booster's sink-side bias node lags VIN by about 35 mV behind its 0.5 MOhm on such a ramp, the coupled PMOS carries almost three times its standing current, and the low-power OTA cannot cancel it. The pull-up carries nothing while VIN is steady, so the sense costs no quiescent current.
+
 ### Supply feedforward
 Left to the loop, a 100 kHz ripple on VIN reaches VOUT only 16 dB down at 10 mA. The Miller capacitor ties the gate to VOUT, so the gate follows VIN only as far as the loop drives it, and the loop gain at the gate is about 26 dB at 100 kHz. The booster costs another 10 dB: its sink-side PMOS has its source at VIN, and above the 80 kHz corner of its bias network its gate follows VOUT, so VIN ripple turns it on and the NMOS mirror pulls the gate down. colrail_range therefore sources the gate's share of the ripple current directly from VIN in the full range:
 
@@ -65,7 +67,7 @@ Left to the loop, a 100 kHz ripple on VIN reaches VOUT only 16 dB down at 10 mA.
 | differentiator | 4/0.5 diode held at VSS by 3.2 pF, 32/0.5 output | 0.4 + 3.2 uA | about 26 pF of VIN's slope up to 0.3 MHz, for the Miller capacitor |
 | gate sinks | NMOS mirrors of IBIAS | 5.45 uA | the DC currents back out of the gate |
 
-Neither source sees VOUT, so neither adds a path around the loop, and the loop gain near crossover is unchanged. In the loop benches they sit on the OTA's side of the gate probe, because sources and sinks match only to a few per cent and the operating-point check allows 10 nA in the probe. During the start-up hold the replica's capacitor is shorted to its diode and a 16/0.5 helper diode with 1.6 uA joins the differentiator's input, so both inputs settle within about 4 us of EN. Outside the full range the outputs and sinks are switched off at their sources, so their drains stay on the gate and a return to the full range swings no node that touches it. The two diodes keep their bias (0.65 uA), and the replica's diode loses two of its three fingers together with two thirds of its current, so the replica's gate sits at the same voltage in both ranges. That gate is also shorted to its diode outside the full range and for about 1.5 us after it returns, because the replica's source rail steps by about 0.4 V on that edge. PSRR at 100 kHz and 10 mA is 35 to 38 dB over the four corners (CI run of commit 6141a6b). The cost is 6.6 uA of quiescent current, 16 to 19 uVrms of noise added in quadrature, 0.3 to 0.8 mV of droop on the hot corners, and a larger overshoot when LP falls (design notes). The sources and sinks also load the gate, by about 1.3 uS from a hand estimate, which lowers the full range's DC gain at 1 mA (47 dB at tt in the model of the CI run of commit 6141a6b, against 51 dB at commit 6284fd4), and add their mismatch to the offset. The model's OTA runs and its mismatch runs therefore include colrail_range with its gate port on the held gate.
+Neither source sees VOUT, so neither adds a path around the loop, and the loop gain near crossover is unchanged. In the loop benches they sit on the OTA's side of the gate probe, because sources and sinks match only to a few per cent and the operating-point check allows 10 nA in the probe. During the start-up hold the replica's capacitor is shorted to its diode and a 16/0.5 helper diode with 1.6 uA joins the differentiator's input, so both inputs settle within about 4 us of EN. Outside the full range the outputs and sinks are switched off at their sources, so their drains stay on the gate and a return to the full range swings no node that touches it. The two diodes keep their bias (0.65 uA), and the replica's diode loses two of its three fingers together with two thirds of its current, so the replica's gate sits at the same voltage in both ranges. That gate is also shorted to its diode outside the full range and for about 2 us after it returns (fullhold, the full-range enable delayed by 2.9 MOhm and 1 pF and buffered by two inverters), because the replica's source rail steps by about 0.4 V on that edge. PSRR at 100 kHz and 10 mA is 35 to 38 dB over the four corners (CI run of commit 6141a6b). The cost is 6.6 uA of quiescent current, 16 to 19 uVrms of noise added in quadrature, 0.3 to 0.8 mV of droop on the hot corners, and a larger overshoot when LP falls (design notes). The sources and sinks also load the gate, by about 1.3 uS from a hand estimate, which lowers the full range's DC gain at 1 mA (47 dB at tt in the model of the CI run of commit 6141a6b, against 51 dB at commit 6284fd4), and add their mismatch to the offset. The model's OTA runs and its mismatch runs therefore include colrail_range with its gate port on the held gate.
 
 ### Body-bias generator
 Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of the string current (twice the transfer current, sunk by two copies of the transfer device) across 15 units, 15/22 of V_BE or about 0.42 V at 27 C. Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.
