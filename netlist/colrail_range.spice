@@ -114,11 +114,13 @@ xrrp rbias rpg vss sky130_fd_pr__res_high_po w=0.35 l=1080
 xcrp rpg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * minimum switch, shorted during the hold, so the diode charges the capacitor directly
 xmrsh rpg sthold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* also shorted outside the full range, until about 1.5 us after the outputs switch back in
+* also shorted outside the full range, until about 2 us after the outputs switch back in
 * The replica's source steps up by about 0.4 V on that edge and its gate capacitance kicked the
 * gate 40 mV, which the 1 MOhm took 15 us to remove, so VOUT sat up to 4 mV high.
 xrsd fulln fulld vss sky130_fd_pr__res_high_po w=0.35 l=3100
 xcsd fulld vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* set at once outside the full range, so even a short low-power pulse gives the whole short on return
+xmfds fulld full_on vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrsl rpg fullhold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fulld buffered, so the short lasts until fulld crosses half of VIN and not only until it falls
 * one threshold above rbias (about 0.5 us)

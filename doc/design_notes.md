@@ -98,4 +98,4 @@ In the low-power range at ff_hot the loop regulates through the ramp, but the bo
 
 Two more attempts kept the full-range currents out of it. The start-up hold never holds during such a ramp anyway, because EN follows VIN and the delay node follows the buffered EN, so the hold has expired by the time VIN reaches 0.5 V. A slew sense (2 pF from VIN into a 1/4 NMOS diode, mirrored 50 times against a weak PMOS pull-up that carries nothing while VIN is steady) first shorted only the booster's bias nodes while VIN rose, through the OTA's sthold port. The low-power figure rose to 7.40 % at ff_hot, because ibst then had to drag the sink side's 4 pF, whose far end is VOUT, up the ramp with its 0.25 uA. The same sense now keeps the range switch in the full range while VIN rises (a third input of the NAND that makes lpact), so a ramp with LP high runs like the full-range ramp and drops into the low-power range when VIN stops. The low-power ramp then overshoots 3.52, 2.98, 1.74 and 2.35 % at tt, ss_cold, ss_hot and ff_hot, and the full range 2.64, 2.08, 0.21 and 1.77 % (`signoff sim` of startup_lp and startup_full on the extracted core, working copy of commit cc5398d with both changes). The low-power range's printed ramp settling grows to 33 us at ss_cold and 39 us at ss_hot, because it now includes the change into the low-power range at the end of the ramp. No row judges it. iq_lp and iq_full at tt read 17.72 and 94.80 uA, unchanged, because the sense's pull-up carries nothing once VIN is steady.
 
-The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR falls to 33.4, 33.8, 32.2 and 31.8 dB at tt, ss_cold, ss_hot and ff_hot (from 38.4, 36.3, 35.4 and 37.1 dB), step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The larger replica's gate capacitance to its source rail is the likely cause of the PSRR loss, because the rail follows VIN. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB, and the low-power range's phase margin at ff_hot reads 65.0 deg against 65.1 deg.
+The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR falls to 33.4, 33.8, 32.2 and 31.8 dB at tt, ss_cold, ss_hot and ff_hot (from 38.4, 36.3, 35.4 and 37.1 dB), step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The likely cause of the PSRR loss is the replica's current density. The 8/4 and 24/4 diode carries a third of the booster's 0.375 uA a square, so the replica no longer copies the booster's transfer of VIN ripple at 100 kHz. A diode of 8/12 and 16/12, which keeps the booster's density, with the replica back near 24/4 (22.5/4, because the short channel runs high against the long diode), restored PSRR to 36.9, 34.4, 36.3 and 37.8 dB, but its higher V_SG starved the replica during a VIN ramp, and the ramp overshoot came back at 5.2 % (full range, tt) and 6.8 % (low-power range, ss_cold). Switching the feedforward's outputs off while VIN rises, with the same slew sense that holds the full range, made it worse, 8.5 % and 9.2 % at tt. The ramp rows gate and PSRR is a stretch row, so the 8/4 and 24/4 diode stays. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB, and the low-power range's phase margin at ff_hot reads 65.0 deg against 65.1 deg.
