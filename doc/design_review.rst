@@ -392,3 +392,45 @@ The fix adds a mirror of IBIAS that sinks from ibst while EN is high and the hol
      - Confirmed at 0.5 uA, at the crossing with the longest hold (ff_cold_top_rc_high), where startup_lp took 21.9 us. The sink was halved to 0.25 uA, and the offset then stays inside the band.
      - startup_lp and startup_full at every crossing, extracted core
      - startup_lp 10.2 us and startup_full 1.9 us at ff_cold_top_rc_high
+
+Review of the range change and supply ramp
+------------------------------------------
+
+The change switches the supply feedforward at its sources, splits the replica's bias diode by range and shorts the replica's gate on the return to the full range, for the new range-change and supply-ramp rows. A first cut had been simulated on a working copy when the plan with that change was read by a reviewer given only the specification and the plan, by hand, and the findings were worked into the circuit before it landed. The last column comes from ``signoff sim`` of the named benches at the four corners on the extracted core, at commit 3d1c0d4 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - G1
+     - A 100 us VIN ramp with EN tied to VIN, LP high, ff and 85 C. The hold's delay node trails the buffered EN by 0.28 V, so the hold ends near 0.57 V of VIN, before regulation. The booster's sink-side bias node then lags VIN by about 39 mV, its coupled PMOS carries 2.4 times its standing current, and the 2 uA tail cannot cancel it (5.44 % in the first cut).
+     - serious
+     - A VIN slew sense (2 pF into an NMOS diode mirrored 50 times against a weak pull-up) keeps the range switch in the full range while VIN rises. Shorting only the booster's bias nodes during the ramp, as the reviewer proposed among other options, raised the figure to 7.4 %, because ibst then dragged the node's 4 pF up the ramp.
+     - startup_lp and startup_full, ramp case, every corner
+     - low-power ramp overshoot 3.52, 2.98, 1.74, 2.35 % and full range 2.64, 2.08, 0.21, 1.77 % (tt, ss_cold, ss_hot, ff_hot)
+   * - G2
+     - LP falls at ss and 85 C. VOUT settles within 2 mV in 5.9 us against 5 us. The reviewer traced it to the booster's bias nodes, which must move 45 mV through 0.5 MOhm when ibst steps from 0.25 to 0.75 uA.
+     - serious
+     - The short of the booster's bias nodes that the reviewer proposed was built and made it worse (8.1 us). The waveforms showed the replica's gate 10 mV off 5 us after the edge: its short, an NMOS gated by the RC node itself, opened about 0.5 us after the edge. The short is now gated through two inverters (fullhold) and lasts about 2 us.
+     - range_change, every corner
+     - range_to_full_settle 0.70, 0.56, 1.04, 0.69 us
+   * - G3
+     - The replica's diode now runs at a third of the booster's current density, so its transfer of VIN ripple at 100 kHz no longer copies the booster's, and PSRR falls to an estimated 25 to 33 dB.
+     - minor (stretch row)
+     - Confirmed in part: PSRR fell from 35.4 to 38.4 dB to 32.0 to 33.9 dB. A diode of L = 12 at the booster's density restored 34.4 to 37.8 dB but pushed the ramp overshoot to 5.2 % (full range, tt) and 6.8 % (low-power range, ss_cold), so it was not kept (design notes). PSRR stays above the stretch row's 30 dB.
+     - psrr, every corner
+     - 33.5, 33.9, 32.3, 32.0 dB
+   * - G4
+     - An LP pulse of about 1 us: the replica short's delay node never charges past half of VIN, so the return gets no short, and the kick on the replica's gate recovers through 1 MOhm for several us.
+     - minor
+     - A PMOS sets the delay node to VIN at once outside the full range.
+     - none of the rows, whose LP edges are 50 us apart; the change was simulated in range_change at the four corners
+     - no change in range_change (excursions 9.7 to 18.7 mV)
+
+The reviewer could not net the channel charge of the sinks and the kick on the shared IBIAS line against the 30 mV excursion rows, which the bench now measures (range_to_full_excursion 15.3, 18.7, 15.4 and 10.8 mV; range_to_lp_excursion 11.1, 9.7, 13.2 and 13.5 mV). It also could not reconcile the full range's lower ramp overshoot with the change as described. We have not found the mechanism either, and rely on the rows at the corners and crossings. It found no fault in the quiescent current, the loop gain at the cold corners, the droop at ss and 85 C, the edge into the low-power range, the switches' headroom, enable and disable, or noise.
