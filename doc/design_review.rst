@@ -396,7 +396,7 @@ The fix adds a mirror of IBIAS that sinks from ibst while EN is high and the hol
 Review of the range change and supply ramp
 ------------------------------------------
 
-The change switches the supply feedforward at its sources, splits the replica's bias diode by range and shorts the replica's gate on the return to the full range, for the new range-change and supply-ramp rows. A first cut had been simulated on a working copy when the plan with that change was read by a reviewer given only the specification and the plan, by hand, and the findings were worked into the circuit before it landed. The last column comes from ``signoff sim`` of the named benches at the four corners on the extracted core, at commit 3d1c0d4 unless another run is named.
+The change switches the supply feedforward at its sources, splits the replica's bias diode by range and shorts the replica's gate on the return to the full range, for the new range-change and supply-ramp rows. A first cut had been simulated on a working copy when the plan with that change was read by a reviewer given only the specification and the plan, by hand, and the findings were worked into the circuit before it landed. The last column comes from ``signoff sim`` of the named benches at the four corners on the extracted core, at commit c2b33f8 unless another run is named.
 
 .. list-table::
    :header-rows: 1
