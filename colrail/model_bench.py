@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from colrail import model, post
+from colrail.loop import nodesets
 from colrail.measure import MeasureError, read_table
 from colrail.spice import environment, simulate
 
@@ -32,7 +33,7 @@ REFERENCE_LOAD = 1e-3
 MISMATCH_SAMPLES = 30
 MISMATCH_SEED = 7001
 MISMATCH_FB_STEPS = [-10e-3, 0.0, 10e-3]
-NODES_RAW = "model_mismatch_nodes.raw"
+NODES_LISTING = "model_mismatch_nodes.txt"
 
 # ngspice runs at once within one corner, each in a folder of its own
 WORKERS = 2
@@ -230,26 +231,26 @@ def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
                       f"wrdata model_mismatch_{span}.txt v(fb_{span}) i(vgate_{span})\n")
 
     # The first sample's operating point seeds the others' Newton iterations, which at ss_cold
-    # otherwise fall back to gmin stepping at about 7 s a sample.
+    # otherwise fall back to gmin stepping at about 7 s a sample. The listing needs all 12 digits,
+    # because the default 6 gave other crossings in the fifth digit.
     def control(first):
-        keep = f"set filetype=ascii\nwrite {NODES_RAW} all\n" if first else ""
+        keep = f"set numdgt=12\nprint all > {NODES_LISTING}\n" if first else ""
         return "".join(alters) + f"op\n{keep}wrdata model_mismatch_divider.txt v(vout) v(fb)\n" + "".join(sweeps)
 
     def samples(worker):
         """Every WORKERS-th sample, in a folder of its own."""
         where = folder / f"mismatch_{worker + 1}"
         where.mkdir(exist_ok=True)
-        (where / NODES_RAW).unlink(missing_ok=True)
         seeds = where / "model_mismatch_nodeset.spice"
-        nodesets, found = "", {}
+        seeding, found = "", {}
         for count, sample in enumerate(range(worker, MISMATCH_SAMPLES, WORKERS)):
             seeded = where / "model_mismatch_header.spice"
             seeded.write_text(mismatch_header(header, MISMATCH_SEED + sample))
-            includes = f".include {seeded}\n.include {netlist}\n{nodesets}"
+            includes = f".include {seeded}\n.include {netlist}\n{seeding}"
             run(where, includes, "model_mismatch", "\n".join(circuit), control(count == 0))
             if count == 0:
-                seeds.write_text(nodeset((where / NODES_RAW).read_text()))
-                nodesets = f".include {seeds}\n"
+                seeds.write_text(nodesets(where / NODES_LISTING))
+                seeding = f".include {seeds}\n"
             divider = read_table(where / "model_mismatch_divider.txt", ["v(vout)", "v(fb)"])
             offsets = {}
             for span in blocks:
@@ -276,28 +277,6 @@ def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
         result[f"offset_sigma_{span}"] = float(np.std(values, ddof=1))
         result[f"offset_mean_shift_{span}"] = float(np.mean(values) - ota.input_error(gate, corner_vin))
     return result
-
-
-def nodeset(raw):
-    """.nodeset lines for every node voltage of an ASCII raw file from one operating point."""
-    lines = raw.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as missing:
-        raise MeasureError(f"the operating point file has no variable table ({missing})")
-    names = [lines[start + index].split() for index in range(count)]
-    values = " ".join(lines[values_at:]).split()[1:]
-    if len(values) != count:
-        raise MeasureError(f"the operating point file holds {len(values)} values for {count} variables")
-
-    # device-internal nodes (names with #) are not accepted by .nodeset
-    settings = [f"v({name[1][2:-1]})={float(value):.9g}" for name, value in zip(names, values)
-                if name[2] == "voltage" and name[1].startswith("v(") and "#" not in name[1]]
-    if not settings:
-        raise MeasureError("the operating point file holds no node voltages")
-    return "".join(".nodeset " + " ".join(settings[index:index + 8]) + "\n" for index in range(0, len(settings), 8))
 
 
 def rename(text, span):
@@ -424,6 +403,7 @@ def main():
 
         divider = characterise_divider(folder, includes)
         pass_device = characterise_pass(folder, includes)
+
         def one_range(span):
             where = folder / span
             where.mkdir(exist_ok=True)

@@ -1,13 +1,9 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from colrail import model
 from colrail.measure import MeasureError
 from colrail.yields import bands
-
-CASES = Path(__file__).parent / "cases"
 
 # square-law pass device with a triode region: I = K (2 Vov VSD - VSD^2), saturating at VSD = Vov
 K, VT = 0.1, 0.4
@@ -246,14 +242,3 @@ def test_rename_gives_each_copy_its_own_nets():
     assert lines[2] == "Rref_lp vref_source_lp ref_lp 10k"
     assert lines[3] == ".option itl1=500"
 
-
-def test_nodeset_keeps_node_voltages_only():
-    raw = (CASES / "operating_point.raw").read_text()
-    lines = model_bench.nodeset(raw).splitlines()
-    assert lines == [".nodeset v(fb_full)=0.9 v(xrange_full.rbias)=1.08485155"]
-
-
-def test_nodeset_refuses_a_short_table():
-    raw = (CASES / "operating_point.raw").read_text().rsplit("\n", 2)[0]
-    with pytest.raises(MeasureError):
-        model_bench.nodeset(raw)
