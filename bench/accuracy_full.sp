@@ -8,9 +8,9 @@ xdut vin 0 vout vref ibias en lp colrail
 * transient, because DC sweeps of it need gmin stepping at almost every point, which is
 * slow and can leave the body-bias generator in a false state.
 * VIN starts at the corner's supply for the enable, drops to 1.6 V at 17 us before the first
-* load level, then rises to 1.95 V in 50 mV steps, one every 350 us from 370 us
-Vin vin 0 pwl(0 {vdd} 16u {vdd} 17u 1.6 370u 1.6 371u 1.65 720u 1.65 721u 1.7 1070u 1.7 1071u 1.75 1420u 1.75 1421u 1.8
-+ 1770u 1.8 1771u 1.85 2120u 1.85 2121u 1.9 2470u 1.9 2471u 1.95)
+* load level, then rises to 1.95 V in 50 mV steps, one every 230 us from 250 us
+Vin vin 0 pwl(0 {vdd} 16u {vdd} 17u 1.6 250u 1.6 251u 1.65 480u 1.65 481u 1.7 710u 1.7 711u 1.75 940u 1.75 941u 1.8
++ 1170u 1.8 1171u 1.85 1400u 1.85 1401u 1.9 1630u 1.9 1631u 1.95)
 
 * reference and bias
 Vref vref_source 0 0.9
@@ -25,12 +25,13 @@ Ren en_source en 1k
 Rlp lp 0 1k
 
 * 0.1 mA resistor. From 20 us a sink raises the total to 0.2, 0.5, 1, 2, 5 and 10 mA,
-* 50 us a level, drops back to 0.1 mA, and repeats this every 350 us (1 V of pattern is 1 mA).
-* VOUT has a tail of about 10 us after a load change, hence the long levels.
+* drops back to 0.1 mA, and repeats this every 230 us (1 V of pattern is 1 mA).
+* VOUT has a tail of about 10 us after a load change, so the levels are 30 us long. The 0.1 mA
+* level follows the VIN step and the release of 10 mA, and is held 50 us.
 Cout vout 0 100p
 Rload vout 0 13k
-Vpattern pattern 0 pwl(0 0 50u 0 51u 0.1 100u 0.1 101u 0.4 150u 0.4 151u 0.9 200u 0.9 201u 1.9
-+ 250u 1.9 251u 4.9 300u 4.9 301u 9.9 349u 9.9 350u 0) r=0 td=20u
+Vpattern pattern 0 pwl(0 0 50u 0 51u 0.1 80u 0.1 81u 0.4 110u 0.4 111u 0.9 140u 0.9 141u 1.9
++ 170u 1.9 171u 4.9 200u 4.9 201u 9.9 229u 9.9 230u 0) r=0 td=20u
 Gload vout 0 pattern 0 1m
 
 .control
@@ -38,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
-tran 100n 2820u 0 1u
+tran 100n 1860u 0 1u
 wrdata accuracy.txt v(vout) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 .endc
 

@@ -111,26 +111,41 @@ def function():
 # staircase of the accuracy decks: VIN steps once per pass through the loads
 STAIRCASE_START = 20e-6
 SUPPLIES = [1.6, 1.65, 1.7, 1.75, 1.8, 1.85, 1.9, 1.95]
+# loads (mA), and the lengths of the first level of each pass and of the others
+# The first level follows a VIN step and the release of the heaviest load, and takes 40 us to come
+# within 10 uV. Later full-range levels are within 5 uV after 30 us, but the low-power range still
+# moves by 60 to 90 uV between 40 and 50 us, so its levels stay at 50 us.
+STAIRCASES = {
+    "full": ([0.1, 0.2, 0.5, 1, 2, 5, 10], 50e-6, 30e-6),
+    "lp": ([0.05, 0.1, 0.2, 0.5, 1], 50e-6, 50e-6),
+}
 
 
-def accuracy(loads, hold, settled):
+def staircase_ends(span):
+    """(VIN, load, end) of every level of an accuracy staircase, in time order."""
+    loads, first, later = STAIRCASES[span]
+    length = first + (len(loads) - 1) * later
+    return [(supply, load, STAIRCASE_START + step * length + first + level * later)
+            for step, supply in enumerate(SUPPLIES) for level, load in enumerate(loads)]
+
+
+def accuracy(span, settled=10e-6):
     """Worst VOUT error over the settled end of every load level at every VIN step."""
     data = table("accuracy.txt", ["time", "v(vout)"] + BIAS_COLUMNS)
     t, vout, vin = data["time"], data["v(vout)"], data["v(vin)"]
+    heaviest = STAIRCASES[span][0][-1]
 
     # the last level of a pass ends 1 us early, where the sink falls back
     windows, labels = [], []
-    for step, supply in enumerate(SUPPLIES):
-        for level, load in enumerate(loads):
-            t_to = STAIRCASE_START + (step * len(loads) + level + 1) * hold
-            if level == len(loads) - 1:
-                t_to -= 1e-6
-            windows.append((t_to - settled, t_to))
-            labels.append(f"{supply:.2f} V and {load:g} mA")
+    for supply, load, t_to in staircase_ends(span):
+        if load == heaviest:
+            t_to -= 1e-6
+        windows.append((t_to - settled, t_to))
+        labels.append(f"{supply:.2f} V and {load:g} mA")
 
-            level_vin = mean(t, vin, t_to - settled, t_to)
-            if abs(level_vin - supply) > 1e-3:
-                raise MeasureError(f"VIN is {level_vin:.3f} V where the staircase expects {supply:.2f} V")
+        level_vin = mean(t, vin, t_to - settled, t_to)
+        if abs(level_vin - supply) > 1e-3:
+            raise MeasureError(f"VIN is {level_vin:.3f} V where the staircase expects {supply:.2f} V")
 
     inside = np.zeros(len(t), dtype=bool)
     for t_from, t_to in windows:
@@ -146,11 +161,11 @@ def accuracy(loads, hold, settled):
 
 
 def accuracy_full():
-    accuracy([0.1, 0.2, 0.5, 1, 2, 5, 10], 50e-6, 10e-6)
+    accuracy("full")
 
 
 def accuracy_lp():
-    accuracy([0.05, 0.1, 0.2, 0.5, 1], 50e-6, 10e-6)
+    accuracy("lp")
 
 
 def dropout():

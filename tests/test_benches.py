@@ -202,11 +202,13 @@ def test_function(run):
     assert figures["vout_lp_v"] == [pytest.approx(1.30)]
 
 
-def staircase(loads, fault=None):
-    """An accuracy record: VIN steps every len(loads) levels of 50 us; fault = (step, level, column, value)."""
-    t = np.arange(0, 20e-6 + 8 * len(loads) * 50e-6 + 1e-9, 0.5e-6)
-    step = np.clip(((t - 20e-6) // (len(loads) * 50e-6)).astype(int), 0, 7)
-    level = np.clip(((t - 20e-6) // 50e-6).astype(int) % len(loads), 0, len(loads) - 1)
+def staircase(span, fault=None):
+    """An accuracy record on the staircase of post; fault = (step, level, column, value)."""
+    loads = post.STAIRCASES[span][0]
+    ends = np.array([end for *_, end in post.staircase_ends(span)])
+    t = np.arange(0, ends[-1] + 1e-9, 0.5e-6)
+    index = np.clip(np.searchsorted(ends, t, side="right"), 0, len(ends) - 1)
+    step, level = index // len(loads), index % len(loads)
     columns = {"time": t, "v(vout)": np.full_like(t, 1.30)} | running_bias(post.SUPPLIES[0] + 0.05 * step)
     if fault:
         where = (step == fault[0]) & (level == fault[1]) & (t > 20e-6)
@@ -214,8 +216,28 @@ def staircase(loads, fault=None):
     return columns
 
 
+def pwl_corners(deck, source):
+    """(time, value) corners of a pwl source in a deck, with {vdd} left out."""
+    text = (ROOT / "bench" / deck).read_text().replace("\n+", " ")
+    body = re.search(rf"^{source} .*?pwl\(([^)]*)\)", text, re.MULTILINE).group(1).split()
+    return [(float(time.rstrip("u")) * 1e-6, value) for time, value in zip(body[::2], body[1::2])]
+
+
+@pytest.mark.parametrize("span", ["full", "lp"])
+def test_accuracy_decks_step_vin_where_post_expects(span):
+    loads, first, later = post.STAIRCASES[span]
+    length = first + (len(loads) - 1) * later
+    rises = pwl_corners(f"accuracy_{span}.sp", "Vin")[4::2]
+    assert [float(value) for _, value in rises] == post.SUPPLIES[1:]
+    assert [time for time, _ in rises] == pytest.approx([20e-6 + step * length + 1e-6 for step in range(1, 8)])
+    pattern = pwl_corners(f"accuracy_{span}.sp", "Vpattern")
+    assert pattern[-1][0] == pytest.approx(length)
+    starts = [time for time, _ in pattern[1:-2:2]]
+    assert starts == pytest.approx([first + level * later for level in range(len(loads) - 1)])
+
+
 def test_accuracy_full(run):
-    write_table(run.folder / "accuracy.txt", staircase(range(7), (7, 6, "v(vout)", 1.274)))
+    write_table(run.folder / "accuracy.txt", staircase("full", (7, 6, "v(vout)", 1.274)))
     figures = run("accuracy_full")
     assert figures["err_pct"] == [pytest.approx(2.0)]
     assert figures["vout_min_v"] == [pytest.approx(1.274)]
@@ -223,7 +245,7 @@ def test_accuracy_full(run):
 
 
 def test_accuracy_worst_level_is_named(run, capsys):
-    write_table(run.folder / "accuracy.txt", staircase(range(5), (2, 0, "v(vout)", 1.313)))
+    write_table(run.folder / "accuracy.txt", staircase("lp", (2, 0, "v(vout)", 1.313)))
     capsys.readouterr()
     post.accuracy_lp()
     assert "worst error at 1.70 V and 0.05 mA" in capsys.readouterr().out
@@ -231,13 +253,13 @@ def test_accuracy_worst_level_is_named(run, capsys):
 
 def test_accuracy_with_the_generator_off(run):
     # the zero-current state regulates too, so only the generator's levels show it
-    write_table(run.folder / "accuracy.txt", staircase(range(5), (3, 4, "v(xdut.vbn)", 0.01)))
+    write_table(run.folder / "accuracy.txt", staircase("lp", (3, 4, "v(xdut.vbn)", 0.01)))
     with pytest.raises(MeasureError, match=r"off at 2\d point\(s\), first at 10\d\d us: VBN = 0.01 V"):
         run("accuracy_lp")
 
 
 def test_accuracy_on_another_staircase(run):
-    columns = staircase(range(5))
+    columns = staircase("lp")
     columns["v(vin)"] = columns["v(vin)"] + 0.01
     write_table(run.folder / "accuracy.txt", columns)
     with pytest.raises(MeasureError, match="VIN is 1.610 V where the staircase expects 1.60 V"):
