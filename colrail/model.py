@@ -110,8 +110,8 @@ def fit_ota_terms(gate, input_error, window, gate_ref):
 @dataclass
 class PassDevice:
     """Drain current of the self-cascode pass device against V_SG and V_SD, one surface per supply,
-    interpolated linearly in VIN between supplies. Dropout is the corner of the same surface where
-    V_SD falls to tens of mV."""
+    interpolated linearly in VIN between supplies; a single surface serves every VIN. Dropout is the
+    corner of the same surface where V_SD falls to tens of mV."""
 
     supplies: list
     source_gate: list   # per supply, rising V_SG grid
@@ -128,6 +128,8 @@ class PassDevice:
 
     def drain_current(self, vsg, vsd, vin):
         vsg, vsd, vin = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vsg, vsd, vin)))
+        if len(self.supplies) == 1:
+            return CURRENT_SCALE * np.sinh(self._surfaces[0].ev(vsg, vsd))
         result = np.empty(vsg.shape)
         supplies = np.asarray(self.supplies)
         index = np.clip(np.searchsorted(supplies, vin) - 1, 0, len(supplies) - 2)

@@ -25,6 +25,14 @@ GATE_STEP = 0.025
 SWEEP_MARGIN = 0.05
 GATE_FLOOR = 0.25
 FB_STEPS = [-3e-3, 0.0, 3e-3]
+# pass-device grid: the gate in 50 mV steps, the drain dense over the VOUT band that the loop and the
+# yield samples reach, and coarse from there out to 10 mV and 0.76 V of V_SD
+PASS_GATE_STEP = 0.05
+PASS_DRAIN_SPAN = (0.0099, 0.76)
+REGULATED_VOUT = (1.2, 1.45)
+REGULATED_STEP = 0.05
+COARSE_STEP = 0.25
+
 # pass-device currents over which each range's OTA terms are fitted
 OPERATING_CURRENT = {"full": (20e-6, 15e-3), "lp": (20e-6, 2e-3)}
 REFERENCE_LOAD = 1e-3
@@ -39,11 +47,12 @@ NODES_LISTING = "model_mismatch_nodes.txt"
 WORKERS = 2
 
 # transistor staircase
-LEVEL = 50e-6
 # The first level of each pass follows a VIN or REF step and the step up from the lightest load.
 # The low-power loop settles from it with a tail of 10 to 15 us that still shows 0.3 to 1.2 mV
-# at 50 us, so that level is held longer.
-LEAD = {"full": 50e-6, "lp": 150e-6}
+# at 50 us, so that level is held longer. The full range is within 3 uV of its final level 30 us
+# after a load step, and the low-power range still moves by 60 uV at 40 us.
+FIRST_LEVEL = {"full": 60e-6, "lp": 150e-6}
+LEVEL = {"full": 30e-6, "lp": 50e-6}
 SETTLED = 10e-6
 START = 20e-6
 
@@ -91,32 +100,53 @@ def characterise_divider(folder, includes):
 
 # pass device
 
-def characterise_pass(folder, includes):
-    control, names = [], []
-    for supply in PASS_SUPPLIES:
-        name = f"model_pass_{supply:.2f}.txt"
-        control.append(f"alter vin dc = {supply}\n"
-                       f"dc vgate {GATE_FLOOR} {supply - model.GATE_TOP + 1e-6:.4f} {GATE_STEP} "
-                       f"vout {supply - 0.76:.3f} {supply - 0.0099:.4f} 0.025\n"
-                       f"wrdata {name} v(gate) v(vout) i(vdrain) {BIAS_VECTORS}\n")
-        names.append(name)
+def pass_drains(supply):
+    """VOUT points of the pass sweep at one supply, in rising order."""
+    low, high = supply - PASS_DRAIN_SPAN[1], supply - PASS_DRAIN_SPAN[0]
+    band = np.arange(REGULATED_VOUT[0], REGULATED_VOUT[1] + 1e-9, REGULATED_STEP)
+    inside = [round(float(v), 4) for v in band if low + REGULATED_STEP / 2 < v < high - REGULATED_STEP / 2]
+    points = [round(low, 4)] + inside + [round(high, 4)]
+
+    # coarse points out to both ends
+    drains = [points[0]]
+    for point in points[1:]:
+        count = int(np.ceil((point - drains[-1]) / COARSE_STEP - 1e-9))
+        drains += [round(drains[-1] + (point - drains[-1]) * k / count, 4) for k in range(1, count)] + [point]
+    return drains
+
+
+def characterise_pass(folder, includes, supplies):
+    control, names = [], {}
+    for supply in supplies:
+        control.append(f"alter vin dc = {supply}\n")
+        for number, drain in enumerate(pass_drains(supply)):
+            name = f"model_pass_{supply:.2f}_{number}.txt"
+            control.append(f"alter vout dc = {drain}\n"
+                           f"dc vgate {GATE_FLOOR} {supply - model.GATE_TOP + 1e-6:.4f} {PASS_GATE_STEP}\n"
+                           f"wrdata {name} v(gate) v(vout) i(vdrain) {BIAS_VECTORS}\n")
+            names.setdefault(supply, []).append(name)
     run(folder, includes, "model_pass", deck("model_pass"), "".join(control))
 
-    grids, drains, currents = [], [], []
-    for supply, name in zip(PASS_SUPPLIES, names):
+    tables = [read_pass(folder, supply, names[supply]) for supply in supplies]
+    return model.PassDevice(list(supplies), *(list(column) for column in zip(*tables)))
+
+
+def read_pass(folder, supply, names):
+    """Rising V_SG and V_SD grids and the drain current on them, from the gate sweeps at each drain."""
+    gates, vouts, currents = None, [], []
+    for name in names:
         data = read_table(folder / name, columns(["v(vout)", "i(vdrain)"]))
         check_generator(data, f"pass sweep at {supply} V")
-        gate, vout, current = data["v(gate)"], data["v(vout)"], data["i(vdrain)"]
-        gates, vouts = np.unique(np.round(gate, 6)), np.unique(np.round(vout, 6))
-        if len(gates) * len(vouts) != len(gate):
-            raise MeasureError(f"the pass sweep at {supply} V is not a full grid")
-        surface = np.full((len(gates), len(vouts)), np.nan)
-        surface[np.searchsorted(gates, np.round(gate, 6)), np.searchsorted(vouts, np.round(vout, 6))] = current
-        # rising V_SG and V_SD
-        grids.append(list(supply - gates[::-1]))
-        drains.append(list(supply - vouts[::-1]))
-        currents.append(surface[::-1, ::-1].tolist())
-    return model.PassDevice(PASS_SUPPLIES, grids, drains, currents)
+        if gates is None:
+            gates = data["v(gate)"]
+        elif len(data["v(gate)"]) != len(gates) or np.any(np.abs(data["v(gate)"] - gates) > 1e-6):
+            raise MeasureError(f"the pass sweeps at {supply} V do not share their gate points")
+        vouts.append(float(np.median(data["v(vout)"])))
+        currents.append(data["i(vdrain)"])
+    if len(vouts) < 4 or np.any(np.diff(gates) <= 0) or np.any(np.diff(vouts) <= 0):
+        raise MeasureError(f"the pass sweeps at {supply} V do not make a rising grid of at least 4 drains")
+    surface = np.array(currents).T[::-1, ::-1]
+    return list(supply - gates[::-1]), list(supply - np.array(vouts[::-1])), surface.tolist()
 
 
 # error amplifier
@@ -155,20 +185,22 @@ def read_ota(folder, name, reference, what):
     return gates, input_error, slope, bleeder
 
 
-def characterise_ota(folder, includes, span, pass_device, divider, corner_vin):
+def characterise_ota(folder, includes, span, pass_device, divider, corner_vin, supplies, moved=True):
+    """The OTA's terms at each supply, and its common-mode term where the moved reference is wanted."""
     control, names = [], []
-    for supply in SUPPLIES:
+    for supply in supplies:
         name, lines = ota_sweep(supply, model.REFERENCE, model.NOMINAL, FB_STEPS, f"{supply:.2f}", span, pass_device)
         control.append(lines)
         names.append(name)
     moved_vout = model.NOMINAL * MOVED_REFERENCE / model.REFERENCE
-    moved_name, lines = ota_sweep(corner_vin, MOVED_REFERENCE, moved_vout, FB_STEPS, "moved", span, pass_device)
-    control.append(lines)
+    if moved:
+        moved_name, lines = ota_sweep(corner_vin, MOVED_REFERENCE, moved_vout, FB_STEPS, "moved", span, pass_device)
+        control.append(lines)
     run(folder, includes, f"model_ota_{span}", deck("model_ota", range=RANGE_PINS[span]), "".join(control))
 
     terms = {key: [] for key in ("offset", "gain", "curvature", "gate_ref", "transconductance", "bleeder")}
     residuals = []
-    for supply, name in zip(SUPPLIES, names):
+    for supply, name in zip(supplies, names):
         gates, input_error, slope, bleeder = read_ota(folder, name, model.REFERENCE, f"{span} OTA sweep at {supply} V")
         window, gate_ref = operating_gates(pass_device, supply, model.NOMINAL, divider.current(model.NOMINAL) + bleeder, span)
         offset, gain, curvature, residual = model.fit_ota_terms(gates, input_error, window, gate_ref)
@@ -176,15 +208,18 @@ def characterise_ota(folder, includes, span, pass_device, divider, corner_vin):
             terms[key].append(value)
         residuals.append(residual)
 
+    ota = model.Ota(list(supplies), terms["offset"], terms["gain"], terms["curvature"], terms["gate_ref"],
+                    terms["transconductance"], 0.0, GATE_FLOOR, terms["bleeder"])
+    if not moved:
+        return ota, max(residuals)
+
     # common mode: offset at the moved reference against the same fit at the corner's VIN
     gates, input_error, _, bleeder = read_ota(folder, moved_name, MOVED_REFERENCE, f"{span} OTA sweep at REF {MOVED_REFERENCE} V")
     window, gate_ref = operating_gates(pass_device, corner_vin, moved_vout, divider.current(moved_vout) + bleeder, span)
     moved_offset, *_ = model.fit_ota_terms(gates, input_error, window, gate_ref)
-    ota = model.Ota(SUPPLIES, terms["offset"], terms["gain"], terms["curvature"], terms["gate_ref"],
-                    terms["transconductance"], 0.0, GATE_FLOOR)
     plain = ota.input_error(np.array(gate_ref), corner_vin)
     ota.common_mode = float((moved_offset - plain) / (MOVED_REFERENCE - model.REFERENCE))
-    return ota, terms["bleeder"], max(residuals)
+    return ota, max(residuals)
 
 
 def operating_gates(pass_device, supply, vout, standing, span):
@@ -311,20 +346,20 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e6:.6g}u {value:.6g}" for time, value in points) + ")"
 
 
-def levels(span, corner_vin):
+def levels(span, passes):
     """(VIN, REF, load in mA, start, end) of every level, in time order."""
     time, result = START, []
-    for vin, ref in segments(corner_vin):
+    for vin, ref in passes:
         for number, load in enumerate(LOADS[span][::-1]):
-            length = LEVEL + (LEAD[span] if number == 0 else 0.0)
+            length = FIRST_LEVEL[span] if number == 0 else LEVEL[span]
             result.append((vin, ref, load, time, time + length))
             time += length
     return result
 
 
-def staircase(span, corner_vin):
-    supply, reference, pattern = [(0, corner_vin)], [(0, model.REFERENCE)], [(0, 0.0), (START - 1e-6, 0.0)]
-    for vin, ref, load, start, end in levels(span, corner_vin):
+def staircase(span, passes):
+    supply, reference, pattern = [(0, passes[0][0])], [(0, model.REFERENCE)], [(0, 0.0), (START - 1e-6, 0.0)]
+    for vin, ref, load, start, end in levels(span, passes):
         if (vin, ref) != (supply[-1][1], reference[-1][1]) or start == START:
             supply += [(start - 1e-6, supply[-1][1]), (start, vin)]
             reference += [(start - 1e-6, reference[-1][1]), (start, ref)]
@@ -333,8 +368,8 @@ def staircase(span, corner_vin):
             f"Vpattern pattern 0 {pwl(pattern)}", end)
 
 
-def transistor_curves(folder, includes, span, corner_vin):
-    supply, reference, pattern, end = staircase(span, corner_vin)
+def transistor_curves(folder, includes, span, passes):
+    supply, reference, pattern, end = staircase(span, passes)
     circuit = deck("model_loadreg", supply=supply, reference=reference, range=RANGE_PINS[span], pattern=pattern)
     name = f"model_loadreg_{span}"
     control = ("save vin vout vref xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot\n"
@@ -345,7 +380,7 @@ def transistor_curves(folder, includes, span, corner_vin):
     data = read_table(folder / f"{name}.txt", ["time", "v(vout)", "v(vref)"] + post.BIAS_COLUMNS)
     t = data["time"]
     points = []
-    for vin, ref, load, start, end in levels(span, corner_vin):
+    for vin, ref, load, start, end in levels(span, passes):
         window = (end - 1e-6 - SETTLED, end - 1e-6)
         level_vin = post.mean(t, data["v(vin)"], *window)
         if abs(level_vin - vin) > 1e-3:
@@ -386,15 +421,79 @@ def compare(regulator, points, corner_vin):
             raise MeasureError(f"the {span} curve at {supply} V has no single 1 mA point")
         shape[members] = error[members] - error[anchor][0]
 
-    return {
-        "loadreg_err_mv": float(np.max(np.abs(error[at_corner]))),
-        "vin_err_mv": float(np.max(np.abs(error[at_ends]))),
-        "vref_err_mv": float(np.max(np.abs(error[moved]))),
-        "shape_err_mv": float(np.max(np.abs(shape))),
-    }
+    groups = {"loadreg_err_mv": at_corner, "vin_err_mv": at_ends, "vref_err_mv": moved}
+    figures = {name: float(np.max(np.abs(error[chosen]))) for name, chosen in groups.items() if chosen.any()}
+    figures["shape_err_mv"] = float(np.max(np.abs(shape)))
+    return figures
 
 
-def main():
+def fit_ranges(folder, includes, divider, pass_device, corner_vin, supplies, passes):
+    """Each range's OTA terms at the chosen supplies and its transistor curves, the two ranges side by side."""
+    def one_range(span):
+        where = folder / span
+        where.mkdir(exist_ok=True)
+        moved = any(abs(ref - model.REFERENCE) > 1e-6 for _, ref in passes)
+        ota, residual = characterise_ota(where, includes, span, pass_device, divider, corner_vin, supplies, moved)
+        return ota, residual, transistor_curves(where, includes, span, passes)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ranges = dict(zip(LOADS, pool.map(one_range, LOADS)))
+    otas = {span: ranges[span][0] for span in LOADS}
+    residuals = {span: ranges[span][1] for span in LOADS}
+    points = [point for span in LOADS for point in ranges[span][2]]
+    return model.Regulator(divider, otas, pass_device), residuals, points
+
+
+def nominal_output(folder, includes, divider, corner_vin):
+    """The full range's 1 mA output, from the pass device and the OTA at the corner's VIN alone."""
+    pass_device = characterise_pass(folder, includes, [corner_vin])
+    ota, _ = characterise_ota(folder, includes, "full", pass_device, divider, corner_vin, [corner_vin], moved=False)
+    vout, _ = model.Regulator(divider, {"full": ota}, pass_device).regulate("full", corner_vin, REFERENCE_LOAD)
+    return {"vout_model_v": float(vout)}
+
+
+def every_curve(folder, includes, divider, corner_vin):
+    """The whole model against every curve of the staircase; its parameters feed the plots and the yield run."""
+    pass_device = characterise_pass(folder, includes, PASS_SUPPLIES)
+    regulator, residuals, points = fit_ranges(folder, includes, divider, pass_device, corner_vin, SUPPLIES,
+                                              segments(corner_vin))
+    figures = compare(regulator, points, corner_vin)
+    (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(regulator, {}), indent=1))
+    (folder / "model_points.json").write_text(json.dumps(points, indent=1))
+    result = {name: figures[name] for name in ("shape_err_mv", "vin_err_mv", "vref_err_mv")}
+    for span, residual in residuals.items():
+        result[f"ota_fit_residual_{span}_uv"] = 1e6 * residual
+    return result
+
+
+def corner_curves(folder, includes, divider, corner_vin, header, netlist):
+    """The model at the corner's VIN against the transistors there, and the mismatch samples."""
+    pass_device = characterise_pass(folder, includes, [corner_vin])
+    regulator, _, points = fit_ranges(folder, includes, divider, pass_device, corner_vin, [corner_vin],
+                                      segments(corner_vin)[:1])
+    figures = {"loadreg_err_mv": compare(regulator, points, corner_vin)["loadreg_err_mv"]}
+
+    mismatch = characterise_mismatch(folder, netlist, header, regulator, corner_vin)
+    for span, ota in regulator.ota.items():
+        figures[f"offset_{span}_mv"] = 1e3 * float(ota.offset[0])
+        figures[f"gain_{span}_db"] = 20 * float(np.log10(ota.gain[0]))
+        figures[f"offset_sigma_{span}_mv"] = 1e3 * mismatch[f"offset_sigma_{span}"]
+    figures["ratio_sigma_pct"] = 100 * mismatch["ratio_sigma"]
+    (folder / "model_mismatch.json").write_text(json.dumps(mismatch, indent=1))
+    (folder / "model_points.json").write_text(json.dumps(points, indent=1))
+    return figures
+
+
+# command benches: model (the corner's VIN and the mismatch samples), model_curves, model_nominal
+BENCHES = ("model", "curves", "nominal")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m colrail.model_bench BENCH, with BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
@@ -402,44 +501,19 @@ def main():
         includes = f".include {header}\n.include {netlist}\n"
 
         divider = characterise_divider(folder, includes)
-        pass_device = characterise_pass(folder, includes)
-
-        def one_range(span):
-            where = folder / span
-            where.mkdir(exist_ok=True)
-            ota, bleeder, residual = characterise_ota(where, includes, span, pass_device, divider, corner_vin)
-            ota.bleeder = bleeder
-            return ota, residual, transistor_curves(where, includes, span, corner_vin)
-
-        with ThreadPoolExecutor(WORKERS) as pool:
-            ranges = dict(zip(LOADS, pool.map(one_range, LOADS)))
-        otas = {span: ranges[span][0] for span in LOADS}
-        residuals = {span: ranges[span][1] for span in LOADS}
-        points = [point for span in LOADS for point in ranges[span][2]]
-        regulator = model.Regulator(divider, otas, pass_device)
-        figures = compare(regulator, points, corner_vin)
-
-        mismatch = characterise_mismatch(folder, netlist, header, regulator, corner_vin)
-
-        nominal, _ = regulator.regulate("full", corner_vin, REFERENCE_LOAD)
-        figures["vout_model_v"] = float(nominal)
-        for span, ota in otas.items():
-            gate = np.interp(corner_vin, ota.supplies, ota.gate_ref)
-            figures[f"offset_{span}_mv"] = 1e3 * float(ota.input_error(gate, corner_vin))
-            figures[f"gain_{span}_db"] = 20 * float(np.log10(np.interp(corner_vin, ota.supplies, ota.gain)))
-            figures[f"offset_sigma_{span}_mv"] = 1e3 * mismatch[f"offset_sigma_{span}"]
-            figures[f"ota_fit_residual_{span}_uv"] = 1e6 * residuals[span]
-        figures["ratio_sigma_pct"] = 100 * mismatch["ratio_sigma"]
-
-        (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(regulator, mismatch), indent=1))
-        (folder / "model_points.json").write_text(json.dumps(points, indent=1))
+        if bench == "nominal":
+            figures = nominal_output(folder, includes, divider, corner_vin)
+        elif bench == "curves":
+            figures = every_curve(folder, includes, divider, corner_vin)
+        else:
+            figures = corner_curves(folder, includes, divider, corner_vin, header, netlist)
         for name, value in figures.items():
             post.report(name, value)
     except MeasureError as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"model {bench}: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -114,7 +114,7 @@ def noise_plot():
 
 
 def model_run(corner):
-    folder = SPEC / "model" / corner
+    folder = SPEC / "model_curves" / corner
     for name in ("model_parameters.json", "model_points.json"):
         if not (folder / name).is_file():
             raise measure.MeasureError(f"no {name} in {folder}")

@@ -78,11 +78,17 @@ def source_commit():
 
 
 def corner_errors(job):
+    """The whole model from the model_curves bench, with the mismatch terms of the model bench."""
     corner, span, seed = job
-    path = RUN / "spec" / "model" / corner / "model_parameters.json"
-    if not path.is_file():
-        raise MeasureError(f"no model parameters at {path}")
-    regulator, mismatch = model.from_dict(json.loads(path.read_text()))
+    parameters = RUN / "spec" / "model_curves" / corner / "model_parameters.json"
+    samples = RUN / "spec" / "model" / corner / "model_mismatch.json"
+    for path in (parameters, samples):
+        if not path.is_file():
+            raise MeasureError(f"no {path.name} at {path.parent}")
+    regulator, _ = model.from_dict(json.loads(parameters.read_text()))
+    mismatch = json.loads(samples.read_text())
+    if not {f"offset_sigma_{span}", "ratio_sigma"} <= mismatch.keys():
+        raise MeasureError(f"{samples} holds no mismatch terms of the {span} range")
     return sample_errors(regulator, mismatch, span, np.random.default_rng(seed))
 
 

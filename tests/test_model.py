@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from colrail import model
+from colrail import model, yields
 from colrail.measure import MeasureError
 from colrail.yields import bands
 
@@ -97,6 +99,20 @@ def test_pass_surface_interpolates_between_supplies():
     assert device.drain_current(1.0, 0.3, 1.7) == pytest.approx(1.5 * square_law(1.0, 0.3), rel=1e-3)
 
 
+def test_one_pass_surface_serves_every_supply():
+    vsg, vsd = np.linspace(0.1, 1.9, 181), np.linspace(0.005, 0.8, 160)
+    device = model.PassDevice([1.6], [list(vsg)], [list(vsd)], [(square_law(vsg[:, None], vsd[None, :]) + 1e-9).tolist()])
+    current = device.drain_current([1.0, 0.8], [0.3, 0.3], [1.6, 1.95])
+    assert current == pytest.approx([square_law(1.0, 0.3), square_law(0.8, 0.3)], rel=1e-4)
+    assert current[0] / current[1] == pytest.approx(0.27 / 0.15, rel=1e-3)
+
+
+def test_one_range_regulates_on_one_surface():
+    one = model.Regulator(model.Divider(9 / 13, 1e15), {"full": ota(400.0)}, pass_table([1.8]))
+    vout, _ = one.regulate("full", 1.8, np.array([1e-3, 1e-2]))
+    assert vout == pytest.approx(expected_vout(1.8, np.array([1e-3, 1e-2]), 400.0), abs=2e-6)
+
+
 def test_pass_table_must_match_its_grid():
     with pytest.raises(MeasureError):
         model.PassDevice([1.6, 1.8], [[0.1, 0.2, 0.3, 0.4]] * 2, [[0.1, 0.2, 0.3, 0.4]] * 2, [[[1e-3] * 3] * 4] * 2)
@@ -161,6 +177,27 @@ def test_bands_bracket_a_known_sample():
     assert sigma_high / sigma == pytest.approx(1.344, rel=2e-3)
 
 
+def yield_run(tmp_path, mismatch):
+    for bench, name, text in (("model_curves", "model_parameters.json", json.dumps(model.to_dict(regulator(), {}))),
+                              ("model", "model_mismatch.json", json.dumps(mismatch))):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / name).write_text(text)
+    return tmp_path
+
+
+def test_yield_takes_the_model_and_its_mismatch_from_two_benches(tmp_path, monkeypatch):
+    monkeypatch.setattr(yields, "RUN", yield_run(tmp_path, {"offset_sigma_full": 0.0, "ratio_sigma": 0.0}))
+    monkeypatch.setattr(yields, "sample_errors", lambda regulator, mismatch, span, rng: (regulator, mismatch, span))
+    found, mismatch, span = yields.corner_errors(("tt", "full", 1))
+    assert found.ota["full"].gain == [400.0, 400.0] and mismatch["ratio_sigma"] == 0.0 and span == "full"
+    with pytest.raises(MeasureError, match="no mismatch terms of the lp range"):
+        yields.corner_errors(("tt", "lp", 1))
+    (tmp_path / "spec" / "model" / "tt" / "model_mismatch.json").unlink()
+    with pytest.raises(MeasureError, match="no model_mismatch.json"):
+        yields.corner_errors(("tt", "full", 1))
+
+
 # model bench
 
 from colrail import model_bench  # noqa: E402
@@ -180,7 +217,7 @@ class Shifted:
 
 def bench_points(corner_vin=1.8):
     points = []
-    for vin, ref, load, _, _ in model_bench.levels("full", corner_vin):
+    for vin, ref, load, _, _ in model_bench.levels("full", model_bench.segments(corner_vin)):
         points.append({"span": "full", "vin": vin, "ref": ref, "load": load * 1e-3, "vout": 1.3 + 0.2 * ref - 0.18})
     return points
 
@@ -212,16 +249,76 @@ def test_compare_needs_a_1_ma_point():
 
 
 def test_staircase_visits_every_supply_and_reference():
-    levels = model_bench.levels("lp", 1.8)
+    levels = model_bench.levels("lp", model_bench.segments(1.8))
     assert {(vin, ref) for vin, ref, *_ in levels} == {(1.8, 0.9), (1.6, 0.9), (1.95, 0.9), (1.8, 0.92)}
     assert [load for *_, load, _, _ in levels[:5]] == [1, 0.5, 0.2, 0.1, 0.05]
     starts = [start for *_, start, _ in levels]
-    assert starts == sorted(starts) and levels[0][4] - levels[0][3] == pytest.approx(200e-6)
-    supply, _, pattern, end = model_bench.staircase("lp", 1.6)
+    assert starts == sorted(starts) and levels[0][4] - levels[0][3] == pytest.approx(150e-6)
+    assert levels[1][4] - levels[1][3] == pytest.approx(50e-6)
+    passes = model_bench.segments(1.6)
+    supply, _, pattern, end = model_bench.staircase("lp", passes)
     for source in (supply, pattern):
         times = [float(token[:-1]) for token in source[source.index("(") + 1:-1].split()[::2]]
         assert times == sorted(set(times))
-    assert end == pytest.approx(model_bench.levels("lp", 1.6)[-1][4])
+    assert end == pytest.approx(model_bench.levels("lp", passes)[-1][4])
+
+
+def test_full_range_levels_are_shorter_after_the_first():
+    levels = model_bench.levels("full", [(1.6, 0.9), (1.95, 0.9)])
+    lengths = [end - start for *_, start, end in levels]
+    assert [lengths[0], lengths[7]] == pytest.approx([60e-6, 60e-6])
+    assert lengths[1:7] == pytest.approx([30e-6] * 6)
+    assert levels[7][:3] == (1.95, 0.9, 10) and levels[7][3] == pytest.approx(levels[6][4])
+
+
+def test_corner_points_give_the_corner_figure_alone():
+    points = [p for p in bench_points() if p["vin"] == 1.8 and p["ref"] == 0.9]
+    figures = model_bench.compare(Shifted(points, lambda p: 0.6e-3 if p["load"] > 5e-3 else -0.2e-3), points, 1.8)
+    assert set(figures) == {"loadreg_err_mv", "shape_err_mv"}
+    assert (figures["loadreg_err_mv"], figures["shape_err_mv"]) == pytest.approx((0.6, 0.8))
+
+
+# pass-device grid
+
+def test_pass_drains_cover_the_band_and_both_ends():
+    for supply in (1.6, 1.8, 1.95):
+        drains = model_bench.pass_drains(supply)
+        assert drains[0] == pytest.approx(supply - 0.76) and drains[-1] == pytest.approx(supply - 0.0099)
+        assert np.all(np.diff(drains) > 0.02) and np.all(np.diff(drains) <= 0.25 + 1e-9)
+        assert {1.25, 1.3, 1.35, 1.4, 1.45} <= set(drains)
+    assert model_bench.pass_drains(1.6) == [0.84, 1.02, 1.2, 1.25, 1.3, 1.35, 1.4, 1.45, 1.5901]
+
+
+def write_pass(folder, supply, gates, vout, current, bias=True):
+    head = "v(gate) v(vout) i(vdrain) v(vin) v(vbn) v(vbp) v(xbbgen.rtop) v(xbbgen.rbot)"
+    rows = [f"{g} {vout} {current(g, vout)} {supply} 0.4 {supply - 0.4} {0.9 if bias else 0.1} 0.2" for g in gates]
+    name = f"pass_{vout}.txt"
+    (folder / name).write_text(head + "\n" + "\n".join(rows) + "\n")
+    return name
+
+
+def test_read_pass_orients_the_grid(tmp_path):
+    supply, gates = 1.8, [0.25, 0.5, 0.75, 1.0, 1.25]
+    current = lambda gate, vout: 1e-3 * (supply - gate) + 1e-4 * (supply - vout)
+    names = [write_pass(tmp_path, supply, gates, vout, current) for vout in (1.0, 1.2, 1.3, 1.7)]
+    source_gate, source_drain, table = model_bench.read_pass(tmp_path, supply, names)
+    assert source_gate == pytest.approx([0.55, 0.8, 1.05, 1.3, 1.55])
+    assert source_drain == pytest.approx([0.1, 0.5, 0.6, 0.8])
+    assert table[0][0] == pytest.approx(current(1.25, 1.7)) and table[-1][-1] == pytest.approx(current(0.25, 1.0))
+    assert table[1][2] == pytest.approx(current(1.0, 1.2))
+
+
+def test_read_pass_refuses_a_ragged_or_dead_sweep(tmp_path):
+    supply, current = 1.8, lambda gate, vout: 1e-3
+    names = [write_pass(tmp_path, supply, [0.25, 0.5, 0.75], vout, current) for vout in (1.0, 1.2, 1.3)]
+    names.append(write_pass(tmp_path, supply, [0.25, 0.5], 1.7, current))
+    with pytest.raises(MeasureError):
+        model_bench.read_pass(tmp_path, supply, names)
+    names[-1] = write_pass(tmp_path, supply, [0.25, 0.5, 0.75], 1.7, current, bias=False)
+    with pytest.raises(MeasureError):
+        model_bench.read_pass(tmp_path, supply, names)
+    with pytest.raises(MeasureError):
+        model_bench.read_pass(tmp_path, supply, names[:3] + ["missing.txt"])
 
 
 def test_mismatch_header_needs_its_switch(tmp_path):

@@ -147,10 +147,18 @@ colrail/model.py holds one equation per block, and VOUT is the point where the f
 |---|---|---|
 | divider | FB = k (1 + dk) VOUT, with VOUT / R drawn from VOUT | model_divider.sp, VOUT swept 1.2 to 1.4 V |
 | OTA | FB - REF = Vos + c (REF - 0.9 V) + (VG - VG1) / A + a (VG - VG1)^2 + dVos, at zero output current | model_ota.sp, for each range at every VIN step of the accuracy benches: the gate held by a source, FB stepped 3 mV each way of REF, and the crossing of the gate current read at every gate (25 mV steps) |
-| pass device | ID (VSG, VSD), a bicubic surface of asinh (ID / 1 uA) for each of 1.6, 1.8 and 1.95 V, linear in VIN between them | model_pass.sp, gate and drain swept with the generator and wells running |
+| pass device | ID (VSG, VSD), a bicubic surface of asinh (ID / 1 uA) for each of 1.6, 1.8 and 1.95 V, linear in VIN between them | model_pass.sp, with the generator and wells running: the gate in 50 mV steps at each drain point, the drain every 50 mV over VOUT 1.2 to 1.45 V and at most 250 mV apart from there out to 10 mV and 0.76 V of VSD |
 | bleeder | a current for each range and VIN | read in the OTA run, where the range switch sinks it from VOUT |
 
 VG1 is the gate that carries 1 mA of load at that VIN, and the OTA's terms are fitted over the gates that carry 20 uA to 15 mA (full range) or 20 uA to 2 mA (low-power range). The loop is solved by bisection on the gate. When the pass device cannot carry the load even with the gate at 0.25 V, the lowest gate characterised, the model is in dropout and VOUT alone is solved from the pass device's surface. The mismatch terms dVos (one for each range) and dk come from 30 fixed-seed runs of the OTA at its 1 mA gate and of the divider, alone.
 
-The model bench (colrail/model_bench.py, a command bench that lists all six blocks) runs these block decks through the corner's header and netlist, then runs the whole regulator on transistors in model_loadreg.sp: 0.1 to 10 mA and 0.05 to 1 mA, falling through the loads, at the corner's VIN, at 1.6 and 1.95 V, and with REF at 0.92 V. It prints loadreg_err_mv (the locked row, at the corner's VIN), shape_err_mv (each curve less its 1 mA point), vin_err_mv, vref_err_mv and the model's nominal output vout_model_v. `make yield` draws 100,000 samples of the mismatch terms at each corner from the last signoff run and writes doc/yield.md.
+colrail/model_bench.py runs these block decks through the corner's header and netlist, then runs the whole regulator on transistors in model_loadreg.sp: 0.1 to 10 mA and 0.05 to 1 mA, falling through the loads, at the corner's VIN, at 1.6 and 1.95 V, and with REF at 0.92 V. In the full range the first level of each pass is 60 us long and the others 30 us, and in the low-power range 150 us and 50 us, because its loop has a longer tail. The work is split over three command benches that list all six blocks. Benches share no files, so each one fits the blocks it needs itself, and each fault reruns only the bench of its own row.
+
+| Bench | Fits | Transistor curves | Prints | Leaves for later |
+|---|---|---|---|---|
+| model | pass device and OTA terms at the corner's VIN, both ranges | the corner's VIN | loadreg_err_mv (the locked row), each range's offset and gain, the mismatch sigmas | model_mismatch.json (30 fixed-seed samples) |
+| model_curves | the whole model, every VIN | every pass | shape_err_mv (each curve less its 1 mA point), vin_err_mv, vref_err_mv, the OTA fits' worst residual | model_parameters.json, model_points.json |
+| model_nominal | pass device and full-range OTA terms at the corner's VIN | none | vout_model_v, the model's 1 mA output | |
+
+`make yield` rebuilds each corner's model from model_curves and draws 100,000 samples of the mismatch terms of the model bench, then writes doc/yield.md. `make plots` draws the model's curves from model_curves.
 
