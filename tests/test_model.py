@@ -339,3 +339,12 @@ def test_rename_gives_each_copy_its_own_nets():
     assert lines[2] == "Rref_lp vref_source_lp ref_lp 10k"
     assert lines[3] == ".option itl1=500"
 
+
+
+def test_model_bench_names_its_three_benches(monkeypatch, capsys):
+    assert model_bench.main(["model_bench"]) == 2
+    assert model_bench.main(["model_bench", "every"]) == 2
+    assert "one of model, curves, nominal" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["model_bench", "nominal"]) == 1
+    assert "model nominal: SIGNOFF_DIR is not set" in capsys.readouterr().err
