@@ -76,3 +76,20 @@ With the supply feedforward in place, the signoff run of colrail.toml took 33 mi
 
 ## Low-power start-up missed at one crossing
 With the supply feedforward, `make crossings` on the extracted core at commit 6141a6b gave startup_lp a settling time of 29.7 us at ss_hot_rc_low (limit 20), where commit 6284fd4 gave 6.8 us. Both circuits show the same late bump. The rise of VOUT pumps the booster's bias node (ibst) to about 1.94 V, and at this crossing's short RC the start-up hold ends about 6.5 us after EN, while ibst is still at 1.55 V. From there only the low-power range's 0.25 uA pulls it back, and as it reaches the booster's bias (about 0.65 V, near 30 us after EN) the booster's standing currents return and VOUT rises by 13 mV for about 20 us. At commit 6284fd4 the bump stayed 0.03 mV inside the 1 % band, and with the feedforward it leaves the band by 0.23 mV, so the settling time jumps to the end of the bump (heavy load, rerun of the bench with the internal nodes saved). The schematic crossing still settles in 6.8 us. The earlier review of the hold (F1) proposed timing the hold from a copy of ibst. We chose a faster recovery instead: during the hold, while EN is high, a further mirror of IBIAS sinks from ibst. Runs of `signoff sim` at the crossings on working copies of commit 7523503 set its size. At 1.5 uA the crossing settled in 8.7 us, but startup_full slowed from 1.8 to 5.6 us at tt and from 3.7 to 7.4 us at ss_cold, because the booster's coupled PMOS then carries more than its NMOS copy and VOUT sat over 1 % off until the hold ended. At 0.5 uA (commit c2c87b3) the four corners were unchanged and the crossing settled in 6.9 us, with the bump down to 7.9 mV, but `make crossings` then found startup_lp at ff_cold_top_rc_high, where the hold is longest, at 21.9 us against 10.3 us before, for the same reason. At 0.25 uA the crossing settles in 7.0 us with an 11.1 mV bump, 1.9 mV inside the band, and startup_lp at ff_cold_top_rc_high takes 10.2 us. That size was kept. `make crossings` at commit 24c2b15 meets every row at every crossing on the extracted core and on the schematics, with startup_lp at 7.0 us (ss_hot_rc_low) and 10.2 us (ff_cold_top_rc_high).
+
+## Sign-off run took 71 minutes and 7.2 CPU-hours
+The CI run of commit 5763774 took 71 minutes on 8 cores. The model bench ran three times at every corner, once for its rows and once for each model fault, because a fault reruns the whole bench of its row. Each run swept the pass device over 5,239 gate and drain points and ran the 30 mismatch samples, which only feed the yield table. At ss_cold the 1.6 V pass sweep needed dynamic gmin stepping at most points and took 155 of the sweep's 184 s. The 240 mismatch runs of the accuracy rows took most of the rest.
+
+The pass device is now swept on a placed grid of 835 points: the gate in 50 mV steps, and the drain every 50 mV over VOUT 1.2 to 1.45 V and at most 250 mV apart out to 10 mV and 0.76 V of VSD. Refitting the ss_cold model of the old run from that subset of its own points moved every model figure by under 0.1 uV. The model is split into three benches, and each one fits the blocks it needs. model_nominal (the divider fault's row) fits only the full range at the corner's VIN, and model_curves (the ideal-OTA fault's row) leaves out the mismatch samples. The model's staircase has full-range levels of 30 us, with 60 us after each VIN or REF step, and keeps 50 us and 150 us in the low-power range.
+
+The full-range accuracy staircase holds each level for 30 us after the first, which stays at 50 us after each VIN step and the release of 10 mA. At ss_cold, 30 us levels read within 5 uV of the 50 us ones. The low-power levels still move by 60 to 90 uV between 40 and 50 us, so they were not shortened. Both accuracy benches now step by at most 2 us, which moved the settled levels by under 5 uV and cut the accepted time points by a fifth.
+
+| Bench at ss_cold | Before: wall, CPU | After: wall, CPU | Figures before | Figures after |
+|---|---|---|---|---|
+| model | 339 s, 478 s | 112 s, 187 s | loadreg_err_mv 0.048239 | 0.048259 |
+| model_curves | | 118 s, 194 s | shape_err_mv 0.077103, vin_err_mv 0.068939, vref_err_mv 0.047364 | 0.075832, 0.069041, 0.047290 |
+| model_nominal | | 35 s, 35 s | vout_model_v 1.30017 | 1.30017 |
+| accuracy_full, 2 samples | 17.1 s, 24.5 s | 13.6 s, 19.5 s | err_pct 0.072368 (samples 0.20124, 0.13536) | 0.072778 (0.20125, 0.13538) |
+| accuracy_lp, 2 samples | 15.0 s, 22.5 s | 12.3 s, 18.4 s | err_pct 0.52675 (samples 0.56912, 0.91389) | 0.52715 (0.56915, 0.91363) |
+
+Each line is `/usr/bin/time -v signoff sim signoff/colrail.toml BENCH --corner ss_cold -j 2` on the extracted core with the other blocks as schematics, before at commit 5763774 and after at commit 6fdc4c2, run one after the other on a shared machine. CPU is user plus system time, and repeated runs spread by up to a fifth. The three accuracy runs accepted 15,742 and 10,474 time points before and 10,282 and 7,710 after. The model bench's mismatch sigmas came out the same to the printed digit (2.0695 and 2.8245 mV, 0.029466 %), and 100,000 yield samples drawn at ss_cold from the new model and mismatch terms differ from the old ones by under 5e-6 % each. At ff_hot the three benches give loadreg_err_mv 0.096032, shape_err_mv 0.09799, vin_err_mv 0.096032, vref_err_mv 0.098767 and vout_model_v 1.3018 V, each within 1 uV of the CI run of commit 24c2b15. Planted at ss_cold, the divider fault makes model_nominal read 1.3502 V in 45 s, and the ideal OTA makes model_curves read 0.866 mV of shape error in 117 s, where the old model bench took over 5 minutes for each.
