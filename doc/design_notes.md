@@ -92,4 +92,4 @@ The full-range accuracy staircase holds each level for 30 us after the first, wh
 | accuracy_full, 2 samples | 17.1 s, 24.5 s | 13.6 s, 19.5 s | err_pct 0.072368 (samples 0.20124, 0.13536) | 0.072778 (0.20125, 0.13538) |
 | accuracy_lp, 2 samples | 15.0 s, 22.5 s | 12.3 s, 18.4 s | err_pct 0.52675 (samples 0.56912, 0.91389) | 0.52715 (0.56915, 0.91363) |
 
-Each line is `/usr/bin/time -v signoff sim signoff/colrail.toml BENCH --corner ss_cold -j 2` on the extracted core with the other blocks as schematics, before at commit 5763774 and after at commit 6fdc4c2, run one after the other on a shared machine. CPU is user plus system time, and repeated runs spread by up to a fifth. The three accuracy runs accepted 15,742 and 10,474 time points before and 10,282 and 7,710 after. The model bench's mismatch sigmas came out the same to the printed digit (2.0695 and 2.8245 mV, 0.029466 %), and 100,000 yield samples drawn at ss_cold from the new model and mismatch terms differ from the old ones by under 5e-6 % each. At ff_hot the three benches give loadreg_err_mv 0.096032, shape_err_mv 0.09799, vin_err_mv 0.096032, vref_err_mv 0.098767 and vout_model_v 1.3018 V, each within 1 uV of the CI run of commit 24c2b15. Planted at ss_cold, the divider fault makes model_nominal read 1.3502 V in 45 s, and the ideal OTA makes model_curves read 0.866 mV of shape error in 117 s, where the old model bench took over 5 minutes for each.
+Each line is `/usr/bin/time -v signoff sim signoff/colrail.toml BENCH --corner ss_cold -j 2` on the extracted core with the other blocks as schematics, before at commit 5763774 and after at commit 6fdc4c2, run one after the other on a shared machine. CPU is user plus system time, and repeated runs spread by up to a fifth. The three accuracy runs accepted 15,742 and 10,474 time points before and 10,282 and 7,710 after. The model bench's mismatch sigmas came out the same to the printed digit (2.0695 and 2.8245 mV, 0.029466 %), and 100,000 yield samples drawn at ss_cold from the new model and mismatch terms differ from the old ones by under 5e-6 % each. At ff_hot the three benches give loadreg_err_mv 0.096032, shape_err_mv 0.09799, vin_err_mv 0.096032, vref_err_mv 0.098767 and vout_model_v 1.3018 V, each within 1 uV of the CI run of commit 24c2b15, and at tt and ss_hot every model figure lies within 1.6 uV of that run. Planted at ss_cold, the divider fault makes model_nominal read 1.3502 V in 45 s, and the ideal OTA makes model_curves read 0.866 mV of shape error in 117 s, where the old model bench took over 5 minutes for each.
