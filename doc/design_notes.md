@@ -99,3 +99,20 @@ In the low-power range at ff_hot the loop regulates through the ramp, but the bo
 Two more attempts kept the full-range currents out of it. The start-up hold never holds during such a ramp anyway, because EN follows VIN and the delay node follows the buffered EN, so the hold has expired by the time VIN reaches 0.5 V. A slew sense (2 pF from VIN into a 1/4 NMOS diode, mirrored 50 times against a weak PMOS pull-up that carries nothing while VIN is steady) first shorted only the booster's bias nodes while VIN rose, through the OTA's sthold port. The low-power figure rose to 7.40 % at ff_hot, because ibst then had to drag the sink side's 4 pF, whose far end is VOUT, up the ramp with its 0.25 uA. The same sense now keeps the range switch in the full range while VIN rises (a third input of the NAND that makes lpact), so a ramp with LP high runs like the full-range ramp and drops into the low-power range when VIN stops. The low-power ramp then overshoots 3.52, 2.98, 1.74 and 2.35 % at tt, ss_cold, ss_hot and ff_hot, and the full range 2.64, 2.08, 0.21 and 1.77 % (`signoff sim` of startup_lp and startup_full on the extracted core, working copy of commit cc5398d with both changes). The low-power range's printed ramp settling grows to 33 us at ss_cold and 39 us at ss_hot, because it now includes the change into the low-power range at the end of the ramp. No row judges it. iq_lp and iq_full at tt read 17.72 and 94.80 uA, unchanged, because the sense's pull-up carries nothing once VIN is steady.
 
 The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR falls to 33.4, 33.8, 32.2 and 31.8 dB at tt, ss_cold, ss_hot and ff_hot (from 38.4, 36.3, 35.4 and 37.1 dB), step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The likely cause of the PSRR loss is the replica's current density. The 8/4 and 24/4 diode carries a third of the booster's 0.375 uA a square, so the replica no longer copies the booster's transfer of VIN ripple at 100 kHz. A diode of 8/12 and 16/12, which keeps the booster's density, with the replica back near 24/4 (22.5/4, because the short channel runs high against the long diode), restored PSRR to 36.9, 34.4, 36.3 and 37.8 dB, but its higher V_SG starved the replica during a VIN ramp, and the ramp overshoot came back at 5.2 % (full range, tt) and 6.8 % (low-power range, ss_cold). Switching the feedforward's outputs off while VIN rises, with the same slew sense that holds the full range, made it worse, 8.5 % and 9.2 % at tt. The ramp rows gate and PSRR is a stretch row, so the 8/4 and 24/4 diode stays. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB, and the low-power range's phase margin at ff_hot reads 65.0 deg against 65.1 deg.
+
+## Sign-off run took 71 minutes and 7.2 CPU-hours
+The CI run of commit 5763774 took 71 minutes on 8 cores. The model bench ran three times at every corner, once for its rows and once for each model fault, because a fault reruns the whole bench of its row. Each run swept the pass device over 5,239 gate and drain points and ran the 30 mismatch samples, which only feed the yield table. At ss_cold the 1.6 V pass sweep needed dynamic gmin stepping at most points and took 155 of the sweep's 184 s. The 240 mismatch runs of the accuracy rows took most of the rest.
+
+The pass device is now swept on a placed grid of 835 points: the gate in 50 mV steps, and the drain every 50 mV over VOUT 1.2 to 1.45 V and at most 250 mV apart out to 10 mV and 0.76 V of VSD. Refitting the ss_cold model of the old run from that subset of its own points moved every model figure by under 0.1 uV. The model is split into three benches, and each one fits the blocks it needs. model_nominal (the divider fault's row) fits only the full range at the corner's VIN, and model_curves (the ideal-OTA fault's row) leaves out the mismatch samples. The model's staircase has full-range levels of 30 us, with 60 us after each VIN or REF step, and keeps 50 us and 150 us in the low-power range.
+
+The full-range accuracy staircase holds each level for 30 us after the first, which stays at 50 us after each VIN step and the release of 10 mA. At ss_cold, 30 us levels read within 5 uV of the 50 us ones. The low-power levels still move by 60 to 90 uV between 40 and 50 us, so they were not shortened. Both accuracy benches now step by at most 2 us, which moved the settled levels by under 5 uV and cut the accepted time points by a fifth.
+
+| Bench at ss_cold | Before: wall, CPU | After: wall, CPU | Figures before | Figures after |
+|---|---|---|---|---|
+| model | 339 s, 478 s | 112 s, 187 s | loadreg_err_mv 0.048239 | 0.048259 |
+| model_curves | | 118 s, 194 s | shape_err_mv 0.077103, vin_err_mv 0.068939, vref_err_mv 0.047364 | 0.075832, 0.069041, 0.047290 |
+| model_nominal | | 35 s, 35 s | vout_model_v 1.30017 | 1.30017 |
+| accuracy_full, 2 samples | 17.1 s, 24.5 s | 13.6 s, 19.5 s | err_pct 0.072368 (samples 0.20124, 0.13536) | 0.072778 (0.20125, 0.13538) |
+| accuracy_lp, 2 samples | 15.0 s, 22.5 s | 12.3 s, 18.4 s | err_pct 0.52675 (samples 0.56912, 0.91389) | 0.52715 (0.56915, 0.91363) |
+
+Each line is `/usr/bin/time -v signoff sim signoff/colrail.toml BENCH --corner ss_cold -j 2` on the extracted core with the other blocks as schematics, before at commit 5763774 and after at commit 6fdc4c2, run one after the other on a shared machine. CPU is user plus system time, and repeated runs spread by up to a fifth. The three accuracy runs accepted 15,742 and 10,474 time points before and 10,282 and 7,710 after. The model bench's mismatch sigmas came out the same to the printed digit (2.0695 and 2.8245 mV, 0.029466 %), and 100,000 yield samples drawn at ss_cold from the new model and mismatch terms differ from the old ones by under 5e-6 % each. At ff_hot the three benches give loadreg_err_mv 0.096032, shape_err_mv 0.09799, vin_err_mv 0.096032, vref_err_mv 0.098767 and vout_model_v 1.3018 V, each within 1 uV of the CI run of commit 24c2b15, and at tt and ss_hot every model figure lies within 1.6 uV of that run. Planted at ss_cold, the divider fault makes model_nominal read 1.3502 V in 45 s, and the ideal OTA makes model_curves read 0.866 mV of shape error in 117 s, where the old model bench took over 5 minutes for each.
