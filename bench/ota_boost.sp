@@ -40,14 +40,14 @@ Rfb fb_source fb 107k
 * full pass current would otherwise swamp the VIN-port current and move VOUT.
 Vin_pass vin_pass 0 {vdd}
 Vdrain drain 0 1.3
-xmps mid out vin_pass vin_pass sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=218.9 pd=1587 ps=1598
-xmpd drain out mid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=0 pd=1587 ps=0
-xrz out rzc 0 sky130_fd_pr__res_high_po w=1 l=8
+xmps mid out vin_pass vin_pass sky130_fd_pr__pfet_01v8 l=0.15 w=800 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
+xmpd drain out mid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=800 nf=160 ad=116 as=0 pd=846.4 ps=0
+xrz out rzc 0 sky130_fd_pr__res_high_po w=1 l=10
 xcr out rzc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc1 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcc2 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcc3 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcc4 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcc4 rzc vout sky130_fd_pr__cap_mim_m3_1 w=45 l=38
 
 * VOUT at 1.30 V through 100 Ohm, with the regulator's 100 pF
 Vvout vout_source 0 1.3

@@ -184,7 +184,7 @@ xmtbd p_drain p_drain p_source vbp sky130_fd_pr__pfet_01v8 l=1 w=6 nf=1 ad=1.74 
 Vpass_drain pass_drain 0 1.3
 Vpass_gate pass_gate 0 {{vdd-0.6}}
 Vpass_source pass_source 0 {{vdd-0.02}}
-xmpd pass_drain pass_gate pass_source vbp sky130_fd_pr__pfet_01v8 l=0.15 w=1500 nf=300 ad=217.5 as=0 pd=1587 ps=0
+xmpd pass_drain pass_gate pass_source vbp sky130_fd_pr__pfet_01v8 l=0.15 w=800 nf=160 ad=116 as=0 pd=846.4 ps=0
 
 * wire loads of the top level
 Cw_vbn vbn 0 20f

@@ -45,22 +45,28 @@ xmfon full_on fulln vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 a
 * IBIAS diode, W/L 2/4: 1 uA at gm/ID near 12, long for matching and output resistance
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* OTA tail: 2x always, 18x more in the full range
+* OTA tail: 2x always, 16x more in the full range
+* 18 uA rather than 20 pays, with the bleeder, for the stronger booster bias below
 xmtl tl ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtf tf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xmtf tf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmstl ib en_b tl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstf ib full_on tf vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VOUT bleeder: 2x always, 18x more in the full range, so the pass never runs below 2 uA
+* VOUT bleeder: 2x always, 16x more in the full range, so the pass never runs below 2 uA
+* The bleeder sets the pass current the full-range load step starts from, so each 2 uA taken
+* off it adds about 1 mV of droop.
 xmbl bl ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbf bf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xmbf bf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmsbl vout en_b bl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsbf vout full_on bf vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* booster bias: 0.25x always, 0.5x more in the full range, where the booster must be stronger
+* booster bias: 0.25x always, 0.75x more in the full range, where the booster must be stronger
+* The low-power share stays at 0.25x, because the booster's standing currents show as offset
+* there (FB 5 mV off REF at ss, -20 C with 0.3x).
 xmib0 st ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib0s ibst en_b st vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmib1 stf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.0 uA in the full range: the booster's kick in the first 100 ns of a load step scales with it
+xmib1 stf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmib1s ibst full_on stf vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold-time recovery sink, 0.25x, while EN is high and the hold lasts
 * At the shortest hold RC the pumped node was still at 1.55 V when the hold ended, and the
@@ -77,19 +83,19 @@ xmib2s ibst sthold sthe vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 * VIN against the Miller capacitor. Two PMOS sources from VIN supply both currents in place of
 * the loop. Neither sees VOUT, so neither adds a path around the loop.
 
-* replica bias, a copy of the ibst diode, mirrors and pull-up: 0.25 uA always, 0.75 uA in the
-* full range
+* replica bias, a copy of the ibst diode, mirrors and pull-up: 0.25 uA always, 1.0 uA in the
+* full range, so the replica follows the booster's bias
 * It has a diode of its own, because the start-up pump on ibst would drag the replica's
 * capacitor along, which stretched start-up to 26 us.
 xmrb rbias rbias vin vin sky130_fd_pr__pfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrbpu rbias en_b vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrb0 rb0 ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrb0s rbias en_b rb0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrb1 rb1 ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb1 rb1 ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrb1s rbias full_on rb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster replica, capacitor at VSS
-* 24/4 is three quarters of the booster's 32/4 (2.25 uA), and 1 MOhm with 2 pF keeps its 2 us
+* 24/4 is three quarters of the booster's 32/4 (3 uA), and 1 MOhm with 2 pF keeps its 2 us
 * with half the start-up charge; all three were tuned in the psrr bench
 xmrp fo rpg vin vin sky130_fd_pr__pfet_01v8 l=4 w=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xrrp rbias rpg vss sky130_fd_pr__res_high_po w=0.35 l=1080
@@ -97,13 +103,14 @@ xcrp rpg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * minimum switch, shorted during the hold, so the diode charges the capacitor directly
 xmrsh rpg sthold rbias vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* differentiator: 3.2 pF holds the mirror input at VSS, so the 8x output carries 26 pF worth
+* differentiator: 3.2 pF holds the mirror input at VSS, so the 10x output carries 32 pF worth
 * of VIN's slope up to about 0.3 MHz
-* 4/0.5 at 0.4 uA and 32/0.5 at 3.2 uA, near weak inversion. L = 4 costs 9 dB of PSRR, because
-* the larger gate area lowers the mirror pole.
+* 4/0.5 at 0.4 uA and 40/0.5 at 4 uA, near weak inversion. L = 4 costs 9 dB of PSRR, because
+* the larger gate area lowers the mirror pole. The 800 um pass device needs 10x where the
+* 1500 um one needed 8x (PSRR at ss and 85 C 27.6 dB with 8x, 34.2 dB with 10x).
 xmdd dd dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdd dd vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xmdo fo dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmdo fo dd vin vin sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 * input bias: two 1/10 units of IBIAS, 0.2 uA each; pulled to VIN while disabled
 xmdb db ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmdbs dd en_b db vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,13 +126,13 @@ xmdhb dhb ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=8 nf=8 ad=1.16 as=1.45 pd
 xmdhb1 dhb1 en_b dhb vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdhb2 dh sthold dhb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* outputs and sinks reach the gate in the full range only; 2 um keeps the drop small at 5.45 uA
+* outputs and sinks reach the gate in the full range only; 2 um keeps the drop small at 7 uA
 xmfo fo fulln gate vin sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsk sk full_on gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate sinks for both DC currents (5.45 uA), in fingers of their mirrors' own width
+* gate sinks for both DC currents (7 uA), in fingers of their mirrors' own width
 * Wider fingers ran 20 % high at ff and 85 C.
 xmrs0 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmrs1 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmds sk ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xmrs1 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=4.5 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xmds sk ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 .ends colrail_range

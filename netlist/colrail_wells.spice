@@ -2,13 +2,13 @@
 .subckt colrail_wells vin vss vbn vbp
 
 * well outlines (um2, um)
-.param pass_nwell_area=6000 pass_nwell_perim=320
+.param pass_nwell_area=3200 pass_nwell_perim=226
 .param ota_nwell_area=600 ota_nwell_perim=100
 .param pwell_area=600 pwell_perim=100
 .param dnw_area=1200 dnw_perim=140
 
 * PMOS drain halves: n-well base, p+ source emitter, substrate collector
-* a regular list of 39, for 452 um2 of drain-half source (pass 435, OTA 17) at 11.56 um2 each
+* a regular list of 22, for 249 um2 of drain-half source (pass 232, OTA 17) at 11.56 um2 each
 xpnp1 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp2 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp3 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -31,23 +31,6 @@ xpnp19 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp20 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp21 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp22 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp23 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp24 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp25 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp26 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp27 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp28 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp29 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp30 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp31 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp32 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp33 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp34 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp35 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp36 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp37 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp38 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
-xpnp39 vss vbp vin sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * NMOS drain halves: isolated p-well base, n+ source emitter, deep n-well collector
 * a regular list of 12, for 12 um2 of drain-half source at 1 um2 each
