@@ -130,9 +130,11 @@ xmdhb2 dh sthold dhb1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 xmfo fo fulln gate vin sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsk sk full_on gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate sinks for both DC currents (7 uA), in fingers of their mirrors' own width
+* gate sinks for both DC currents (6.8 uA), in fingers of their mirrors' own width
 * Wider fingers ran 20 % high at ff and 85 C.
 xmrs0 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xmrs1 sk ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=4.5 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xmds sk ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+* 19 fingers (3.8 uA) against the 4 uA output, which runs a few per cent light near VIN; with 20
+* the no-load FB error at fs, 85 C and 1.6 V reached the loop bench's 5 mV
+xmds sk ibias vss vss sky130_fd_pr__nfet_01v8 l=10 w=19 nf=19 ad=2.9 as=2.9 pd=25.8 ps=25.8
 .ends colrail_range
