@@ -60,14 +60,21 @@ xmbf bf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=32 nf=8 ad=4.64 as=5.8 pd=34
 xmsbl vout en_b bl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsbf vout full_on bf vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* booster bias: 0.25x always, 0.75x more in the full range, where the booster must be stronger
+* booster bias: 0.25x always, 0.5x more in the full range, where the booster must be stronger
 * The low-power share stays at 0.25x, because the booster's standing currents show as offset
 * there (FB 5 mV off REF at ss, -20 C with 0.3x).
 xmib0 st ibias vss vss sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib0s ibst en_b st vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.0 uA in the full range: the booster's kick in the first 100 ns of a load step scales with it
-xmib1 stf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmib1 stf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib1s ibst full_on stf vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a further 0.25x in the full range once the hold has expired, for 1.0 uA in all
+* The booster's kick in the first 100 ns of a load step scales with ibst. During the hold this
+* share stays off, because a larger booster bias there held a low-power start-up outside 1 %
+* until the hold ended (19.4 us at ff, -20 C, 1.95 V, RC high).
+* 0.75/4 because a 0.5/4 unit ran light and left 1.7 mV more droop at ss and 85 C
+xmib3 stg ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmib3e stge expired stg vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmib3s ibst full_on stge vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold-time recovery sink, 0.25x, while EN is high and the hold lasts
 * At the shortest hold RC the pumped node was still at 1.55 V when the hold ended, and the
 * low-power 0.25 uA took 20 us more to bring the booster back, which left a 13 mV bump on VOUT.
