@@ -71,8 +71,9 @@ xmib1s ibst full_on stf vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 * The booster's kick in the first 100 ns of a load step scales with ibst. During the hold this
 * share stays off, because a larger booster bias there held a low-power start-up outside 1 %
 * until the hold ended (19.4 us at ff, -20 C, 1.95 V, RC high).
-* 0.75/4 because a 0.5/4 unit ran light and left 1.7 mV more droop at ss and 85 C
-xmib3 stg ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* 0.65/4 because narrow units run light: 0.5/4 left 1.7 mV more droop at ss and 85 C, and
+* 0.75/4 raised iq_full at tt to 95.2 uA
+xmib3 stg ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmib3e stge expired stg vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib3s ibst full_on stge vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold-time recovery sink, 0.25x, while EN is high and the hold lasts
