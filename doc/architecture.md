@@ -36,9 +36,9 @@ One leaf block a file in netlist/, each a hand-written ngspice subcircuit. netli
 |---|---|---|
 | colrail_ota | vin vss ref fb out vout ib ibst en_b enb_b vbn vbp sthold | current-mirror OTA with B = 1, tail from ib; transient gate booster; tail boost; balance detector |
 | colrail_bbgen | vin vss en_b enb_b vbn vbp | self-biased V_BE-referenced current (npn V_BE across a res_high_po string), start-up, VBN and VBP from resistor taps |
-| colrail_pass | vin vout gate vbp en_b vss | pfet_01v8 self-cascode, 1500 um a half, L = 0.15 um; Miller Cc (16 pF MIM) in series with Rz (about 2.8 kOhm, bypassed by 1 pF of MIM); gate pull-up while disabled |
+| colrail_pass | vin vout gate vbp en_b vss | pfet_01v8 self-cascode, 800 um a half, L = 0.15 um; Miller Cc (15.8 pF MIM) in series with Rz (about 3.5 kOhm, bypassed by 1 pF of MIM); gate pull-up while disabled |
 | colrail_divider | vout fb vss | 13 equal res_high_po units of 38.5 kOhm, 4 above FB and 9 below, one dummy each end |
-| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold gate | IBIAS diode and switched mirrors for the OTA tail (20 or 2 uA), the booster bias ibst (0.75 or 0.25 uA) and a VOUT bleeder (20 or 2 uA); EN and LP buffers; start-up hold; supply feedforward into the pass gate (full range) |
+| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold gate | IBIAS diode and switched mirrors for the OTA tail (18 or 2 uA), the booster bias ibst (1.0 or 0.25 uA) and a VOUT bleeder (18 or 2 uA); EN and LP buffers; start-up hold; supply feedforward into the pass gate (full range) |
 | colrail_wells | vin vss vbn vbp | kit pnp_05v5 and npn_05v5 for the forward-biased source junctions of every drain half, and the well diodes |
 
 ### OTA
@@ -46,52 +46,52 @@ The input pair is nfet_01v8_lvt, 50/0.5 um a side in ten fingers. Nine fingers f
 
 The PMOS mirrors are self-cascodes of 60/0.15 um (source half, body at VIN) over 60/1 um (drain half, body at VBP). pfet_01v8 reaches about 1 V of threshold at long channel, so a long source half would leave the input pair in triode at 1.6 V and -20 C. The long drain half supplies the output resistance. The NMOS output mirror is 5/2 over 5/1 um, drain half at VBN.
 
-The transient gate booster senses VOUT through two 4 pF MIM capacitors onto two bias nodes, each held at its bias through 0.5 MOhm (2 us). A falling VOUT turns on a coupled PMOS (32/4 um) that feeds the NMOS mirror's diode, so N2 pulls the gate down through one mirror. A rising VOUT turns on a coupled NMOS (16/4 um) that draws from the FB-side diode node, so P3 pulls the gate up. Each coupled device carries four times ibst at rest (1 uA low-power, 3 uA full), and both standing currents pass through the OTA's mirrors, so they cancel like a second input pair. The booster devices are long and large because their mismatch shows as offset against the 1 uA branches of the low-power range.
+The transient gate booster senses VOUT through two 4 pF MIM capacitors onto two bias nodes, each held at its bias through 0.5 MOhm (2 us). A falling VOUT turns on a coupled PMOS (32/4 um) that feeds the NMOS mirror's diode, so N2 pulls the gate down through one mirror. A rising VOUT turns on a coupled NMOS (16/4 um) that draws from the FB-side diode node, so P3 pulls the gate up. Each coupled device carries four times ibst at rest (1 uA low-power, 4 uA full), and both standing currents pass through the OTA's mirrors, so they cancel like a second input pair. The booster devices are long and large because their mismatch shows as offset against the 1 uA branches of the low-power range.
 
 The tail boost adds tail current while one branch carries more than twice the other. Each side compares a tenth of one branch with a fifth of the other, and the excess is mirrored with a gain of 5 into the tail node, so the regeneration has a loop gain of 0.5 and at most doubles the tail. It is off near balance, so it does not change the small-signal loop.
 
 The booster's source side would fight a start-up, so its bias resistor is shorted while the pair is far from balance (hold, from the balance detector: the FB sense branch below half the REF sense branch) and during the start-up hold (sthold from colrail_range). The sink side's resistor is shorted during sthold only, because a rising VOUT would otherwise leave that node high and the standing current missing for several us.
 
 ### Range and start-up hold
-colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node (ibst) about 0.3 to 0.6 V above VIN, and only the ibst sink pulls it back, so the hold must outlast that recovery at the shortest RC. During the hold, and only while EN is high, a further 0.25 uA mirror of IBIAS sinks from ibst, so it pulls back 1.0 uA in all. Without it, at the shortest hold RC the node was still at 1.55 V when the hold ended, the low-power range's 0.25 uA took another 20 us to bring the booster back, and its return put a 13 mV bump on VOUT about 30 us after EN. The extra sink also raises the booster's coupled PMOS current while its NMOS copy stays put, so the pair must cancel the difference at the gate until the hold ends. A larger sink is not used, because at 0.5 uA that offset held VOUT outside 1 % for the whole of a long hold at ff, -20 C, with resistors and capacitors high.
+colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node (ibst) about 0.3 to 0.6 V above VIN, and only the ibst sink pulls it back, so the hold must outlast that recovery at the shortest RC. During the hold, and only while EN is high, a further 0.25 uA mirror of IBIAS sinks from ibst, so it pulls back 1.0 uA in all. Without it, at the shortest hold RC the node was still at 1.55 V when the hold ended, the low-power range's 0.25 uA took another 20 us to bring the booster back, and its return put a 13 mV bump on VOUT about 30 us after EN. The extra sink also raises the booster's coupled PMOS current while its NMOS copy stays put, so the pair must cancel the difference at the gate until the hold ends. A larger sink is not used, because at 0.5 uA that offset held VOUT outside 1 % for the whole of a long hold at ff, -20 C, with resistors and capacitors high. For the same reason the last 0.25 uA of the full range's ibst is switched in only once the hold has expired, so ibst is 0.75 uA during the hold and 1.0 uA after it.
 
 ### Supply feedforward
 Left to the loop, a 100 kHz ripple on VIN reaches VOUT only 16 dB down at 10 mA. The Miller capacitor ties the gate to VOUT, so the gate follows VIN only as far as the loop drives it, and the loop gain at the gate is about 26 dB at 100 kHz. The booster costs another 10 dB: its sink-side PMOS has its source at VIN, and above the 80 kHz corner of its bias network its gate follows VOUT, so VIN ripple turns it on and the NMOS mirror pulls the gate down. colrail_range therefore sources the gate's share of the ripple current directly from VIN in the full range:
 
 | Part | Devices | Current (full) | What it supplies |
 |---|---|---|---|
-| replica bias | 8/4 diode and copies of the ibst mirrors | 0.75 uA (0.25 uA low-power) | gate bias of the replica |
-| booster replica | 24/4 PMOS, gate on the bias through 1 MOhm, 2 pF to VSS | 2.25 uA | the booster's ripple current, with the capacitor at VSS instead of VOUT |
-| differentiator | 4/0.5 diode held at VSS by 3.2 pF, 32/0.5 output | 0.4 + 3.2 uA | about 26 pF of VIN's slope up to 0.3 MHz, for the Miller capacitor |
-| gate sinks | NMOS mirrors of IBIAS | 5.45 uA | the DC currents back out of the gate |
+| replica bias | 8/4 diode and copies of the ibst mirrors | 1.0 uA (0.25 uA low-power) | gate bias of the replica |
+| booster replica | 24/4 PMOS, gate on the bias through 1 MOhm, 2 pF to VSS | 3.0 uA | the booster's ripple current, with the capacitor at VSS instead of VOUT |
+| differentiator | 4/0.5 diode held at VSS by 3.2 pF, 40/0.5 output | 0.4 + 4.0 uA | about 32 pF of VIN's slope up to 0.3 MHz, for the Miller capacitor |
+| gate sinks | NMOS mirrors of IBIAS | 6.8 uA | the DC currents back out of the gate |
 
-Neither source sees VOUT, so neither adds a path around the loop, and the loop gain near crossover is unchanged. In the loop benches they sit on the OTA's side of the gate probe, because sources and sinks match only to a few per cent and the operating-point check allows 10 nA in the probe. During the start-up hold the replica's capacitor is shorted to its diode and a 16/0.5 helper diode with 1.6 uA joins the differentiator's input, so both inputs settle within about 4 us of EN. Outside the full range the outputs and sinks are switched off, while the two diodes keep their bias (0.65 uA) so that a return to the full range does not wait for them, although the replica's gate must still slew back through its 1 MOhm. PSRR at 100 kHz and 10 mA is 35 to 38 dB over the four corners (CI run of commit 6141a6b). The cost is 6.6 uA of quiescent current, 16 to 19 uVrms of noise added in quadrature, 0.3 to 0.8 mV of droop on the hot corners, and a larger overshoot when LP falls (design notes). The sources and sinks also load the gate, by about 1.3 uS from a hand estimate, which lowers the full range's DC gain at 1 mA (47 dB at tt in the model of the CI run of commit 6141a6b, against 51 dB at commit 6284fd4), and add their mismatch to the offset. The model's OTA runs and its mismatch runs therefore include colrail_range with its gate port on the held gate.
+Neither source sees VOUT, so neither adds a path around the loop, and the loop gain near crossover is unchanged. In the loop benches they sit on the OTA's side of the gate probe, because sources and sinks match only to a few per cent and the operating-point check allows 10 nA in the probe. During the start-up hold the replica's capacitor is shorted to its diode and a 16/0.5 helper diode with 1.6 uA joins the differentiator's input, so both inputs settle within about 4 us of EN. Outside the full range the outputs and sinks are switched off, while the two diodes keep their bias (0.65 uA) so that a return to the full range does not wait for them, although the replica's gate must still slew back through its 1 MOhm. PSRR at 100 kHz and 10 mA is 35 to 38 dB over the four corners (CI run of commit 6141a6b). The cost is 8.4 uA of quiescent current, 16 to 19 uVrms of noise added in quadrature, 0.3 to 0.8 mV of droop on the hot corners, and a larger overshoot when LP falls (design notes). The sources and sinks also load the gate, by about 1.3 uS from a hand estimate, which lowers the full range's DC gain at 1 mA (47 dB at tt in the model of the CI run of commit 6141a6b, against 51 dB at commit 6284fd4), and add their mismatch to the offset. The model's OTA runs and its mismatch runs therefore include colrail_range with its gate port on the held gate.
 
 ### Body-bias generator
 Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61 uA at 27 C), with a PMOS mirror and an NMOS transfer device closing the loop, a Miller capacitor with a nulling resistor, and an enable foot. VBN is the tap 15/22 up the string (0.68 V_BE). VBP is VIN less the drop of the string current (twice the transfer current, sunk by two copies of the transfer device) across 15 units, 15/22 of V_BE or about 0.42 V at 27 C. Junction-fed wells at 0.4 V carry only pA in the kit's models, so a well node fed by a junction alone would take about 0.5 ms to settle. The resistor taps settle in a few us. A sense node on a tap just below rtop turns on an injector while the core is off.
 
 ## Budgets
 
-Quiescent current, tt, no load. The rows are design values from the mirror ratios and biases; the totals are the iq benches' figures at tt from the last signoff run, and the rows leave about 6.3 uA (full) and 0.4 uA (low-power) of the measured total unitemised.
+Quiescent current, tt, no load. The rows are design values from the mirror ratios and biases; the totals are the iq benches' figures at tt from the last signoff run, and the rows leave about 5.6 uA (full) and 0.4 uA (low-power) of the measured total unitemised.
 
 | Item | Full (uA) | Low-power (uA) |
 |---|---|---|
 | IBIAS pin and its 20 MOhm source impedance | 1.1 | 1.1 |
-| OTA tail and mirror branches | 40 | 4 |
-| booster (ibst bias, its copy, the two coupled devices through the OTA mirrors) | 13.5 | 4.5 |
+| OTA tail and mirror branches | 36 | 4 |
+| booster (ibst bias, its copy, the two coupled devices through the OTA mirrors) | 18 | 4.5 |
 | tail boost and balance detector | 2.5 | 0.3 |
-| bleeder | 20 | 2 |
-| supply feedforward (two bias diodes, replica, differentiator) | 6.6 | 0.65 |
+| bleeder | 18 | 2 |
+| supply feedforward (two bias diodes, replica, differentiator) | 8.4 | 0.65 |
 | divider | 2.6 | 2.6 |
 | bbgen, start-up sense included | 2.1 | 2.1 |
 | well junctions and parasitic bipolars | under 0.1 | under 0.1 |
-| iq bench total (limit) | 94.8 (100) | 17.7 (20) |
+| iq bench total (limit) | 94.3 (100) | 17.7 (20) |
 
-Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the currents of the OTA, the booster and the supply feedforward. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc), with the gate driven, the pass device and Rz load the gate like a diode, so the loop gain levels off near Gm Rz, where Gm counts the booster as well as the pair. That plateau lasts until the OTA's mirror poles turn the phase through -180 deg near 30 MHz, so it sets the gain margin, which must be at least 10 dB at every load of each span (rows gm_full and gm_lp of the project's configuration). Rz also sets the gate kick that the booster gives in the first 100 ns of a load step, so Rz cannot simply shrink. Rz is about 2.8 kOhm, bypassed by 1 pF. The bypass corner lies near 57 MHz, so it leaves the kick alone, and in simulation it added about 3 dB of gain margin at the cold corners, where the -180 deg point lies between 20 and 40 MHz, for about 3 mV more droop (design notes).
+Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the currents of the OTA, the booster and the supply feedforward. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc), with the gate driven, the pass device and Rz load the gate like a diode, so the loop gain levels off near Gm Rz, where Gm counts the booster as well as the pair. That plateau lasts until the OTA's mirror poles turn the phase through -180 deg near 30 MHz, so it sets the gain margin, which must be at least 10 dB at every load of each span (rows gm_full and gm_lp of the project's configuration). Rz also sets the gate kick that the booster gives in the first 100 ns of a load step, so Rz cannot simply shrink. Rz is about 3.5 kOhm, bypassed by 1 pF. The bypass corner lies near 45 MHz, so it leaves the kick alone, and in simulation it added about 3 dB of gain margin at the cold corners, where the -180 deg point lies between 20 and 40 MHz, for about 3 mV more droop (design notes).
 
-Load step. At 0.1 mA the pass device is in weak inversion, and the first 100 ns of a 10 mA/us ramp is carried by the Miller coupling of VOUT onto the gate. The booster and the tail boost add gate current once the error exceeds a few tens of mV.
+Load step. At 0.1 mA the pass device is in weak inversion, and the first 100 ns of a 10 mA/us ramp is carried by the Miller coupling of VOUT onto the gate. The booster and the tail boost add gate current once the error exceeds a few tens of mV. The droop is decided within about 80 ns of the start of the ramp, so a bias that follows the load current comes too late, and what counts is the booster's bias, Rz and the gate capacitance of the pass device (design notes).
 
-Dropout. 1500 um a half gives about 26 mA at 270 mV of headroom with the gate at 0.2 V at ss and -20 C.
+Dropout. 800 um a half holds 10 mA at 191 mV of headroom with the gate at 0.15 V at ss and -20 C (dropout bench).
 
 ## Benches
 

@@ -76,3 +76,87 @@ With the supply feedforward in place, the signoff run of colrail.toml took 33 mi
 
 ## Low-power start-up missed at one crossing
 With the supply feedforward, `make crossings` on the extracted core at commit 6141a6b gave startup_lp a settling time of 29.7 us at ss_hot_rc_low (limit 20), where commit 6284fd4 gave 6.8 us. Both circuits show the same late bump. The rise of VOUT pumps the booster's bias node (ibst) to about 1.94 V, and at this crossing's short RC the start-up hold ends about 6.5 us after EN, while ibst is still at 1.55 V. From there only the low-power range's 0.25 uA pulls it back, and as it reaches the booster's bias (about 0.65 V, near 30 us after EN) the booster's standing currents return and VOUT rises by 13 mV for about 20 us. At commit 6284fd4 the bump stayed 0.03 mV inside the 1 % band, and with the feedforward it leaves the band by 0.23 mV, so the settling time jumps to the end of the bump (heavy load, rerun of the bench with the internal nodes saved). The schematic crossing still settles in 6.8 us. The earlier review of the hold (F1) proposed timing the hold from a copy of ibst. We chose a faster recovery instead: during the hold, while EN is high, a further mirror of IBIAS sinks from ibst. Runs of `signoff sim` at the crossings on working copies of commit 7523503 set its size. At 1.5 uA the crossing settled in 8.7 us, but startup_full slowed from 1.8 to 5.6 us at tt and from 3.7 to 7.4 us at ss_cold, because the booster's coupled PMOS then carries more than its NMOS copy and VOUT sat over 1 % off until the hold ended. At 0.5 uA (commit c2c87b3) the four corners were unchanged and the crossing settled in 6.9 us, with the bump down to 7.9 mV, but `make crossings` then found startup_lp at ff_cold_top_rc_high, where the hold is longest, at 21.9 us against 10.3 us before, for the same reason. At 0.25 uA the crossing settles in 7.0 us with an 11.1 mV bump, 1.9 mV inside the band, and startup_lp at ff_cold_top_rc_high takes 10.2 us. That size was kept. `make crossings` at commit 24c2b15 meets every row at every crossing on the extracted core and on the schematics, with startup_lp at 7.0 us (ss_hot_rc_low) and 10.2 us (ff_cold_top_rc_high).
+
+## Load steps 10 % under the limit
+On the extracted core at commit 5763774 the full-range load step was the tightest row: 118.0 mV of droop at ss_hot and 118.3 mV at ff_hot_rc_high, against 120 mV. The low-power step read 111.5 / 111.8 mV (droop / peak) at ss_hot and up to 113.1 mV at the hot crossings. We aimed for 108 mV on both figures of both steps at every corner and crossing, with no gain margin under 10 dB, no phase margin under the old worst (53.7 deg full, 65.1 deg low-power, both at ff_hot), no more quiescent current at tt (94.8 and 17.7 uA), dropout under 240 mV and PSRR of 30 dB or more.
+
+The step_full waveform at ss_hot shows why Rz and Cc alone only trade droop against margin. The droop peaks about 80 ns after the ramp starts, when the load has reached only 0.9 mA. By then the pass current must have grown about eightfold from its 0.12 mA, which in weak inversion is some 80 mV more VSG, and the gate gets there only through the Miller coupling and the booster's kick. The levers that act inside 80 ns are the booster's bias, Rz, the gate capacitance of the pass device and the current the step starts from (bleeder and load). A tail current that follows the pass current acts only after the gate has moved.
+
+Each lever was swept on a working copy of commit 5763774 with the row's change applied, with `signoff sim` of each bench at the corner in the column head (extracted core, other blocks schematic). A dash marks a run not made, and "no point" a bench that refused its operating point. ibst is the booster bias of the full range unless the row says otherwise.
+
+| Point | Change on commit 5763774 | step_full, ss_hot (mV) | step_lp, ss_hot (mV) | gm_full, ss_cold (dB) | pm_full, ff_hot (deg) | pm_lp, ff_hot (deg) | iq_full, tt (uA) | iq_lp, tt (uA) | psrr, ss_hot (dB) | Notes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| B | none (commit 5763774) | 118.0 / 111.8 | 111.5 / 111.8 | 10.9 | 53.7 | 65.1 | 94.8 | 17.72 | 35.4 |  |
+| S1 | ibst 1.0 uA in the full range | 111.9 / 105.6 | 111.5 / 111.8 | 10.7 | 52.8 | - | 99.4 | 17.72 | - |  |
+| S2 | ibst 1.25 uA in the full range | 106.1 / 101.0 | 111.5 / 111.8 | 10.4 | 52.1 | - | 103.9 | 17.72 | - |  |
+| S3 | ibst 0.375 uA in the low-power range (0.875 uA full) | 114.5 / 108.0 | 98.7 / 97.4 | 10.8 | 53.2 | 59.7 | 97.5 | 20.37 | - | loop_lp at ss_cold: FB 5 mV off REF |
+| S4 | tail 30 uA | 109.1 / 99.5 | 111.5 / 111.8 | 9.1 | 48.1 | - | 118.5 | 17.72 | - |  |
+| S5 | tail 30 uA, bleeder 10 uA | 114.5 / 102.0 | 111.5 / 111.8 | 9.1 | 45.7 | - | 106.6 | 17.72 | - | iq_full rings at no load (9.3 uA ripple) |
+| S6 | bleeder 12 uA | 122.4 / 113.9 | 111.5 / 111.8 | 10.9 | 51.7 | - | 85.3 | 17.72 | - |  |
+| S7 | load-following tail, 3 um copy of the pass device into ib | 117.4 / 110.1 | 109.3 / 109.1 | 10.5 | 53.5 | no point | 95.0 | 17.75 | - | loop_lp: positive feedback at low frequency |
+| S8 | pass 1200 um | 113.2 / 111.0 | 109.2 / 110.3 | 11.4 | 54.7 | 65.5 | 94.8 | 17.72 | - | dropout 136 mV |
+| S9 | pass 1000 um | 109.8 / 111.2 | 107.6 / 109.4 | 11.8 | no point | 65.8 | 94.9 | 17.72 | - | loop_full at ff_hot: 10.1 nA in the gate wire; dropout 159 mV |
+| S10 | pass 800 um | 108.2 / 112.3 | 106.1 / 108.7 | 12.3 | no point | 66.2 | 94.9 | 17.72 | - | loop_full at ff_hot as above; dropout 191 mV |
+| S11 | pass 1000 um, gate pull-up L = 0.5 um | 109.8 / 111.2 | 107.6 / 109.4 | 11.8 | 55.4 | 65.8 | 94.9 | 17.72 | - |  |
+| S12 | Rz 3.5 kOhm | 117.2 / 109.5 | 109.3 / 110.4 | 9.1 | 57.0 | 66.3 | 94.8 | 17.72 | - |  |
+| S13 | Rz 2.45 kOhm | 118.8 / 113.1 | 112.7 / 112.6 | 12.0 | 51.9 | 64.5 | 94.8 | 17.72 | - |  |
+| S14 | bypass 0.5 pF | 116.4 / 111.3 | 111.5 / 111.7 | 10.0 | 53.9 | 65.1 | 94.8 | 17.72 | - |  |
+| S15 | Miller capacitor 12.3 pF | 118.8 / 103.0 | 108.7 / 103.1 | 10.6 | 42.8 | 56.0 | 94.8 | 17.72 | - |  |
+| S16 | pass 1000 um, pull-up, ibst 1.0 uA, tail 18 uA | 106.2 / 107.6 | 107.6 / 109.4 | 11.7 | 55.8 | 65.8 | 94.7 | 17.72 | - |  |
+| S17 | pass 1000 um, pull-up, ibst 1.0 uA, bleeder 16 uA | 106.4 / 105.9 | 107.6 / 109.4 | 11.5 | 53.7 | 65.8 | 94.7 | 17.72 | - |  |
+| S18 | pass 800 um, pull-up, ibst 1.0 uA, tail 18 uA | 104.1 / 108.8 | 106.1 / 108.7 | 12.1 | 56.6 | 66.2 | 94.7 | 17.72 | 23.8 |  |
+| S19 | ibst 1.0 uA alone | - | - | - | - | - | - | - | 26.6 |  |
+| S20 | pass 1000 um alone | - | - | - | - | - | - | - | 31.3 |  |
+| K1 | pass 800 um, pull-up, ibst and replica 1.0 uA, tail and bleeder 18 uA, Rz 3.15 kOhm | 103.6 / 108.0 | 105.0 / 107.9 | 11.4 | 58.1 | 66.9 | 93.5 | 17.72 | 27.6 |  |
+| L1 | as K1, Rz 3.5 kOhm, differentiator 9x | 102.4 / 106.8 | 103.9 / 107.2 | 10.7 | 59.9 | 67.5 | 93.9 | - | 29.8 |  |
+| L2 | as K1, Miller capacitor 15.0 pF, differentiator 9x | 103.3 / 104.8 | 103.5 / 105.0 | 11.4 | 54.8 | 64.2 | 93.9 | - | 31.9 |  |
+| L3 | as L1, Miller capacitor 15.0 pF | 102.2 / 103.6 | 102.4 / 104.4 | 10.6 | 56.6 | 64.8 | 93.9 | - | 31.9 |  |
+| L4 | as K1, differentiator 10x | 103.6 / 108.1 | 105.0 / 107.9 | 11.4 | 58.1 | 66.9 | 94.3 | - | 32.9 |  |
+| M2 | as L1, Miller capacitor 15.5 pF, differentiator 10x | 102.3 / 104.7 | 102.9 / 105.3 | 10.6 | 57.7 | 65.8 | 94.3 | 17.72 | 34.7 |  |
+| M1 | as L1, Miller capacitor 15.8 pF, differentiator 10x | 102.3 / 105.3 | 103.2 / 105.9 | 10.6 | 58.4 | 66.3 | 94.3 | 17.72 | 34.2 | chosen |
+
+What the sweep showed:
+- Each 0.25 uA of full-range ibst takes about 6 mV off the droop and the overshoot (S1, S2), but costs 4.6 uA, because the booster carries 18 times ibst through its own devices and the OTA mirrors. Without a matching change to the supply feedforward's replica it also costs 9 dB of PSRR (S19). The low-power share works as well (S3), but a larger one moves FB 5 mV off REF at ss_cold through the booster's standing currents, which the loop bench refuses.
+- A 30 uA tail helps (S4), but costs 24 uA and 5 deg of phase margin. The bleeder sets the current the step starts from, so cutting it to 12 uA added 4.4 mV (S6). An 18 uA tail pays for ibst at a cost of about 2.5 mV of droop and keeps the margins (S16). A 16 uA bleeder instead kept the overshoot lower but left 53.66 deg at ff_hot (S17).
+- The load-following tail (S7) took 0.6 mV off the full-range droop, too late as expected. It also closes a loop of its own through the tail, which loop_lp read as positive feedback at low frequency, so it was dropped.
+- The pass width is the lever that costs no current. 800 um took 10 mV off the full-range droop and 5 mV off the low-power one and raised the gain margin by 1.4 dB (S10), but the overshoot rose slightly, and dropout grew to 191 mV at ss_cold.
+- Rz, the bypass and Cc alone trade as before (S12 to S15). With the smaller pass device there is margin for them again: Rz back at 3.5 kOhm and a 0.6 pF smaller Miller capacitor each take 0.7 to 1.5 mV off both overshoots (K1 to L1 to M1).
+- The smaller pass device also lowered PSRR at ss_hot (S20, 1000 um alone). The differentiator of the supply feedforward grew from 8x to 10x, which brought PSRR at ss_hot back to 33 to 35 dB (L4, M1).
+- A fast path at the gate that acts only on a large error was not tried, because the sweep reached the goal without it.
+
+M1 went in. Against commit 5763774 it has the pass device at 800 um a half, ibst of 1.0 uA in the full range once the start-up hold has expired, with the feedforward replica following it, the full-range tail and bleeder at 18 uA, Rz at 3.5 kOhm, the Miller capacitor at 15.8 pF and the differentiator at 10x with a gate sink one finger short (below).
+
+Two failures came up on the way. With the gate lower at 10 mA, the 2/0.15 gate pull-up of the smaller pass devices leaked 10.1 nA into the gate at ff_hot, more than the loop bench allows in the probe, so loop_full found no operating point (S9, S10). The pull-up is now 2/0.5 (S11). The first full run of M1 found loop_full refused at fs_hot_bottom, where the no-load FB error reached 5.00 mV against 4.49 mV before. The larger differentiator had added 0.6 mV of offset, because its short-channel output runs a few per cent light near VIN while its sink does not. The sink now has 19 fingers against the output's 20, which gives 3.90 mV there. The same run gave startup_lp 19.4 us at ff_cold_top_rc_high (10.2 us before), where the hold is longest, because the larger ibst during the hold held VOUT outside 1 % until the hold ended, as the 0.5 uA recovery sink had done (see the note on the low-power start-up above). The added 0.25 uA of ibst is now switched in only once the hold has expired, which gave 10.0 us. Narrow units run light, so that share is a 0.65/4 device (0.5/4 left 1.7 mV more droop at ss_hot, and 0.75/4 raised iq_full at tt to 95.2 uA).
+
+M1 as committed, through `signoff sim` of each bench on the working copy of the last netlist commit (extracted core, other blocks schematic), at the four corners and at every crossing of the crossings configuration (worst value over the loads for the margins):
+
+| Corner | step_full droop / peak (mV) | step_full settle (us) | step_lp droop / peak (mV) | step_lp settle (us) | gm_full (dB) | pm_full (deg) | gm_lp (dB) | pm_lp (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 79.0 / 79.0 | 1.15 | 80.1 / 81.4 | 1.67 | 11.2 | 65.0 | 20.9 | 69.8 |
+| ss_cold | 64.6 / 65.2 | 1.12 | 63.7 / 65.7 | 1.46 | 10.7 | 69.7 | 19.0 | 74.6 |
+| ss_hot | 102.5 / 106.0 | 1.28 | 103.0 / 105.8 | 2.79 | 12.6 | 69.1 | 21.9 | 74.1 |
+| ff_hot | 98.8 / 98.8 | 1.31 | 100.5 / 101.6 | 2.42 | 12.5 | 58.3 | 23.2 | 66.3 |
+| ss_cold_top | 63.3 / 63.1 | 1.12 | 62.7 / 64.1 | 1.49 | 10.2 | 69.1 | 18.7 | 74.1 |
+| ff_hot_bottom | 101.7 / 103.9 | 1.33 | 102.0 / 104.4 | 2.94 | 13.6 | 58.8 | 23.8 | 67.5 |
+| ff_cold_bottom | 63.7 / 65.2 | 1.12 | 63.4 / 66.5 | 1.39 | 11.4 | 61.7 | 20.8 | 67.1 |
+| ff_cold_top_rc_high | 63.3 / 65.5 | 1.13 | 62.3 / 66.0 | 1.44 | 10.2 | 69.6 | 18.5 | 73.7 |
+| sf_cold_bottom | 64.4 / 66.9 | 1.12 | 63.4 / 67.7 | 1.42 | 10.9 | 66.6 | 19.5 | 70.9 |
+| fs_hot_bottom | 102.4 / 103.9 | 1.29 | 103.4 / 104.2 | 2.80 | 13.0 | 64.2 | 22.9 | 70.9 |
+| ss_hot_rc_low | 101.4 / 100.7 | 1.32 | 102.2 / 102.1 | 2.87 | 13.4 | 58.4 | 24.0 | 68.1 |
+| ff_hot_rc_high | 99.4 / 102.8 | 1.20 | 100.9 / 104.8 | 2.07 | 11.8 | 69.0 | 21.1 | 72.6 |
+
+Every step figure is now under 108 mV, the worst being 106.0 mV (step_full peak at ss_hot). The least gain margin is 10.2 dB at ss_cold_top and ff_cold_top_rc_high, where commit 5763774 had 10.6 and 10.9 dB, and the least phase margins are 58.3 deg (full, ff_hot) and 66.3 deg (low-power, ff_hot). Further figures of the same runs:
+
+| Bench | Corner | M1 | Commit 5763774 |
+|---|---|---|---|
+| iq_full (uA) | tt / ff_hot | 94.5 / 94.7 | 94.8 / 94.3 |
+| iq_lp (uA) | tt / ff_hot | 17.72 / 18.17 | 17.72 / 18.15 |
+| dropout (mV) | ss_cold / ss_hot | 192.7 / 186.8 | 112.6 / 105.9 |
+| psrr (dB) | tt / ss_hot | 38.4 / 35.1 | 38.4 / 35.4 |
+| accuracy_full, nominal (%) | ss_cold / ff_hot | 0.24 / 0.35 | 0.07 / 0.27 |
+| accuracy_lp, nominal (%) | ss_cold / ff_hot | 0.54 / 0.13 | 0.53 / 0.12 |
+| function (%) | tt | 0.41 | 0.36 |
+| startup_full settle (us), overshoot (%) | worst of four corners | 4.06, 0.73 | 3.66, 0.72 |
+| startup_lp settle (us), overshoot (%) | worst of four corners and crossings | 11.98, 2.18 | 12.09, 2.32 |
+
+The full range's nominal accuracy moved by up to 0.17 %, from the larger booster bias and feedforward. The 30-sample mismatch rows were not rerun here. Dropout is 193 mV against the 280 mV limit, which leaves room for the metal drop of the drawn pass device.
