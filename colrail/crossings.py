@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # the shortest bench of each row group, by configuration
 BENCHES = {
     "colrail": ["function", "accuracy_full", "accuracy_lp", "step_full", "step_lp", "loop_full", "loop_lp",
-                "startup_full", "startup_lp", "bbgen_startup"],
+                "startup_full", "startup_lp", "bbgen_startup", "range_change"],
     "colrail_ota": ["ota_boost"],
     "colrail_bbgen": ["bbgen_loop"],
 }
