@@ -100,8 +100,8 @@ Two more attempts kept the full-range currents out of it. The start-up hold neve
 
 The source-switched feedforward (commit 84749b3) costs a little elsewhere, from `signoff sim` on the extracted core at that commit: PSRR falls to 33.4, 33.8, 32.2 and 31.8 dB at tt, ss_cold, ss_hot and ff_hot (from 38.4, 36.3, 35.4 and 37.1 dB), step_full at ss_hot reads 118.4/112.3 mV against 118.0/111.8 mV, step_lp at ss_hot 111.9/112.0 mV against 111.5/111.8 mV, and startup_full settles in 3.9 us at ss_cold against 3.7 us. The likely cause of the PSRR loss is the replica's current density. The 8/4 and 24/4 diode carries a third of the booster's 0.375 uA a square, so the replica no longer copies the booster's transfer of VIN ripple at 100 kHz. A diode of 8/12 and 16/12, which keeps the booster's density, with the replica back near 24/4 (22.5/4, because the short channel runs high against the long diode), restored PSRR to 36.9, 34.4, 36.3 and 37.8 dB, but its higher V_SG starved the replica during a VIN ramp, and the ramp overshoot came back at 5.2 % (full range, tt) and 6.8 % (low-power range, ss_cold). Switching the feedforward's outputs off while VIN rises, with the same slew sense that holds the full range, made it worse, 8.5 % and 9.2 % at tt. The ramp rows gate and PSRR is a stretch row, so the 8/4 and 24/4 diode stays. iq_full and iq_lp at tt read 94.8 and 17.7 uA as before, the full range's phase and gain margins at ff_hot read 53.7 deg and 13.1 dB, and the low-power range's phase margin at ff_hot reads 65.0 deg against 65.1 deg.
 
-## Sign-off run took 71 minutes and 7.2 CPU-hours
-The CI run of commit 5763774 took 71 minutes on 8 cores. The model bench ran three times at every corner, once for its rows and once for each model fault, because a fault reruns the whole bench of its row. Each run swept the pass device over 5,239 gate and drain points and ran the 30 mismatch samples, which only feed the yield table. At ss_cold the 1.6 V pass sweep needed dynamic gmin stepping at most points and took 155 of the sweep's 184 s. The 240 mismatch runs of the accuracy rows took most of the rest.
+## Sign-off run set the length of CI again
+A fresh clone's .ci/run of commit 5763774, with nothing else changed, took 23.0 minutes and 6,562 CPU-s (user and system, `/usr/bin/time -v`) on this 8-core machine, run at nice 10 beside two other simulation jobs. On a slower machine a run of the same commit had taken 71 minutes, with 39 minutes in the spec rows and 30 in the faults. The model bench ran three times at every corner, once for its rows and once for each model fault, because a fault reruns the whole bench of its row. Each run swept the pass device over 5,239 gate and drain points and ran the 30 mismatch samples, which only feed the yield table. At ss_cold the 1.6 V pass sweep needed dynamic gmin stepping at most points and took 155 of the sweep's 184 s. The 240 mismatch runs of the accuracy rows took most of the rest.
 
 The pass device is now swept on a placed grid of 835 points: the gate in 50 mV steps, and the drain every 50 mV over VOUT 1.2 to 1.45 V and at most 250 mV apart out to 10 mV and 0.76 V of VSD. Refitting the ss_cold model of the old run from that subset of its own points moved every model figure by under 0.1 uV. The model is split into three benches, and each one fits the blocks it needs. model_nominal (the divider fault's row) fits only the full range at the corner's VIN, and model_curves (the ideal-OTA fault's row) leaves out the mismatch samples. The model's staircase has full-range levels of 30 us, with 60 us after each VIN or REF step, and keeps 50 us and 150 us in the low-power range.
 
@@ -200,3 +200,15 @@ Every step figure is now under 108 mV, the worst being 106.0 mV (step_full peak 
 | startup_lp settle (us), overshoot (%) | worst of four corners and crossings | 11.98, 2.18 | 12.09, 2.32 |
 
 The full range's nominal accuracy moved by up to 0.17 %, from the larger booster bias and feedforward. The 30-sample mismatch rows were not rerun here. Dropout is 193 mV against the 280 mV limit, which leaves room for the metal drop of the drawn pass device.
+
+## Low-power range change settled late with the 1.0 uA booster bias
+With the load-step change merged onto the range-change fixes, range_to_lp_settle read 21.6 us at ss_hot (limit 20), against 14.0 us before (`signoff sim` of range_change on the extracted core, commit 003eb54). A scratch copy of the deck with the internal nodes saved shows why. ibst now falls from 1.0 to 0.25 uA when LP rises, so the booster's sink-side bias node climbs 104 mV and its source-side node falls 80 mV, each through its 0.5 MOhm with a time constant of about 5 us at this corner. Their standing currents do not fall together exactly, and the low-power OTA, with 1 uA a branch, leaves VOUT 4.3 mV low 8 us after the edge, from where it recovers as the nodes settle.
+
+| Attempt | Change | range_to_lp_settle, ss_hot | Other figures, ss_hot |
+|---|---|---|---|
+| 1 | as merged | 21.6 us | step_full 103.2 / 107.1 mV |
+| 2 | both booster bias nodes shorted to their diodes for about 2 us after LP rises (the OTA's sthold port raised by a pulse from a delayed full_on) | 25.2 us | range_to_lp_excursion 18.4 mV against 10.4 mV |
+| 3 | the 0.25 uA share of ibst that waits for the hold left off, so ibst is 0.75 uA in the full range | 16.7 us | step_full 109.2 / 113.5 mV, over the 108 mV rows |
+
+The short of attempt 2 takes the booster's coupling away while VOUT still moves, and ibst must then drag the sink side's 4 pF with 0.25 uA. Attempt 3 meets the row but gives back the load-step margin. The merged circuit stays, and range_to_lp_settle is listed in signoff/pending with its best figure with the 1.0 uA bias, 21.6 us at ss_hot. The other three corners settle in 1.5 to 9 us.
+
