@@ -34,7 +34,10 @@ REGULATED_STEP = 0.05
 COARSE_STEP = 0.25
 
 # pass-device currents over which each range's OTA terms are fitted
-OPERATING_CURRENT = {"full": (20e-6, 15e-3), "lp": (20e-6, 2e-3)}
+# The full range stops at 11 mA, just above the heaviest load. With the 800 um pass device the
+# 15 mA gate at 1.6 V and ss lies below 0.25 V, where the OTA's output mirror leaves saturation,
+# and the quadratic's residual at ss_cold rose from 36 to 400 uV.
+OPERATING_CURRENT = {"full": (20e-6, 11e-3), "lp": (20e-6, 2e-3)}
 REFERENCE_LOAD = 1e-3
 
 # mismatch: fixed seeds, one ngspice run a sample

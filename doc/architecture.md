@@ -152,7 +152,7 @@ colrail/model.py holds one equation per block, and VOUT is the point where the f
 | pass device | ID (VSG, VSD), a bicubic surface of asinh (ID / 1 uA) for each of 1.6, 1.8 and 1.95 V, linear in VIN between them | model_pass.sp, with the generator and wells running: the gate in 50 mV steps at each drain point, the drain every 50 mV over VOUT 1.2 to 1.45 V and at most 250 mV apart from there out to 10 mV and 0.76 V of VSD |
 | bleeder | a current for each range and VIN | read in the OTA run, where the range switch sinks it from VOUT |
 
-VG1 is the gate that carries 1 mA of load at that VIN, and the OTA's terms are fitted over the gates that carry 20 uA to 15 mA (full range) or 20 uA to 2 mA (low-power range). The loop is solved by bisection on the gate. When the pass device cannot carry the load even with the gate at 0.25 V, the lowest gate characterised, the model is in dropout and VOUT alone is solved from the pass device's surface. The mismatch terms dVos (one for each range) and dk come from 30 fixed-seed runs of the OTA at its 1 mA gate and of the divider, alone.
+VG1 is the gate that carries 1 mA of load at that VIN, and the OTA's terms are fitted over the gates that carry 20 uA to 11 mA (full range) or 20 uA to 2 mA (low-power range). The loop is solved by bisection on the gate. When the pass device cannot carry the load even with the gate at 0.25 V, the lowest gate characterised, the model is in dropout and VOUT alone is solved from the pass device's surface. The mismatch terms dVos (one for each range) and dk come from 30 fixed-seed runs of the OTA at its 1 mA gate and of the divider, alone.
 
 colrail/model_bench.py runs these block decks through the corner's header and netlist, then runs the whole regulator on transistors in model_loadreg.sp: 0.1 to 10 mA and 0.05 to 1 mA, falling through the loads, at the corner's VIN, at 1.6 and 1.95 V, and with REF at 0.92 V. In the full range the first level of each pass is 60 us long and the others 30 us, and in the low-power range 150 us and 50 us, because its loop has a longer tail. The work is split over three command benches that list all six blocks. Benches share no files, so each one fits the blocks it needs itself, and each fault reruns only the bench of its own row.
 
