@@ -212,3 +212,11 @@ With the load-step change merged onto the range-change fixes, range_to_lp_settle
 
 The short of attempt 2 takes the booster's coupling away while VOUT still moves, and ibst must then drag the sink side's 4 pF with 0.25 uA. Attempt 3 meets the row but gives back the load-step margin. The merged circuit stays, and range_to_lp_settle is listed in signoff/pending with its best figure with the 1.0 uA bias, 21.6 us at ss_hot. The other three corners settle in 1.5 to 9 us.
 
+
+## Model's curve shape missed at ss_cold with the smaller pass device
+The first signoff run with the 800 um pass device (commit b80c1e5, extracted core) gave model_shape 0.328 mV at ss_cold against 0.25 mV, and the fault fault_model_ideal_ota could then catch nothing. The worst points were the full range's 10 mA points at 1.6 V, 0.21 mV under the transistors, and the full range's OTA fit residual at ss_cold had risen from 36 to 400 uV. The OTA's terms were fitted over the gates that carry 20 uA to 15 mA. With 800 um at 1.6 V and ss, the 15 mA gate lies under 0.25 V, where the OTA's NMOS output mirror leaves saturation, and the quadratic term had to follow that knee. The fit now ends at 11 mA, above the heaviest load with the divider and bleeder, and `signoff sim` of model_curves gives shape_err_mv 0.070 at ss_cold and 0.098 at ss_hot.
+
+## Supply ramp and the 10 mA loop point at the cold low-supply crossings
+`make crossings` on the extracted core at commit b80c1e5 met every row at every crossing except two cases at -20 C and 1.6 V. A 100 us VIN ramp with EN tied to VIN overshoots 8.5 % (full range) and 9.0 % (low-power range) at ff_cold_bottom, and 5.8 % and 6.5 % at sf_cold_bottom. The same case at ff_cold_bottom read 8.4 % at commit c2b33f8, before the load-step change, so it is not new. A scratch copy of the deck with the internal nodes saved shows the cause. Below about 1.4 V of VIN at -20 C the ibst diode cannot carry its sink current, so ibst and the booster's sink-side bias node sit near VSS, the coupled 32/4 PMOS has all of VIN as its gate drive and feeds the output mirror, and the gate stays at VSS while VOUT follows VIN. The body-bias generator starts only at about 1.44 V of VIN, and VOUT then peaks at 1.41 V before the loop pulls it back. Neither the slew sense nor the hold can help, because the OTA has no headroom there. The mend is an undervoltage lockout that keeps EN low inside the regulator until VIN can carry the booster and the OTA. It is not built, and the case is listed in signoff/pending.
+
+At sf_cold_bottom the full-range loop bench found no operating point at 10 mA, because FB sat 5.86 mV under VREF, where the bench accepts 5 mV. The 800 um pass device's gate sits near the OTA's floor there. The working copy of the load-step change, with the feedforward still switched at its drains, read 4.23 mV, and the merged circuit with the feedforward switched at its drains read 4.27 mV, so the switching at the sources costs 1.6 mV at this point. A switch of 40/0.15 um in place of 10/0.15 um on the sinks' source rail gave 5.68 mV. The case is listed in signoff/pending.
