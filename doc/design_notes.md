@@ -210,7 +210,7 @@ With the load-step change merged onto the range-change fixes, range_to_lp_settle
 | 2 | both booster bias nodes shorted to their diodes for about 2 us after LP rises (the OTA's sthold port raised by a pulse from a delayed full_on) | 25.2 us | range_to_lp_excursion 18.4 mV against 10.4 mV |
 | 3 | the 0.25 uA share of ibst that waits for the hold left off, so ibst is 0.75 uA in the full range | 16.7 us | step_full 109.2 / 113.5 mV, over the 108 mV rows |
 
-The short of attempt 2 takes the booster's coupling away while VOUT still moves, and ibst must then drag the sink side's 4 pF with 0.25 uA. Attempt 3 meets the row but gives back the load-step margin. The merged circuit stays, and range_to_lp_settle is listed in signoff/pending with its best figure with the 1.0 uA bias, 21.6 us at ss_hot. The other three corners settle in 1.5 to 9 us.
+The short of attempt 2 takes the booster's coupling away while VOUT still moves, and ibst must then drag the sink side's 4 pF with 0.25 uA. Attempt 3 meets the row but gives back the load-step margin. The merged circuit stays, and range_to_lp_settle is listed in signoff/pending with its best figure with the 1.0 uA bias, 21.6 us at ss_hot. The other three corners settle in 11.9 to 16.3 us (signoff run of colrail.toml at commit b80c1e5).
 
 
 ## Model's curve shape missed at ss_cold with the smaller pass device
