@@ -434,3 +434,63 @@ The change switches the supply feedforward at its sources, splits the replica's 
      - no change in range_change (excursions 9.7 to 18.7 mV)
 
 The reviewer could not net the channel charge of the sinks and the kick on the shared IBIAS line against the 30 mV excursion rows, which the bench now measures (range_to_full_excursion 15.3, 18.7, 15.4 and 10.8 mV; range_to_lp_excursion 11.1, 9.7, 13.2 and 13.5 mV). It also could not reconcile the full range's lower ramp overshoot with the change as described. We have not found the mechanism either, and rely on the rows at the corners and crossings. It found no fault in the quiescent current, the loop gain at the cold corners, the droop at ss and 85 C, the edge into the low-power range, the switches' headroom, enable and disable, or noise.
+
+Review of the load-step margin and the pass device's size
+---------------------------------------------------------
+
+The change shrinks the pass device to 800 um a half, raises the full-range booster bias to 1.0 uA once the start-up hold has expired, takes the full-range tail and bleeder to 18 uA, sets Rz to 3.5 kOhm and Cc to 15.8 pF, and grows the feedforward's replica and differentiator to follow. It also carried the VIN slew sense of the range switch. The sweep that chose it had run on working copies, and the merged circuit had been simulated at a few corners, when the plan with the change was read by a reviewer given only the specification and the plan, by hand. The last column comes from the ``signoff run`` of ``signoff/colrail.toml`` at commit b80c1e5 and from ``make crossings`` on the extracted core at the same commit, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - K1
+     - At 1.6 V and ss the 800 um device needs a gate of about 0.23 V for 15 mA, below the 0.25 V floor of the model's pass sweep and across the knee where the OTA's output mirror leaves saturation, so the model's full-range fit must bend and model_loadreg at the ss corners is at risk.
+     - moderate
+     - Confirmed: model_shape read 0.328 mV at ss_cold against 0.25 mV, with the fit residual at 400 uV. The full range's OTA terms are now fitted up to 11 mA.
+     - model_curves at ss_cold and ss_hot (``signoff sim``, commit with the change)
+     - shape_err_mv 0.070 (ss_cold), 0.098 (ss_hot)
+   * - K2
+     - The 108 mV rows are shown only at ss_hot, where Rz is high and the booster's kick largest; with resistors low at the hot crossings the kick falls and the peak may pass 108 mV.
+     - moderate
+     - None needed: the hot crossings with resistors low stay inside 108 mV.
+     - step_full and step_lp at ss_hot_rc_low and ff_hot_bottom (make crossings)
+     - step_full 101.4/100.7 and 101.7/103.9 mV, step_lp 102.2/102.1 and 102.0/104.4 mV (working copy of the load-step change)
+   * - K3
+     - If the replica's bias follows ibst during the hold (0.75 uA), the replica sources 2.25 uA against a 3.0 uA sink, 1.55 uA out of the gate in all, close to the 2 uA that once held a start-up outside 1 % at the longest hold.
+     - moderate
+     - None: the replica's bias is a mirror of IBIAS of its own and runs at 1.0 uA during the hold, so only the booster's deferred 0.25 uA is missing there. Start-up at the longest hold stays inside the row.
+     - startup_lp and startup_full at ff_cold_top_rc_high
+     - startup_lp 10.0 us (working copy of the load-step change); startup_full and startup_lp met at every crossing
+   * - K4
+     - loop_lp is not reported after the change, and Rz and Cc raise the low-power plateau by 1 to 1.7 dB.
+     - moderate
+     - None needed.
+     - loop_lp at every corner and crossing
+     - gm_lp at least 18.4 dB, pm_lp at least 66.2 deg
+   * - K5
+     - The feedforward's sources give 7.0 uA and its sinks take 6.8 uA, 0.2 uA into the gate that comes and goes with each range change; the 10x differentiator is not explained.
+     - minor
+     - None: the differentiator's sink is one finger short on purpose, because its short-channel output runs light near VIN and 20 fingers put the no-load FB error at fs, 85 C, 1.6 V at the loop bench's 5 mV; 10x was needed for PSRR with the smaller pass device (design notes). The range-change rows hold the effect.
+     - range_change and psrr at every corner
+     - range excursions 7.7 to 13.4 mV; PSRR 30.6 to 33.8 dB
+   * - K6
+     - The slew sense releases up to about 34 us after VIN stops at ss, -20 C, so an EN edge soon after a ramp may start in the full range and drop into the low-power range late; its threshold spreads from about 1 to 6 mV/us.
+     - minor
+     - None built. The low-power ramp's printed settling grows to 33 us at ss_cold for that reason. No row judges an EN edge shortly after a ramp, and this case was not simulated.
+     - startup_lp (ramp case, printed settling)
+     - ramp_settle_us up to 39 us (ss_hot), printed only
+   * - K7
+     - The plan gave dropout as both 191 and 193 mV, left out the hot dropout, counted the booster's currents as four times ibst where three flow, and had an out-of-date crossover range.
+     - minor (text)
+     - The plan's figures now name their run.
+     - dropout at ss_cold and ss_hot
+     - 195.4 and 189.3 mV
+
+After this review, ``make crossings`` found two cases at -20 C and 1.6 V that it had not raised: the supply ramp overshoots at ff_cold_bottom and sf_cold_bottom, where ibst collapses below about 1.4 V of VIN, and the full-range loop bench finds no point at 10 mA at sf_cold_bottom, where FB sits 5.86 mV under VREF. Both are in the design notes and in signoff/pending.
