@@ -74,26 +74,26 @@ Eight npn_05v5 devices (16 um2) set V_BE across 22 res_high_po units (about 0.61
 
 ## Budgets
 
-Quiescent current, tt, no load. The rows are design values from the mirror ratios and biases; the totals are the iq benches' figures at tt from the last signoff run, and the rows leave about 5.6 uA (full) and 0.4 uA (low-power) of the measured total unitemised.
+Quiescent current, tt, no load. The rows are design values from the mirror ratios and biases; the totals are the iq benches' figures at tt from the last signoff run, and the rows leave about 9.7 uA (full) and 1.4 uA (low-power) of the measured total unitemised (signoff run of colrail.toml at commit b80c1e5).
 
 | Item | Full (uA) | Low-power (uA) |
 |---|---|---|
 | IBIAS pin and its 20 MOhm source impedance | 1.1 | 1.1 |
 | OTA tail and mirror branches | 36 | 4 |
-| booster (ibst bias, its copy, the two coupled devices through the OTA mirrors) | 18 | 4.5 |
+| booster (ibst bias, its copy, the two coupled devices and the P3 to N2 branch that carries their difference) | 14 | 3.5 |
 | tail boost and balance detector | 2.5 | 0.3 |
 | bleeder | 18 | 2 |
 | supply feedforward (two bias diodes, replica, differentiator) | 8.4 | 0.65 |
 | divider | 2.6 | 2.6 |
 | bbgen, start-up sense included | 2.1 | 2.1 |
 | well junctions and parasitic bipolars | under 0.1 | under 0.1 |
-| iq bench total (limit) | 94.3 (100) | 17.7 (20) |
+| iq bench total (limit) | 94.4 (100) | 17.7 (20) |
 
-Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the currents of the OTA, the booster and the supply feedforward. The crossover is about beta Gm / (2 pi Cc), 1.5 to 3 MHz full and 0.25 to 0.6 MHz low-power. Above the zero at 1/(2 pi Rz Cc), with the gate driven, the pass device and Rz load the gate like a diode, so the loop gain levels off near Gm Rz, where Gm counts the booster as well as the pair. That plateau lasts until the OTA's mirror poles turn the phase through -180 deg near 30 MHz, so it sets the gain margin, which must be at least 10 dB at every load of each span (rows gm_full and gm_lp of the project's configuration). Rz also sets the gate kick that the booster gives in the first 100 ns of a load step, so Rz cannot simply shrink. Rz is about 3.5 kOhm, bypassed by 1 pF. The bypass corner lies near 45 MHz, so it leaves the kick alone, and in simulation it added about 3 dB of gain margin at the cold corners, where the -180 deg point lies between 20 and 40 MHz, for about 3 mV more droop (design notes).
+Stability. The loop gain is taken at the wire from the OTA output to the pass gate, which carries the currents of the OTA, the booster and the supply feedforward. The crossover is about beta Gm / (2 pi Cc). The loop benches of the signoff run at commit b80c1e5 read 1.5 to 5.7 MHz over the full range's loads and 0.2 to 0.6 MHz over the low-power range's. Above the zero at 1/(2 pi Rz Cc), with the gate driven, the pass device and Rz load the gate like a diode, so the loop gain levels off near Gm Rz, where Gm counts the booster as well as the pair. That plateau lasts until the OTA's mirror poles turn the phase through -180 deg near 30 MHz, so it sets the gain margin, which must be at least 10 dB at every load of each span (rows gm_full and gm_lp of the project's configuration). Rz also sets the gate kick that the booster gives in the first 100 ns of a load step, so Rz cannot simply shrink. Rz is about 3.5 kOhm, bypassed by 1 pF. The bypass corner lies near 45 MHz, so it leaves the kick alone, and in simulation it added about 3 dB of gain margin at the cold corners, where the -180 deg point lies between 20 and 40 MHz, for about 3 mV more droop (design notes).
 
 Load step. At 0.1 mA the pass device is in weak inversion, and the first 100 ns of a 10 mA/us ramp is carried by the Miller coupling of VOUT onto the gate. The booster and the tail boost add gate current once the error exceeds a few tens of mV. The droop is decided within about 80 ns of the start of the ramp, so a bias that follows the load current comes too late, and what counts is the booster's bias, Rz and the gate capacitance of the pass device (design notes).
 
-Dropout. 800 um a half holds 10 mA at 191 mV of headroom with the gate at 0.15 V at ss and -20 C (dropout bench).
+Dropout. With 800 um a half the dropout at 10 mA is 195.4 mV at ss_cold and 189.3 mV at ss_hot (signoff run of colrail.toml at commit b80c1e5), which leaves about 85 mV of the 280 mV limit for the metal of the drawn pass device.
 
 ## Benches
 
