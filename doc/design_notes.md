@@ -219,4 +219,12 @@ The first signoff run with the 800 um pass device (commit b80c1e5, extracted cor
 ## Supply ramp and the 10 mA loop point at the cold low-supply crossings
 `make crossings` on the extracted core at commit b80c1e5 met every row at every crossing except two cases at -20 C and 1.6 V. A 100 us VIN ramp with EN tied to VIN overshoots 8.5 % (full range) and 9.0 % (low-power range) at ff_cold_bottom, and 5.8 % and 6.5 % at sf_cold_bottom. The same case at ff_cold_bottom read 8.4 % at commit c2b33f8, before the load-step change, so it is not new. A scratch copy of the deck with the internal nodes saved shows the cause. Below about 1.4 V of VIN at -20 C the ibst diode cannot carry its sink current, so ibst and the booster's sink-side bias node sit near VSS, the coupled 32/4 PMOS has all of VIN as its gate drive and feeds the output mirror, and the gate stays at VSS while VOUT follows VIN. The body-bias generator starts only at about 1.44 V of VIN, and VOUT then peaks at 1.41 V before the loop pulls it back. Neither the slew sense nor the hold can help, because the OTA has no headroom there. The mend is an undervoltage lockout that keeps EN low inside the regulator until VIN can carry the booster and the OTA. It is not built, and the case is listed in signoff/pending.
 
-At sf_cold_bottom the full-range loop bench found no operating point at 10 mA, because FB sat 5.86 mV under VREF, where the bench accepts 5 mV. The 800 um pass device's gate sits near the OTA's floor there. The working copy of the load-step change, with the feedforward still switched at its drains, read 4.23 mV, and the merged circuit with the feedforward switched at its drains read 4.27 mV, so the switching at the sources costs 1.6 mV at this point. A switch of 40/0.15 um in place of 10/0.15 um on the sinks' source rail gave 5.68 mV. The case is listed in signoff/pending.
+At sf_cold_bottom the full-range loop bench found no operating point at 10 mA, because FB sat 5.86 mV under VREF, where the bench accepts 5 mV. The 800 um pass device's gate sits near the OTA's floor there. The working copy of the load-step change, with the feedforward still switched at its drains, read 4.23 mV, and the merged circuit with the feedforward switched at its drains read 4.27 mV, so the switching at the sources costs 1.6 mV at this point. A switch of 40/0.15 um in place of 10/0.15 um on the sinks' source rail gave 5.68 mV. The drain switch had also worked as a cascode. With the drains on the gate, the 40/0.5 differentiator output sees all of VIN less a gate of about 0.2 V, and its channel-length modulation adds current into the gate just where the OTA has least gain left. Three attempts followed (`signoff sim` on working copies of commit 6776bc8, extracted core):
+
+| Attempt | Change | FB at 10 mA, sf_cold_bottom | PSRR, ss_hot | Ramp overshoot, worst corner |
+|---|---|---|---|---|
+| 1 | replica and differentiator drain into a 8/0.15 PMOS cascode with its gate at VSS | -4.14 mV | 29.5 dB | 4.82 % (full range, ss_hot) |
+| 2 | the same cascode as an 8/0.35 pfet_01v8_lvt with its gate on the replica's bias, so its source follows VIN | -3.82 mV | 28.3 dB | not run |
+| 3 | as 1, with the replica's diode back at the booster's current density (8/4 for 1.0 uA) and a 24/4 replica | -4.15 mV | 34.3 dB | 8.15 % (low-power range, ss_cold) |
+
+Each attempt finds the loop point at the crossing, but the first two push PSRR under the 30 dB of its stretch row and the first leaves the ramp row 0.18 % from its limit, and the third brings back the ramp overshoot that the low replica density had cured (see the supply ramp note). None went in, and the case is listed in signoff/pending.
