@@ -28,45 +28,61 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 
 ## Results
 
-The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 24c2b15, ending SIGNOFF PASS. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the pass device, divider, range switch and wells from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner; a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The rows gm_full and gm_lp and the model's own rows (model_shape, model_vin_ends, model_vref_moved and vout_model_v) are the project's, in signoff/colrail.toml; the model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
+The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 6776bc8 (`.ci/run` in a fresh clone with the shared folder beside it), which ended SIGNOFF OPEN because one project row, range_to_lp_settle, is missed at ss_hot and stands in signoff/pending. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the pass device, divider, range switch and wells from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one.
+
+The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ (%) | max 2.5 | 0.3613 |  |  |  | met |
-| function (%) | max 2.5 | 0.3613 | 0.4492 | 0.3033 | 0.1901 | met |
-| accuracy_full (%) | max 2.5 | 0.09377 | 0.07237 | 0.1918 | 0.2676 | met |
-| accuracy_lp (%) | max 2.5 | 0.3757 | 0.5267 | 0.2816 | 0.1176 | met |
-| accuracy_full_mismatch (%) | max 2.5 | 0.5472 (30) | 0.5411 (30) | 0.542 (30) | 0.6201 (30) | met |
-| accuracy_lp_mismatch (%) | max 2.5 | 0.9923 (30) | 1.131 (30) | 0.8153 (30) | 0.6945 (30) | met |
-| dropout (mV) | max 280 |  | 112.6 | 105.9 |  | met |
-| step_full_droop (mV) | max 120 | 93.72 | 77.22 | 118 | 116.4 | met |
-| step_full_peak (mV) | max 120 | 86.29 | 70.24 | 111.8 | 107.6 | met |
-| step_full_settle (us) | max 5 | 1.285 | 1.128 | 1.353 | 1.377 | met |
-| step_lp_droop (mV) | max 120 | 89.24 | 70.94 | 111.5 | 111.6 | met |
-| step_lp_peak (mV) | max 120 | 88.06 | 70.85 | 111.8 | 109.6 | met |
-| step_lp_settle (us) | max 20 | 1.792 | 1.519 | 3.093 | 3.052 | met |
-| pm_full (deg) | min 50 | 60.01 (5) | 66.09 (5) | 64.53 (5) | 53.69 (5) | met |
-| pm_lp (deg) | min 50 | 67.97 (4) | 72.21 (4) | 72.76 (4) | 65.1 (4) | met |
-| startup_full_settle (us) | max 20 | 1.807 | 3.655 | 2.453 | 1.524 | met |
-| startup_full_overshoot (%) | max 5 | 0.7242 | 0.5377 | 0.5103 | 0.647 | met |
-| startup_lp_settle (us) | max 20 | 8.535 | 12.09 | 11.42 | 6.901 | met |
-| startup_lp_overshoot (%) | max 5 | 2.082 | 1.803 | 2.315 | 2.054 | met |
-| bbgen_startup (us) | max 20 | 7.997 | 12.76 | 11.74 | 5.458 | met |
-| iq_full_typ (uA) | max 100 | 94.83 |  |  |  | met |
+| function_typ (%) | max 2.5 | 0.4061 |  |  |  | met |
+| function (%) | max 2.5 | 0.4061 | 0.4941 | 0.3804 | 0.291 | met |
+| accuracy_full (%) | max 2.5 | 0.4021 | 0.3678 | 0.4303 | 0.4165 | met |
+| accuracy_lp (%) | max 2.5 | 0.3926 | 0.5366 | 0.3104 | 0.2191 | met |
+| accuracy_full_mismatch (%) | max 2.5 | 1.17 (30) | 1.16 (30) | 1.168 (30) | 1.195 (30) | met |
+| accuracy_lp_mismatch (%) | max 2.5 | 0.8846 (30) | 1.112 (30) | 0.8705 (30) | 0.7752 (30) | met |
+| dropout (mV) | max 280 |  | 195.4 | 189.3 |  | met |
+| step_full_droop (mV) | max 120 | 79.44 | 64.98 | 103.2 | 99.1 | met |
+| step_full_peak (mV) | max 120 | 79.77 | 66.31 | 107.1 | 99.23 | met |
+| step_full_settle (us) | max 5 | 1.146 | 1.123 | 1.273 | 1.314 | met |
+| step_lp_droop (mV) | max 120 | 80.42 | 63.94 | 103.4 | 101 | met |
+| step_lp_peak (mV) | max 120 | 81.62 | 65.87 | 106 | 101.9 | met |
+| step_lp_settle (us) | max 20 | 1.678 | 1.468 | 2.804 | 2.47 | met |
+| pm_full (deg) | min 50 | 65.03 (5) | 69.67 (5) | 69.09 (5) | 58.32 (5) | met |
+| pm_lp (deg) | min 50 | 69.77 (4) | 74.54 (4) | 74.01 (4) | 66.21 (4) | met |
+| startup_full_settle (us) | max 20 | 3.27 | 4.013 | 2.859 | 2.598 | met |
+| startup_full_overshoot (%) | max 5 | 1.137 | 0.6255 | 0.8412 | 1.08 | met |
+| startup_lp_settle (us) | max 20 | 8.217 | 11.95 | 11.22 | 6.72 | met |
+| startup_lp_overshoot (%) | max 5 | 1.572 | 1.594 | 1.962 | 1.686 | met |
+| bbgen_startup (us) | max 20 | 8.361 | 15.55 | 13.56 | 4.634 | met |
+| iq_full_typ (uA) | max 100 | 94.42 |  |  |  | met |
 | iq_lp_typ (uA) | max 20 | 17.72 |  |  |  | met |
-| iq_full_hot (uA) | max 250 |  |  |  | 94.33 | met |
-| iq_lp_hot (uA) | max 60 |  |  |  | 18.15 | met |
-| model_loadreg (mV) | max 2 | 0.0337 | 0.04824 | 0.08171 | 0.09669 | met |
-| psrr (dB) | min 30 | 38.41 | 36.34 | 35.43 | 37.12 | met (stretch) |
-| noise (uVrms) | max 60 | 35.05 | 32 | 37.45 | 39.57 | met (stretch) |
-| gm_full (dB) | min 10 | 11.76 (5) | 10.9 (5) | 12.69 (5) | 13.14 (5) | met |
-| gm_lp (dB) | min 10 | 21.71 (4) | 19.78 (4) | 22.66 (4) | 22.27 (4) | met |
-| model_shape (mV) | max 0.25 | 0.04264 | 0.0771 | 0.1035 | 0.0977 | met |
-| model_vin_ends (mV) | max 2 | 0.04799 | 0.06894 | 0.08448 | 0.09669 | met |
-| model_vref_moved (mV) | max 2 | 0.03261 | 0.04736 | 0.07939 | 0.09952 | met |
-| vout_model_v (V) | 1.2675 to 1.3325 | 1.3 | 1.3 | 1.301 | 1.302 | met |
+| iq_full_hot (uA) | max 250 |  |  |  | 94.71 | met |
+| iq_lp_hot (uA) | max 60 |  |  |  | 18.19 | met |
+| model_loadreg (mV) | max 2 | 0.03061 | 0.04582 | 0.1216 | 0.1018 | met |
+| psrr (dB) | min 30 | 33.77 | 32.92 | 30.56 | 31.6 | met (stretch) |
+| noise (uVrms) | max 60 | 40.49 | 36.59 | 42.36 | 46.17 | met (stretch) |
+| gm_full (dB) | min 10 | 11.19 (5) | 10.64 (5) | 12.54 (5) | 12.49 (5) | met |
+| gm_lp (dB) | min 10 | 20.82 (4) | 18.94 (4) | 21.86 (4) | 23.15 (4) | met |
+| iq_full_corners (uA) | max 250 | 94.42 | 93.86 | 92.21 | 94.71 | met |
+| step_full_droop_margin (mV) | max 108 | 79.44 | 64.98 | 103.2 | 99.1 | met |
+| step_full_peak_margin (mV) | max 108 | 79.77 | 66.31 | 107.1 | 99.23 | met |
+| step_lp_droop_margin (mV) | max 108 | 80.42 | 63.94 | 103.4 | 101 | met |
+| step_lp_peak_margin (mV) | max 108 | 81.62 | 65.87 | 106 | 101.9 | met |
+| range_to_lp_excursion (mV) | max 30 | 8.48 | 7.66 | 10.38 | 10.46 | met |
+| range_to_full_excursion (mV) | max 30 | 10.32 | 13.43 | 11.2 | 12.38 | met |
+| range_to_lp_settle (us) | max 20 | 15.9 | 11.86 | 21.63 | 16.34 | missed |
+| range_to_full_settle (us) | max 5 | 1.396 | 1.223 | 1.976 | 1.499 | met |
+| startup_full_ramp_overshoot (%) | max 5 | 2.285 | 1.642 | 4.831e-05 | 1.179 | met |
+| startup_lp_ramp_overshoot (%) | max 5 | 3.07 | 2.518 | 1.34 | 1.687 | met |
+| model_shape (mV) | max 0.25 | 0.03345 | 0.06967 | 0.09795 | 0.08695 | met |
+| model_vin_ends (mV) | max 2 | 0.0411 | 0.06253 | 0.1216 | 0.1045 | met |
+| model_vref_moved (mV) | max 2 | 0.02869 | 0.06979 | 0.151 | 0.09837 | met |
+| vout_model_v (V) | 1.2675 to 1.3325 | 1.298 | 1.298 | 1.298 | 1.3 | met |
+| load-step figure of merit (ps) | | 7.5 | 6.1 | 9.52 | 9.39 | computed |
 
-Every row is met at every corner, model_loadreg and the model's own rows included, and PSRR (a stretch row) is 35 to 38 dB at 100 kHz with the supply feedforward into the pass gate. The only open item in signoff/pending, which CI prints, is the overshoot of a VIN ramp with EN tied to VIN, a printed figure that no row of the specification judges. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core every row is met at every crossing, with the least margin in the full-range droop (118.3 mV at ff_hot_rc_high) and the full-range gain margin (10.6 dB at ss_cold_top). The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
+Against the CI run of commit 24c2b15, the full-range load step went from 118.0 / 111.8 mV (droop / overshoot, ss_hot) to 103.2 / 107.1 mV, and the low-power step from 111.5 / 111.8 mV to 103.4 / 106.0 mV. The pass device shrank from 1500 to 800 um a half, which also raised the dropout from 113 to 195 mV (ss_cold), and the full-range booster bias rose to 1.0 uA. The gain margins stay at 10.6 dB or more and the phase margins rose to 58.3 deg (full) and 66.2 deg (low-power). The quiescent current at tt is 94.4 and 17.7 uA. PSRR fell from 35.4 to 30.6 dB at ss_hot and noise rose from 39.6 to 46.2 uVrms at ff_hot, both stretch rows. The worst mismatch sample of the full-range accuracy row rose from 0.62 to 1.20 %. The design notes give the sweep that chose these sizes and every attempt on the way.
+
+signoff/pending, which CI prints, lists what is not met. After LP rises VOUT settles within 2 mV in 21.6 us at ss_hot, against 20 us, because the booster bias falls from 1.0 to 0.25 uA. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core every row is met at every crossing except at -20 C and 1.6 V: a 100 us VIN ramp overshoots 5.8 to 9.0 % at ff_cold_bottom and sf_cold_bottom, and the full-range loop bench finds no point at 10 mA at sf_cold_bottom. Both are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
 
 ### Drawn core
 
@@ -75,7 +91,7 @@ Every row is met at every corner, model_loadreg and the model's own rows include
 | colrail_ota | 103.8 x 111.8 um | 11,600 um2 | 1711 fF | clean (KLayout deck and Magic) | match, 52 devices | boost hysteresis 0.012 mV (at most 5), balance-current shift 1.2e-4 % (at most 1), peak current ratio 1.28 (at most 2) |
 | colrail_bbgen | 76.0 x 81.0 um | 6,156 um2 | 381 fF | clean (KLayout deck and Magic) | match | loop phase margin 68.9 deg (at least 50), gain margin 12.3 dB (at least 10) |
 
-Both come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The regulator's configuration plants three faults, each a patch in tests/faults/ applied to a copy. The Miller capacitor returned to VIN makes pm_full fall to about -21 deg. A divider unit dropped from the bottom string fails accuracy_full on the transistors (4.1 % at ff_hot) and, in a second entry, vout_model_v (1.352 V), because the model is fitted from the faulted divider. An OTA of infinite gain in the model fails model_shape (2.6 mV against 0.25 mV).
+Both come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The regulator's configuration plants three faults, each a patch in tests/faults/ applied to a copy. The Miller capacitor returned to VIN makes pm_full fall to -14.6 deg (ss_cold). A divider unit dropped from the bottom string fails accuracy_full on the transistors (4.0 % at ff_hot) and, in a second entry, vout_model_v (1.350 V), because the model is fitted from the faulted divider. An OTA of infinite gain in the model fails model_shape (4.4 mV against 0.25 mV, ff_hot). The model's faults are judged by the two short model benches that can show them, model_nominal and model_curves.
 
 ![colrail_ota layout](doc/img/colrail_ota_layout.png)
 ![colrail_bbgen layout](doc/img/colrail_bbgen_layout.png)
@@ -86,7 +102,7 @@ Two commands do all of the set-up on a fresh machine (Python packages from requi
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the function testbench at the typical corner, printing VOUT through enable, 1 and 5 mA, the low-power range and back |
+| `make` | the main job: draws the core (as `make layout`), then runs the function testbench at the typical corner on its extraction, printing VOUT through enable, 1 and 5 mA, the low-power range and back |
 | `make test` | the unit tests (pytest), the drawn core, and `signoff run` on every configuration in signoff/ |
 
 Other targets:
