@@ -117,6 +117,8 @@ The full-range accuracy staircase holds each level for 30 us after the first, wh
 
 Each line is `/usr/bin/time -v signoff sim signoff/colrail.toml BENCH --corner ss_cold -j 2` on the extracted core with the other blocks as schematics, before at commit 5763774 and after at commit 6fdc4c2, run one after the other on a shared machine. CPU is user plus system time, and repeated runs spread by up to a fifth. The three accuracy runs accepted 15,742 and 10,474 time points before and 10,282 and 7,710 after. The model bench's mismatch sigmas came out the same to the printed digit (2.0695 and 2.8245 mV, 0.029466 %), and 100,000 yield samples drawn at ss_cold from the new model and mismatch terms differ from the old ones by under 5e-6 % each. At ff_hot the three benches give loadreg_err_mv 0.096032, shape_err_mv 0.09799, vin_err_mv 0.096032, vref_err_mv 0.098767 and vout_model_v 1.3018 V, each within 1 uV of the CI run of commit 24c2b15, and at tt and ss_hot every model figure lies within 1.6 uV of that run. Planted at ss_cold, the divider fault makes model_nominal read 1.3502 V in 45 s, and the ideal OTA makes model_curves read 0.866 mV of shape error in 117 s, where the old model bench took over 5 minutes for each.
 
+The whole CI run was then timed alone on this 8-core machine with `/usr/bin/time -v bash .ci/run` in fresh clones with the shared folder beside them. Commit 5763774 took 17.97 minutes and 5,839 CPU-s (584 s in the regulator's spec rows and 445 s in its faults). Commit 87d5527, which also carries the range-change bench and the margin rows, took 12.82 minutes and 4,529 CPU-s (482 s and 230 s), and 12.78 minutes and 4,536 CPU-s with nothing beside the clone. Listing the three model benches first in signoff/colrail.toml, so that the longest runs start first, took the spec rows from 632 to 482 s. The cut is 29 % of the wall time and 22 % of the CPU time, short of half. The accuracy rows' 240 mismatch staircases and the model benches' fits now set the spec rows, which use all 8 cores, and the ideal-OTA fault's model_curves run at ss_cold, about 200 s, sets the faults.
+
 ## Load steps 10 % under the limit
 On the extracted core at commit 5763774 the full-range load step was the tightest row: 118.0 mV of droop at ss_hot and 118.3 mV at ff_hot_rc_high, against 120 mV. The low-power step read 111.5 / 111.8 mV (droop / peak) at ss_hot and up to 113.1 mV at the hot crossings. We aimed for 108 mV on both figures of both steps at every corner and crossing, with no gain margin under 10 dB, no phase margin under the old worst (53.7 deg full, 65.1 deg low-power, both at ff_hot), no more quiescent current at tt (94.8 and 17.7 uA), dropout under 240 mV and PSRR of 30 dB or more.
 
