@@ -1,6 +1,6 @@
 # Crossings, extracted core
 
-Written by `python3 -m colrail.crossings` (make crossings) at commit b80c1e5 on 2026-12-25, with colrail_ota and colrail_bbgen extracted from build/gds (capacitance only), the other blocks as schematics. Each row is the verdict that `signoff sim` printed for one bench at one crossing of crossings/, with no mismatch. Logs are in build/crossings/extracted/.
+Written by `python3 -m colrail.crossings` (make crossings) at commit 730952c on 2026-12-25, with colrail_ota and colrail_bbgen extracted from build/gds (capacitance only), the other blocks as schematics. Each row is the verdict that `signoff sim` printed for one bench at one crossing of crossings/, with no mismatch. Logs are in build/crossings/extracted/.
 
 | Configuration | Bench | Row | Corner | Limit | Worst | Status |
 |---|---|---|---|---|---|---|
