@@ -279,6 +279,7 @@ def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
         """Every WORKERS-th sample, in a folder of its own."""
         where = folder / f"mismatch_{worker + 1}"
         where.mkdir(exist_ok=True)
+        (where / NODES_LISTING).unlink(missing_ok=True)
         seeds = where / "model_mismatch_nodeset.spice"
         seeding, found = "", {}
         for count, sample in enumerate(range(worker, MISMATCH_SAMPLES, WORKERS)):
