@@ -30,9 +30,9 @@ Iload vout 0 pwl(0 0 20u 0 21u 10m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin vout xdut.gate xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
+save vin vout xdut.gate xdut.enok xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
 tran 100n 1540u 0 1u
-wrdata dropout.txt v(vin) v(vout) v(xdut.gate) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
+wrdata dropout.txt v(vin) v(vout) v(xdut.gate) v(xdut.enok) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 .endc
 
 .end

@@ -1,10 +1,11 @@
 * Colrail model: OTA with its range switch, generator and pass gate (run by colrail.model_bench)
 
-xrange vin 0 ibias en lp range_vout ib ibst en_b enb_b lp_b sthold gate colrail_range
+xrange vin 0 ibias en lp range_vout ib ibst en_b enb_b lp_b sthold full_on fulln 0 colrail_range
+xff vin 0 ibias gate en_b sthold full_on fulln colrail_ff
 xbbgen vin 0 en_b enb_b vbn vbp colrail_bbgen
 xwells vin 0 vbn vbp colrail_wells
 xota vin 0 ref fb gate vout ib ibst en_b enb_b vbn vbp sthold colrail_ota
-xpass vin vout gate vbp en_b 0 colrail_pass
+xpass vin vout gate vbp en_b 0 vout colrail_pass
 
 * The gate is held by a source and FB is stepped around REF: the zero crossing of the
 * source's current is where the OTA holds that gate in the closed loop.

@@ -1,4 +1,4 @@
-* Colrail supply rejection at 10 mA, full range
+* Colrail supply rejection at 10 mA in the full range and at 1 mA in the low-power range
 
 .include ../netlist/colrail.spice
 
@@ -12,12 +12,15 @@ Ibias vin ibias 1u
 Rbias vin ibias 20Meg
 Cbias ibias 0 1p
 
-* enabled, full range
+* enabled; LP follows VIN when lpsel = 1
+.param lpsel = 0
 Ren vin en 1k
-Rlp lp 0 1k
+Elp lp_source 0 vin 0 {lpsel}
+Rlp lp_source lp 1k
 
+.param iload = 10m
 Cout vout 0 100p
-Iload vout 0 dc 10m
+Iload vout 0 dc {iload}
 
 
 .control
@@ -33,6 +36,16 @@ op
 wrdata psrr_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 ac dec 20 1k 10meg
 wrdata psrr.txt v(vout)
+
+* low-power range at 1 mA; reset forgets the save list
+alterparam lpsel = 1
+alterparam iload = 1m
+reset
+save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
+op
+wrdata psrr_lp_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
+ac dec 20 1k 10meg
+wrdata psrr_lp.txt v(vout)
 .endc
 
 .end

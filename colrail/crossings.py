@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # the shortest bench of each row group, by configuration
 BENCHES = {
     "colrail": ["function", "accuracy_full", "accuracy_lp", "step_full", "step_lp", "loop_full", "loop_lp",
-                "startup_full", "startup_lp", "bbgen_startup", "range_change"],
+                "startup_full", "startup_lp", "bbgen_startup", "range_change", "supply_step", "short", "limit",
+                "loop_limit", "uvlo"],
     "colrail_ota": ["ota_boost"],
     "colrail_bbgen": ["bbgen_loop"],
 }
@@ -27,15 +28,17 @@ def crossing_corners(config):
 def simulate(config, bench, corners, schematic, log_folder):
     """One bench at every crossing, one after another, since one tree runs a bench at one corner at a time."""
     tables = []
+    table = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / "table.md"
     for corner in corners:
         command = ["signoff", "sim", f"crossings/{config}.toml", bench, "--corner", corner, "--samples", "0"]
         if schematic:
             command.append("--schematic")
+        table.unlink(missing_ok=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (log_folder / f"{config}.{bench}.{corner}.log").write_text(result.stdout + result.stderr)
 
-        table = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / "table.md"
-        if result.returncode != 0 or not table.is_file():
+        # signoff sim exits 1 when a row is missed, with every figure still in its table
+        if result.returncode not in (0, 1) or not table.is_file():
             tables.append((corner, None, f"run failed (exit {result.returncode}), see its log"))
             continue
         tables.append((corner, table.read_text().splitlines()[2:], None))

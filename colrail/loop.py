@@ -1,4 +1,4 @@
-"""Loop gain of the regulator at each load, from Newton operating points seeded by one settled start."""
+"""Loop gains of the regulator and of its current limit, from Newton operating points seeded by settled starts."""
 
 import re
 import sys
@@ -10,10 +10,11 @@ from colrail.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# range: deck, the lightest load of the span, and the loads that post reads
+# deck, the source that sets each point, the point of the seeding start, the points, and the post
 RANGES = {
-    "full": ("bench/loop_full.sp", "0.1m", post.LOADS_FULL),
-    "lp": ("bench/loop_lp.sp", "0.05m", post.LOADS_LP),
+    "full": ("bench/loop_full.sp", "iload", "0.1m", post.LOADS_FULL, post.loop),
+    "lp": ("bench/loop_lp.sp", "iload", "0.05m", post.LOADS_LP, post.loop),
+    "limit": ("bench/loop_limit.sp", "vhold", "0", post.HOLDS_LIMIT, post.loop_limit),
 }
 LOAD_LOOP = re.compile(r"^foreach load .*$", re.MULTILINE)
 
@@ -21,7 +22,7 @@ SETTLE_CONTROL = """\
 .control
 set num_threads=1
 optran 0 0 0 100n 150u 0
-alter iload dc = {load}
+alter {source} dc = {load}
 op
 print all > loop_settled_{load}.txt
 .endc
@@ -63,7 +64,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in RANGES:
         print(f"usage: python3 -m colrail.loop RANGE, with RANGE one of {', '.join(RANGES)}", file=sys.stderr)
         return 2
-    deck, settle_load, loads = RANGES[argv[1]]
+    deck, source, settle_load, loads, figures = RANGES[argv[1]]
 
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -77,7 +78,7 @@ def main(argv):
         # settles the circuit at the lightest load, and its node voltages seed every load's Newton
         # point. Where that seed is too far off, the load gets a transient start of its own.
         def settle(load):
-            simulate(folder, f"{title}\n{includes}{circuit}{SETTLE_CONTROL.format(load=load)}\n.end\n",
+            simulate(folder, f"{title}\n{includes}{circuit}{SETTLE_CONTROL.format(source=source, load=load)}\n.end\n",
                      f"loop_settle_{load}", newton_only=False)
             return nodesets(folder / f"loop_settled_{load}.txt")
 
@@ -93,7 +94,7 @@ def main(argv):
                     failures.append(str(error))
             else:
                 raise MeasureError(f"no Newton operating point at load {load}: {'; then '.join(failures)}")
-        post.loop(loads)
+        figures(loads)
     except MeasureError as error:
         print(f"loop_{argv[1]}: {error}", file=sys.stderr)
         return 1

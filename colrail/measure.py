@@ -123,6 +123,26 @@ def droop_peak(t, v, t_from, t_to, baseline):
     return float(baseline - v[window].min()), float(v[window].max() - baseline)
 
 
+def time_above(t, v, level, t_from, t_to):
+    """Total time over [t_from, t_to] that v spends above level, crossings interpolated."""
+    t, v = _pair("t", t, "v", v)
+    _inside("t_from", t_from, t)
+    _inside("t_to", t_to, t)
+    if not t_from < t_to:
+        raise MeasureError(f"t_from = {t_from:g} must come before t_to = {t_to:g}")
+
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    excess = np.interp(times, t, v) - level
+    a, b, step = excess[:-1], excess[1:], np.diff(times)
+
+    # a segment that crosses the level counts from its crossing
+    both = (a > 0) & (b > 0)
+    one = (a > 0) != (b > 0)
+    crossing = step[one] * np.maximum(a[one], b[one]) / np.abs(b[one] - a[one])
+    return float(step[both].sum() + crossing.sum())
+
+
 def overshoot_pct(t, v, t_start, final):
     t, v = _pair("t", t, "v", v)
     _inside("t_start", t_start, t)

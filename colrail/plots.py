@@ -166,9 +166,44 @@ def linereg_plot():
     return figure, "model_linereg.png"
 
 
+def supply_step_plot():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.6), sharey=True)
+    for axis, (name, title) in zip(axes, (("full_10000ua.txt", "full range, 10 mA"),
+                                          ("lp_1000ua.txt", "low-power range, 1 mA"))):
+        for corner in CORNERS:
+            data = vectors("supply_step", corner, name, ["time", "v(vout)"])
+            axis.plot(data["time"] * 1e6, data["v(vout)"], linewidth=0.8, label=corner)
+        axis.set_xlim(15, 100)
+        axis.set_xlabel("time (us)")
+        axis.set_title(f"supply_step, {title}", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(fontsize=6)
+    figure.suptitle("VIN 1.6 to 1.95 V at 20 us and back at 70 us, 1 us edges", fontsize=8)
+    return figure, "supply_step.png"
+
+
+def short_plot():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.6))
+    for corner in CORNERS:
+        data = vectors("short", corner, "short_full.txt", ["time", "v(vout)", "i(vin)"])
+        axes[0].plot(data["time"] * 1e6, -1e3 * data["i(vin)"], linewidth=0.8, label=corner)
+        axes[1].plot(data["time"] * 1e6, data["v(vout)"], linewidth=0.8, label=corner)
+    axes[0].set_ylabel("VIN current (mA)")
+    axes[1].set_ylabel("VOUT (V)")
+    for axis in axes:
+        axis.set_xlim(15, 60)
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=6)
+    figure.suptitle("short, full range: VOUT shorted through 1 ohm from 20 to 30 us, 10 mA load", fontsize=8)
+    return figure, "short_full.png"
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for make in (function_plot, step_plot, loop_plot, startup_plot, psrr_plot, noise_plot, loadreg_plot, linereg_plot):
+    for make in (function_plot, step_plot, loop_plot, startup_plot, psrr_plot, noise_plot, loadreg_plot, linereg_plot,
+                 supply_step_plot, short_plot):
         try:
             figure, name = make()
         except measure.MeasureError as error:

@@ -169,19 +169,28 @@ def accuracy_lp():
 
 
 def dropout():
-    data = table("dropout.txt", ["time", "v(vout)", "v(xdut.gate)"] + BIAS_COLUMNS)
+    data = table("dropout.txt", ["time", "v(vout)", "v(xdut.gate)", "v(xdut.enok)"] + BIAS_COLUMNS)
 
     # the ramp down starts at 40 us
     ramp = data["time"] > 40e-6
     vin, vout, gate = data["v(vin)"][ramp], data["v(vout)"][ramp], data["v(xdut.gate)"][ramp]
+    enok = data["v(xdut.enok)"][ramp]
 
     dropout_mv, vin_dropout = measure.dropout_mv(vin, vout, vin_ref=1.8)
     above = np.flatnonzero(ramp)[vin >= vin_dropout]
     check_bias(data, lambda i: f"VIN = {data['v(vin)'][i]:.3f} V", above)
+
+    # A tripped lockout pulls the gate to VIN, so the knee would be the lockout's and not the pass device's.
+    released = lockout_released(vin, enok)[vin >= vin_dropout]
+    if not released.all():
+        first = vin[vin >= vin_dropout][~released].max()
+        raise MeasureError(f"the lockout trips at VIN = {first:.3f} V, above the dropout point at {vin_dropout:.3f} V")
+
     order = np.argsort(vin)
     report("dropout_mv", dropout_mv)
     report("vin_dropout_v", vin_dropout)
     report("gate_v", float(np.interp(vin_dropout, vin[order], gate[order])))
+    report("enok_at_dropout_v", float(np.interp(vin_dropout, vin[order], enok[order])))
 
 
 def step(rise, fall, end):
@@ -251,6 +260,147 @@ def range_change():
         report(name, value)
 
 
+# supply-step deck: VIN 1.6 -> 1.95 V at 20 us and back at 70 us, 1 us edges, 50 us apart
+SUPPLY_EDGES = (20e-6, 70e-6)
+SUPPLY_WINDOW = 50e-6
+SUPPLY_RECORDS = {"full": ["10000ua", "100ua"], "lp": ["1000ua", "50ua"]}
+
+
+def supply_edge(t, vout, edge):
+    """Largest move from the level before the edge, and settling within 1 % of the level before the next."""
+    before = mean(t, vout, edge - 2e-6, edge)
+    after = mean(t, vout, edge + SUPPLY_WINDOW - 2e-6, edge + SUPPLY_WINDOW)
+    low, high = measure.droop_peak(t, vout, edge, edge + SUPPLY_WINDOW, before)
+    window = t <= edge + SUPPLY_WINDOW
+    settle = measure.settling_time(t[window], vout[window], edge, after, BAND)
+    return max(low, high), settle
+
+
+# ripple runs: 100 mV at 100 kHz from 10 us on a steady VIN, low-power range at 1 mA
+RIPPLE_RECORDS = ["1600mv", "1950mv"]
+RIPPLE_START = 10e-6
+
+
+def full_range_time(t, full_on, vin, t_from):
+    """Time from t_from to the end of the record that full_on spends above half of VIN."""
+    return measure.time_above(t, full_on - 0.5 * vin, 0.0, t_from, t[-1])
+
+
+def supply_step():
+    for span, loads in SUPPLY_RECORDS.items():
+        worst_move, worst_settle = -math.inf, -math.inf
+        for load in loads:
+            data = table(f"{span}_{load}.txt", ["time", "v(vout)"] + BIAS_COLUMNS)
+            t, vout = data["time"], data["v(vout)"]
+            check_bias(data, lambda i: f"{span} {load} at {1e6 * t[i]:.3g} us", [0, len(t) - 1])
+            for direction, edge in zip(("rise", "fall"), SUPPLY_EDGES):
+                move, settle = supply_edge(t, vout, edge)
+                report(f"{span}_{load}_{direction}_move_mv", 1e3 * move)
+                report(f"{span}_{load}_{direction}_settle_us", 1e6 * settle)
+                worst_move = max(worst_move, move)
+                worst_settle = max(worst_settle, settle)
+        report(f"{span}_move_mv", 1e3 * worst_move)
+        report(f"{span}_settle_us", 1e6 * worst_settle)
+
+    worst = -math.inf
+    for level in RIPPLE_RECORDS:
+        data = table(f"ripple_{level}.txt", ["time", "v(vout)", "v(xdut.full_on)"] + BIAS_COLUMNS)
+        t = data["time"]
+        check_bias(data, lambda i: f"ripple at {level} at {1e6 * t[i]:.3g} us", [0, len(t) - 1])
+        on = full_range_time(t, data["v(xdut.full_on)"], data["v(vin)"], RIPPLE_START)
+        report(f"ripple_{level}_full_on_us", 1e6 * on)
+        worst = max(worst, on)
+    report("ripple_full_on_us", 1e6 * worst)
+
+
+# short deck: VOUT shorted through 1 ohm from 20 to 30 us; VIN's current is judged from 2 us in
+SHORT_START, SHORT_END = 20e-6, 30e-6
+SHORT_SETTLED = 2e-6
+SHORT_VOUT_MAX = 0.3
+
+
+def short():
+    worst = {"short_ma": -math.inf, "release_overshoot_pct": -math.inf, "release_settle_us": -math.inf}
+    for span in ("full", "lp"):
+        data = table(f"short_{span}.txt", ["time", "v(vout)", "i(vin)"] + BIAS_COLUMNS)
+        t, vout, supply = data["time"], data["v(vout)"], -data["i(vin)"]
+        check_bias(data, lambda i: f"{span} at {1e6 * t[i]:.3g} us", [0, len(t) - 1])
+
+        # the short must have held VOUT down, and the regulator must come back from it
+        shorted = (t >= SHORT_START + SHORT_SETTLED) & (t <= SHORT_END)
+        # 1 ohm holds VOUT near VSS however much the pass device delivers, up to 0.3 V at 300 mA,
+        # so a missing limit still gives a figure here
+        if not shorted.any() or vout[shorted].max() > SHORT_VOUT_MAX:
+            raise MeasureError(f"{span}: VOUT is not held under {SHORT_VOUT_MAX:g} V during the short")
+        final = mean(t, vout, t[-1] - 2e-6, t[-1])
+        if abs(final - NOMINAL) > 0.05 * NOMINAL:
+            raise MeasureError(f"{span}: VOUT ends at {final:.3f} V, so the regulator did not recover")
+
+        figures = {
+            "short_ma": 1e3 * float(supply[shorted].max()),
+            "release_overshoot_pct": measure.overshoot_pct(t, vout, SHORT_END, final),
+            "release_settle_us": 1e6 * measure.settling_time(t, vout, SHORT_END, final, BAND),
+        }
+        for name, value in figures.items():
+            report(f"{span}_{name}", value)
+            worst[name] = max(worst[name], value)
+
+    for name, value in worst.items():
+        report(name, value)
+
+
+# limit deck: 10 mA until 20 us, then 0.1 mA/us up to 45 mA at 370 us
+LIMIT_RAMP = (20e-6, 370e-6, 10e-3, 45e-3)
+LIMIT_FALL = 0.05
+
+
+def limit():
+    data = table("limit.txt", ["time", "v(vout)", "i(vin)"] + BIAS_COLUMNS)
+    t, vout, supply = data["time"], data["v(vout)"], -data["i(vin)"]
+    start, end, low, high = LIMIT_RAMP
+    check_bias(data, lambda i: f"{1e6 * t[i]:.3g} us", [0, int(np.searchsorted(t, start))])
+
+    before = mean(t, vout, start - 2e-6, start)
+    if abs(before - NOMINAL) > 0.05 * NOMINAL:
+        raise MeasureError(f"VOUT is {before:.3f} V at 10 mA, so the regulator is not running")
+
+    # first time VOUT falls through 5 % under 1.30 V, read as the load at that moment
+    ramp = t >= start
+    try:
+        fall_time = crossing(t[ramp], -vout[ramp], -(1 - LIMIT_FALL) * NOMINAL)
+    except MeasureError:
+        raise MeasureError(f"VOUT never falls {100 * LIMIT_FALL:g} % under {NOMINAL} V up to {1e3 * high:g} mA") from None
+    load = low + (high - low) * (fall_time - start) / (end - start)
+    report("limit_ma", 1e3 * load)
+    report("limit_supply_ma", 1e3 * float(np.interp(fall_time, t, supply)))
+
+
+# lockout deck: VIN from 0.6 to 1.75 V and back, EN tied to VIN
+def lockout_released(vin, enok):
+    """True where the lockout passes EN on, read as enok above half of VIN."""
+    return np.asarray(enok) > 0.5 * np.asarray(vin)
+
+
+def uvlo():
+    data = table("uvlo.txt", ["time", "v(vin)", "v(xdut.enok)"])
+    t, vin, enok = data["time"], data["v(vin)"], data["v(xdut.enok)"]
+    released = lockout_released(vin, enok)
+    top = int(np.argmax(vin))
+    if released[0]:
+        raise MeasureError(f"the lockout is already released at {vin[0]:.3f} V")
+    if not released[top]:
+        raise MeasureError(f"the lockout never releases up to {vin[top]:.3f} V")
+    if released[-1]:
+        raise MeasureError(f"the lockout never trips down to {vin[-1]:.3f} V")
+
+    # VIN at the first change of state on each side of the top
+    rise = vin[np.flatnonzero(released[:top + 1])[0]]
+    fall = vin[top + np.flatnonzero(~released[top:])[0]]
+    report("rise_v", float(rise))
+    report("fall_v", float(fall))
+    report("hysteresis_mv", 1e3 * float(rise - fall))
+
+
 def load_label(load):
     scale = {"": 1.0, "m": 1e-3, "u": 1e-6}
     amps = float(load.rstrip("mu")) * scale[load.lstrip("0123456789.")]
@@ -260,7 +410,8 @@ def load_label(load):
 def loop_gain(load, probe):
     """Loop gain at one load from the voltage and the current injection runs of one probe."""
     node, source = {"gate": ("v(xdut.gate_ota)", "i(v.xdut.vprobe)"),
-                    "fb": ("v(xdut.fb_div)", "i(v.xdut.vfbprobe)")}[probe]
+                    "fb": ("v(xdut.fb_div)", "i(v.xdut.vfbprobe)"),
+                    "lim": ("v(xdut.gate_lim)", "i(v.xdut.vlimprobe)")}[probe]
     voltage = table(f"loop_{load}_{probe}_v.txt", ["frequency", node, source])
     current = table(f"loop_{load}_{probe}_i.txt", ["frequency", node, source])
     if not np.array_equal(voltage["frequency"], current["frequency"]):
@@ -285,15 +436,23 @@ FB_ERROR_LIMIT = 5e-3
 
 
 def loop(loads):
+    # the feedforward's net DC current into the gate, the largest of either sign over the loads
+    worst_feedforward = 0.0
     for load in loads:
         label = load_label(load)
         check_operating_point(f"loop_{load}_op.txt", f"load {label}")
-        point = table(f"loop_{load}_op.txt", ["i(v.xdut.vprobe)", "v(vref)", "v(xdut.fb_div)"])
+        point = table(f"loop_{load}_op.txt", ["i(v.xdut.vprobe)", "v(vref)", "v(xdut.fb_div)", "i(v.xdut.vffprobe)",
+                                              "v(xdut.gate_ota)"])
+        feedforward = float(point["i(v.xdut.vffprobe)"][0])
+        report(f"ff_gate_{label}_na", 1e9 * feedforward)
+        report(f"gate_{label}_v", float(point["v(xdut.gate_ota)"][0]))
+        worst_feedforward = max(worst_feedforward, feedforward, key=abs)
         gate_current = float(point["i(v.xdut.vprobe)"][0])
         if abs(gate_current) > GATE_CURRENT_LIMIT:
             raise MeasureError(f"the OTA drives {1e9 * gate_current:.3g} nA into the pass gate at the operating "
                                f"point (load {label}), so the circuit is not at rest there")
         error = float(point["v(xdut.fb_div)"][0] - point["v(vref)"][0])
+        report(f"fb_err_{label}_mv", 1e3 * error)
         if abs(error) > FB_ERROR_LIMIT:
             raise MeasureError(f"FB sits {1e3 * error:.2f} mV from VREF at the operating point (load {label}), "
                                f"so the loop is not in regulation there")
@@ -316,6 +475,55 @@ def loop(loads):
             report(f"pm_fb_{label}_deg", measure.phase_margin(freq, gain)[0])
         except MeasureError as error:
             print(f"phase margin at FB, {label}: {error}")
+
+    report("ff_gate_na", 1e9 * worst_feedforward)
+
+
+# limit loop deck: VOUT held through 1 ohm at each of these voltages, the short and the 5 % point
+HOLDS_LIMIT = ["0", "1.215"]
+HOLD_NAMES = {"0": "short", "1.215": "knee"}
+HOLD_WINDOWS = {"0": (-0.01, 0.1), "1.215": (1.2, 1.27)}
+# Below the limit its mirror leaks only nA into the gate. At the 5 % point on the slow cold
+# corner the gate sits near VSS, where the OTA's output mirror leaves saturation, so the limit
+# sources only a few uA there.
+LIMIT_ACTIVE = 0.5e-6
+
+
+def loop_limit(holds):
+    worst_margin, worst_gain_margin = math.inf, math.inf
+    for hold in holds:
+        name = HOLD_NAMES[hold]
+        point = table(f"loop_{hold}_op.txt", ["v(vout)", "i(v.xdut.vlimprobe)", "i(vin)", "v(xdut.isense)"] + BIAS_COLUMNS)
+        check_bias(point, lambda i: name)
+        vout = float(point["v(vout)"][0])
+        low, high = HOLD_WINDOWS[hold]
+        if not low <= vout <= high:
+            raise MeasureError(f"VOUT is {vout:.3f} V at the {name} point, outside {low:g} to {high:g} V")
+
+        # the probe's series source carries the limit's current from the mirror into the gate
+        sourced = float(point["i(v.xdut.vlimprobe)"][0])
+        if sourced < LIMIT_ACTIVE:
+            raise MeasureError(f"the limit sources {1e6 * sourced:.3g} uA into the gate at the {name} point, "
+                               f"so it is not in control there")
+        report(f"{name}_vout_v", vout)
+        report(f"{name}_supply_ma", -1e3 * float(point["i(vin)"][0]))
+        report(f"{name}_limit_ua", 1e6 * sourced)
+
+        freq, gain = loop_gain(hold, "lim")
+        margin, unity = measure.phase_margin(freq, gain)
+        gain_margin = measure.gain_margin_db(freq, gain)
+        report(f"{name}_pm_deg", margin)
+        report(f"{name}_ugf_mhz", 1e-6 * unity)
+        if math.isinf(gain_margin):
+            print(f"no gain margin at the {name} point: the phase stays above -180 deg up to {freq[-1]:g} Hz")
+        else:
+            report(f"{name}_gm_db", gain_margin)
+        worst_margin = min(worst_margin, margin)
+        worst_gain_margin = min(worst_gain_margin, gain_margin)
+
+    report("pm_deg", worst_margin)
+    if math.isfinite(worst_gain_margin):
+        report("gm_db", worst_gain_margin)
 
 
 def loop_full():
@@ -432,14 +640,21 @@ def iq_lp():
     iq()
 
 
-def psrr():
-    check_operating_point("psrr_op.txt", "10 mA")
-    data = table("psrr.txt", ["frequency", "v(vout)"])
+def rejection_db(name):
+    """Supply rejection at 100 kHz from one AC sweep of VOUT against a 1 V supply stimulus."""
+    data = table(name, ["frequency", "v(vout)"])
     freq = data["frequency"].real
     gain_db = 20 * np.log10(np.abs(data["v(vout)"]))
     if not freq[0] <= 1e5 <= freq[-1]:
         raise MeasureError(f"the sweep from {freq[0]:g} to {freq[-1]:g} Hz does not hold 100 kHz")
-    report("psrr_db", -float(np.interp(5.0, np.log10(freq), gain_db)))
+    return -float(np.interp(5.0, np.log10(freq), gain_db))
+
+
+def psrr():
+    check_operating_point("psrr_op.txt", "10 mA")
+    report("psrr_db", rejection_db("psrr.txt"))
+    check_operating_point("psrr_lp_op.txt", "1 mA, low-power range")
+    report("psrr_lp_db", rejection_db("psrr_lp.txt"))
 
 
 def noise():
@@ -455,6 +670,10 @@ BENCHES = {
     "step_full": step_full,
     "step_lp": step_lp,
     "range_change": range_change,
+    "supply_step": supply_step,
+    "short": short,
+    "limit": limit,
+    "uvlo": uvlo,
     "loop_full": loop_full,
     "loop_lp": loop_lp,
     "startup_full": startup_full,

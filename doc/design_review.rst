@@ -494,3 +494,73 @@ The change shrinks the pass device to 800 um a half, raises the full-range boost
      - 195.4 and 189.3 mV
 
 After this review, ``make crossings`` found two cases at -20 C and 1.6 V that it had not raised: the supply ramp overshoots at ff_cold_bottom and sf_cold_bottom, where ibst collapses below about 1.4 V of VIN, and the full-range loop bench finds no point at 10 mA at sf_cold_bottom, where FB sits 5.86 mV under VREF. Both are in the design notes and in signoff/pending.
+
+Review of the supply edges, the current limit and the undervoltage lockout
+--------------------------------------------------------------------------
+
+The plan gained an edge sense on VIN in both directions, a current limit with a sense device beside the pass halves, an undervoltage lockout on EN, and the supply feedforward as a block of its own. It was read by a reviewer given only the specification and the changed plan, who worked five cases by hand (a short at ff, 85 C, 1.95 V and at ss, -20 C, 1.6 V, the low-power supply step at ss and 85 C, the 100 us ramp at ff and -20 C, the 10 mA point at sf, -20 C, 1.6 V, and the quiescent-current budget). No circuit of the change had been simulated when it was read. The fixes were then worked into the circuits. The last column comes from the ``signoff run`` of ``signoff/colrail.toml`` at commit 021751d on the extracted core, worst over the four corners, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - R16-1
+     - In a short from 10 mA the limit loop has no dominant pole. The gate's 16 pF to VOUT dominates only up to the Miller zero near 2.9 MHz, and above it the gate sees Rz and about 2.5 pF of pass gate. The hand estimate crosses unity at 40 to 85 MHz with 0 to 19 deg of phase margin.
+     - high
+     - 20 pF with 2 kOhm on isense; loop_limit breaks the loop in the limit's output wire, with VOUT held at 0 V through 1 ohm and at 1.235 V.
+     - loop_limit (limit_loop_pm, limit_loop_gm)
+     - 54.2 deg (ff_hot) and 23.5 dB (ss_cold) at worst
+   * - R16-2
+     - In dropout at 10 mA (ss, -20 C, about 1.48 V) the pass device is in triode at 195 mV while the sense device, its drain near VSS, is saturated. The sense reads 1.9 to 2.2 times high, so the limit acts at the dropout point.
+     - medium
+     - The sense drain is held at VOUT by a common-gate pair of lvt PMOS biased from a 0.63 um copy of the sense finger, which needs no bias line.
+     - dropout (dropout_with_limit), limit (limit_knee)
+     - dropout 192.9 mV (ss_cold) and 187.2 mV (ss_hot), as without the limit; 5 % point 16.5 to 17.8 mA
+   * - R16-3
+     - VIN current in the short: about 22.5 mA at ff, 85 C and 23.5 mA at ss, -20 C by hand, inside 30 mA once R16-1 is fixed.
+     - none
+     - None needed.
+     - short (short_supply)
+     - 20.2 to 21.0 mA
+   * - R16-4
+     - Release of the short: the Miller network holds VOUT near 0.4 V right after release and the OTA slews it up, and no path to an overshoot above 5 % was found by hand.
+     - none
+     - None needed for the overshoot. The low-power range then took 26 to 38 us to settle, which the review did not foresee, and the limit now raises a flag that holds the full range through a short and about 8 us after it (design notes).
+     - short (short_release_overshoot, short_release_settle)
+     - overshoot at most 1.23 % (ss_hot), settling at most 15.3 us (ss_cold)
+   * - R16-5
+     - The rising slew sense trips at 1 to 6 mV/us, which a 100 us ramp needs, but 100 mV of 100 kHz ripple on VIN reaches 63 mV/us and would hold the low-power range in the full range for much of each period. No one slope threshold passes the ramp and rejects the ripple.
+     - high
+     - The lockout's release starts the start-up hold, and both edge senses decide near 150 mV/us with 0.16 and 0.13 pF. A ripple case at 1.6 and 1.95 V in the low-power range holds the full range off (supply_ripple_full_on). The low-power 100 us ramp still overshoots at ff_hot, where the hold ends with VIN 0.5 V short of its final level.
+     - supply_step (ripple case), startup_lp (ramp)
+     - 0 us in the full range under ripple at every corner (``signoff sim`` at commit 9121744); low-power ramp overshoot 5.15 % at ff_hot, missed and pending
+   * - R16-6
+     - A sense with no standing current needs about 0.25 V of VIN travel before it decides (0.66 to 0.9 us of a 0.35 V/us edge), and the falling half on 0.1 uA about 0.45 us, so VOUT would move 100 to 150 mV against the 60 mV aim.
+     - medium
+     - Each half rests at about half its decision current (38 nA), and a falling-edge second stage carries nothing at rest. The takeover still comes 0.28 us into a rise and 0.37 us into a fall.
+     - supply_step (supply_step_lp_move)
+     - 107.8 to 116.4 mV against 60 mV, missed after four attempts and pending (``signoff sim`` at commit 9121744)
+   * - R16-7
+     - A lockout from a PMOS diode and a V_BE releases near 1.31 V at ff, -20 C, under the 1.44 V where the regulator starts cleanly, and its process spread is wider than the window from 1.44 to 1.55 V.
+     - high
+     - The release on the generator's running state was built and dropped, because the generator takes up to 15.6 us to start at ss_cold and an EN start then settled in 24.3 us. The lockout is a replica of the booster bias diode's headroom (seven 0.5/20 PMOS in series against about 17 nA), switched on with EN and reset while EN is low.
+     - uvlo, startup_full and startup_lp (ramp), dropout
+     - release 1.256 to 1.444 V, trip 1.200 to 1.393 V over the corners and the four cold crossings; ramp overshoot at most 1.37 % there (``signoff sim`` at commit 096cc1c)
+   * - R16-8
+     - The 10 mA point at sf, -20 C, 1.6 V leaves the gate at 0.54 to 0.61 V by hand, and the feedforward's net 0.46 uA into the gate moves FB by about 1.6 mV. The plan's sources (7.0 uA) and sinks (6.8 uA) differ.
+     - none
+     - The headroom holds. The differentiator's output now drives the gate through an 8/0.15 PMOS cascode, because its channel-length modulation put 0.9 uA into the gate at 10 mA at sf, -20 C, 1.6 V and FB sat 5.86 mV under VREF. The feedforward's net DC gate current is printed at every load and corner.
+     - loop_full (ff_gate_na, fb_err at each load)
+     - at sf_cold_bottom, 10 mA: FB -4.28 mV, point found (``signoff sim`` of a working copy of commit 3fba6a3 with the cascode)
+   * - R16-9
+     - The new blocks add 0.24 uA (full) and 0.14 uA (low-power) of quiescent current, and about 0.34 and 0.24 uA with the fixes above, inside the 0.58 and 0.28 uA left.
+     - none
+     - None needed.
+     - iq_full, iq_lp
+     - 94.88 and 17.96 uA at tt

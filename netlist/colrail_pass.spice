@@ -1,5 +1,5 @@
 * Colrail pass device with Miller compensation
-.subckt colrail_pass vin vout gate vbp en_b vss
+.subckt colrail_pass vin vout gate vbp en_b vss isense
 
 * self-cascode pass, 800 um a half in 5 um fingers
 * source half: body at VIN; 800 um keeps dropout under 200 mV at 10 mA with the gate near 0.2 V,
@@ -8,6 +8,22 @@ xmps mid gate vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=800 nf=160 ad=116 as=117.
 * drain half: own n-well at VBP, forward biased about 0.4 V to lower its threshold
 * its source junction is the emitter of the well pnp in colrail_wells, so as and ps are zero here
 xmpd vout gate mid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=800 nf=160 ad=116 as=0 pd=846.4 ps=0
+
+* current sense, one 5 um finger of each half (1/160), drawn inside the pass array
+xmss smid gate vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=0.725 as=0.734 pd=5.29 ps=5.36
+xmsd sdrain gate smid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=0.725 as=0 pd=5.29 ps=0
+
+* sense drain held at VOUT
+* xmha and xmhb are a common-gate pair at equal current density, so sdrain sits where xmha's
+* source does. Without it the sense finger stays saturated while the pass device is in triode
+* in dropout and reads about twice the load there. xmha's current is an eighth of the sense
+* current, from a narrow copy of the sense finger mirrored into hg, which needs no bias line.
+xmhb isense hg sdrain sdrain sky130_fd_pr__pfet_01v8_lvt l=0.5 w=20 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xmha hg hg vout vout sky130_fd_pr__pfet_01v8_lvt l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmbs bmid gate vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.63 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
+xmbd bn gate bmid vbp sky130_fd_pr__pfet_01v8 l=0.15 w=0.63 nf=1 ad=0.183 as=0 pd=1.84 ps=0
+xmbn1 bn bn vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn2 hg bn vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller zero resistor, about 3.5 kOhm, bypassed by about 1 pF above 45 MHz
 * Above the zero the loop gain levels off near Gm Rz, the OTA and booster transconductance

@@ -10,12 +10,15 @@ from colrail import measure, post
 from colrail.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBE_NETS = {"gate_ota": "gate", "fb_div": "fb"}
+PROBE_NETS = {"gate_ota": "gate", "gate_ff": "gate", "fb_div": "fb", "gate_lim": "gate"}
 PROBE_SOURCES = {
     "vprobe": ["vprobe", "gate_ota", "gate", "dc", "0", "ac", "0"],
     "iprobe": ["iprobe", "vss", "gate_ota", "dc", "0", "ac", "0"],
     "vfbprobe": ["vfbprobe", "fb_div", "fb", "dc", "0", "ac", "0"],
     "ifbprobe": ["ifbprobe", "vss", "fb_div", "dc", "0", "ac", "0"],
+    "vffprobe": ["vffprobe", "gate_ff", "gate_ota", "dc", "0"],
+    "vlimprobe": ["vlimprobe", "gate_lim", "gate", "dc", "0", "ac", "0"],
+    "ilimprobe": ["ilimprobe", "vss", "gate_lim", "dc", "0", "ac", "0"],
 }
 
 
@@ -80,15 +83,23 @@ def test_probe_nets_sit_on_the_broken_wires():
     _, probe = probe_level()
     users = {net: [line for line in probe if net in line and line[0] not in PROBE_SOURCES] for net in PROBE_NETS}
 
-    # colrail_ota ports: vin vss ref fb out ...; colrail_range ends in gate;
+    # colrail_ota ports: vin vss ref fb out ...; colrail_ff: vin vss ibias gate ...;
     # colrail_divider ports: vout fb vss
     drivers = {line[-1]: line for line in users["gate_ota"]}
-    assert sorted(drivers) == ["colrail_ota", "colrail_range"]
+    assert sorted(drivers) == ["colrail_ota"]
     assert drivers["colrail_ota"].index("gate_ota") == 5
-    assert drivers["colrail_range"].index("gate_ota") == 13
+
+    # the feedforward reaches the OTA's side only through its current probe
+    assert [line[-1] for line in users["gate_ff"]] == ["colrail_ff"]
+    assert users["gate_ff"][0].index("gate_ff") == 4
     assert len(users["fb_div"]) == 1
     assert users["fb_div"][0][-1] == "colrail_divider"
     assert users["fb_div"][0].index("fb_div") == 2
+
+    # colrail_ilim ports: vin vss ibias isense gate en_b
+    assert len(users["gate_lim"]) == 1
+    assert users["gate_lim"][0][-1] == "colrail_ilim"
+    assert users["gate_lim"][0].index("gate_lim") == 5
 
 
 def test_probe_of_a_missing_file(tmp_path):
@@ -152,9 +163,10 @@ def running_bias(vin, vbn=0.42):
     }
 
 
-def write_operating_point(path, vout=1.30, vbn=0.42, gate_current=20e-12, fb=0.9003):
+def write_operating_point(path, vout=1.30, vbn=0.42, gate_current=20e-12, fb=0.9003, feedforward=50e-9):
     write_table(path, {"v(vout)": [vout]} | running_bias([1.8], vbn)
-                | {"i(v.xdut.vprobe)": [gate_current], "v(vref)": [0.9], "v(xdut.fb_div)": [fb]})
+                | {"i(v.xdut.vprobe)": [gate_current], "v(vref)": [0.9], "v(xdut.fb_div)": [fb],
+                   "i(v.xdut.vffprobe)": [feedforward], "v(xdut.gate_ota)": [0.9]})
 
 
 # helpers
@@ -266,16 +278,28 @@ def test_accuracy_on_another_staircase(run):
         run("accuracy_lp")
 
 
-def test_dropout(run):
+def dropout_record(fall=1.40):
+    """VOUT 200 mV under VIN below 1.50 V; the lockout trips as VIN falls through fall."""
     t = np.arange(0, 1540.01e-6, 1e-6)
     vin = np.interp(t, [0, 40e-6, 1540e-6], [1.95, 1.95, 1.2])
     vout = np.minimum(1.30, vin - 0.2)
-    write_table(run.folder / "dropout.txt", {"time": t, "v(vout)": vout, "v(xdut.gate)": vin - 1.0} | running_bias(vin))
+    enok = np.where(vin >= fall, vin, 0.0)
+    return {"time": t, "v(vout)": vout, "v(xdut.gate)": vin - 1.0, "v(xdut.enok)": enok} | running_bias(vin)
 
+
+def test_dropout(run):
+    write_table(run.folder / "dropout.txt", dropout_record())
     figures = run("dropout")
     assert figures["dropout_mv"] == [pytest.approx(200, abs=0.1)]
     assert figures["vin_dropout_v"] == [pytest.approx(1.487, abs=1e-4)]
     assert figures["gate_v"] == [pytest.approx(0.487, abs=1e-4)]
+    assert figures["enok_at_dropout_v"] == [pytest.approx(1.487, abs=1e-4)]
+
+
+def test_dropout_with_the_lockout_tripped(run):
+    write_table(run.folder / "dropout.txt", dropout_record(fall=1.55))
+    with pytest.raises(MeasureError, match=r"lockout trips at VIN = 1.5\d\d V, above the dropout point"):
+        run("dropout")
 
 
 @pytest.mark.parametrize("rise_tau, fall_tau", [(1e-6, 2e-6), (2e-6, 1e-6)])
@@ -482,6 +506,19 @@ def test_loop_gain_margin(run):
     assert figures["gm_db"] == pytest.approx(margins[1:], abs=0.01)
 
 
+def test_loop_feedforward_current(run):
+    write_loop(run.folder, post.LOADS_FULL, [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3, 9e-3])
+    write_operating_point(run.folder / "loop_3m_op.txt", feedforward=-240e-9, fb=0.8982)
+    write_operating_point(run.folder / "loop_10m_op.txt", feedforward=180e-9)
+
+    figures = run("loop_full")
+    assert figures["ff_gate_3000ua_na"] == [pytest.approx(-240)]
+    assert figures["ff_gate_10000ua_na"] == [pytest.approx(180)]
+    assert figures["fb_err_3000ua_mv"] == [pytest.approx(-1.8)]
+    # the largest of either sign keeps its sign
+    assert figures["ff_gate_na"] == [pytest.approx(-240)]
+
+
 def test_loop_from_a_dead_generator(run):
     write_loop(run.folder, post.LOADS_LP, [2e-3, 0.5e-3, 1e-3, 4e-3, 8e-3])
     write_operating_point(run.folder / "loop_0.3m_op.txt", vbn=0.0)
@@ -519,8 +556,21 @@ def test_loop_with_positive_feedback(run):
 def test_psrr(run):
     freq = np.logspace(3.02, 7.02, 81)
     write_table(run.folder / "psrr.txt", {"frequency": freq, "v(vout)": 0.01j * freq / 1e5})
+    write_table(run.folder / "psrr_lp.txt", {"frequency": freq, "v(vout)": 0.1j * freq / 1e5})
     write_operating_point(run.folder / "psrr_op.txt")
-    assert run("psrr")["psrr_db"] == [pytest.approx(40, abs=1e-6)]
+    write_operating_point(run.folder / "psrr_lp_op.txt")
+    figures = run("psrr")
+    assert figures["psrr_db"] == [pytest.approx(40, abs=1e-6)]
+    assert figures["psrr_lp_db"] == [pytest.approx(20, abs=1e-6)]
+
+
+def test_psrr_without_the_low_power_sweep(run):
+    freq = np.logspace(3.02, 7.02, 81)
+    write_table(run.folder / "psrr.txt", {"frequency": freq, "v(vout)": 0.01j * freq / 1e5})
+    write_operating_point(run.folder / "psrr_op.txt")
+    write_operating_point(run.folder / "psrr_lp_op.txt")
+    with pytest.raises(MeasureError):
+        run("psrr")
 
 
 def test_noise_operating_point(run):
@@ -612,3 +662,228 @@ def test_range_change_short_record(run):
     write_table(run.folder / "range.txt", {name: values[keep] for name, values in columns.items()})
     with pytest.raises(MeasureError, match="outside the record"):
         run("range_change")
+
+
+def supply_record(steps, end=120e-6):
+    """Supply-step record: after each VIN edge, a jump decaying with tau onto the old level plus a shift."""
+    t = np.union1d(np.arange(0, end + 1e-12, 20e-9), [edge + 1e-12 for edge in steps])
+    vout = np.full_like(t, 1.30)
+    for edge, (jump, tau, shift) in steps.items():
+        # a sample that rounding puts a hair past the edge still belongs before it
+        after = t > edge + 1e-13
+        level = vout[np.flatnonzero(after)[0] - 1]
+        vout = np.where(after, level + shift + jump * np.exp(-(t - edge) / tau), vout)
+    vin = np.interp(t, [0, 20e-6, 21e-6, 70e-6, 71e-6, end], [1.6, 1.6, 1.95, 1.95, 1.6, 1.6])
+    return {"time": t, "v(vout)": vout} | running_bias(vin)
+
+
+SUPPLY_FILES = ["full_10000ua", "full_100ua", "lp_1000ua", "lp_50ua"]
+RIPPLE_LEVELS = {"ripple_1600mv": 1.6, "ripple_1950mv": 1.95}
+
+
+def ripple_record(level, on=(), end=60e-6):
+    """Ripple record: 100 mV at 100 kHz from 10 us, full_on high over each (start, stop) in on."""
+    t = np.arange(0, end + 1e-12, 20e-9)
+    vin = level + 0.1 * np.sin(2 * np.pi * 1e5 * (t - 10e-6)) * (t > 10e-6)
+    high = np.zeros_like(t, dtype=bool)
+    for start, stop in on:
+        high |= (t >= start) & (t <= stop)
+    return {"time": t, "v(vout)": np.full_like(t, 1.30), "v(xdut.full_on)": np.where(high, vin, 0.0)} | running_bias(vin)
+
+
+def write_supply(folder, records, ripple=None):
+    for name in SUPPLY_FILES:
+        write_table(folder / f"{name}.txt", supply_record(records.get(name, {})))
+    for name, level in RIPPLE_LEVELS.items():
+        write_table(folder / f"{name}.txt", ripple_record(level, (ripple or {}).get(name, ())))
+
+
+def test_supply_step(run):
+    # full range: 20 mV up on the rise and 30 mV down on the fall at 10 mA; low power: 80 mV dip at 50 uA
+    write_supply(run.folder, {
+        "full_10000ua": {20e-6: (0.020, 1e-6, 0.002), 70e-6: (-0.030, 2e-6, -0.002)},
+        "lp_1000ua": {20e-6: (0.040, 3e-6, 0.001)},
+        "lp_50ua": {70e-6: (-0.080, 4e-6, 0.0)},
+    })
+    figures = run("supply_step")
+    assert figures["full_10000ua_rise_move_mv"] == [pytest.approx(22, abs=0.05)]
+    assert figures["full_10000ua_fall_move_mv"] == [pytest.approx(32, abs=0.05)]
+    assert figures["full_move_mv"] == [pytest.approx(32, abs=0.05)]
+    assert figures["lp_move_mv"] == [pytest.approx(80, abs=0.05)]
+    assert figures["lp_1000ua_rise_move_mv"] == [pytest.approx(41, abs=0.05)]
+
+    # settled within 13 mV of the new level: tau ln(jump / 13 mV)
+    assert figures["full_10000ua_rise_settle_us"] == [pytest.approx(math.log(20 / 13), rel=0.02)]
+    assert figures["full_10000ua_fall_settle_us"] == [pytest.approx(2 * math.log(30 / 13), rel=0.02)]
+    assert figures["full_settle_us"] == [pytest.approx(2 * math.log(30 / 13), rel=0.02)]
+    assert figures["lp_settle_us"] == [pytest.approx(4 * math.log(80 / 13), rel=0.02)]
+    assert figures["full_100ua_rise_settle_us"] == [0.0]
+
+
+def test_supply_step_worst_edge_either_order(run):
+    # the same two edges swapped between the loads must give the same worst figures
+    write_supply(run.folder, {"lp_1000ua": {20e-6: (0.050, 1e-6, 0.0)}, "lp_50ua": {70e-6: (-0.030, 5e-6, 0.0)}})
+    first = run("supply_step")
+    write_supply(run.folder, {"lp_50ua": {20e-6: (0.050, 1e-6, 0.0)}, "lp_1000ua": {70e-6: (-0.030, 5e-6, 0.0)}})
+    second = run("supply_step")
+    for name in ("lp_move_mv", "lp_settle_us"):
+        assert first[name] == pytest.approx(second[name])
+    assert first["lp_move_mv"] == [pytest.approx(50, abs=0.05)]
+    assert first["lp_settle_us"] == [pytest.approx(5 * math.log(30 / 13), rel=0.02)]
+
+
+def test_supply_step_ripple(run):
+    # full range on for 2 us at 1.95 V, once before the ripple starts, which does not count
+    write_supply(run.folder, {}, {"ripple_1950mv": [(2e-6, 4e-6), (30e-6, 32e-6)]})
+    figures = run("supply_step")
+    assert figures["ripple_1600mv_full_on_us"] == [0.0]
+    assert figures["ripple_1950mv_full_on_us"] == [pytest.approx(2.0, abs=0.03)]
+    assert figures["ripple_full_on_us"] == [pytest.approx(2.0, abs=0.03)]
+
+
+def test_full_range_time_against_a_rippling_supply():
+    # full_on follows VIN while high, so it is judged against half of VIN, not a fixed level
+    t = np.linspace(0, 20e-6, 2001)
+    vin = 1.6 + 0.1 * np.sin(2 * np.pi * 1e5 * t)
+    full_on = np.where((t > 5e-6) & (t < 8e-6), vin, 0.0)
+    assert post.full_range_time(t, full_on, vin, 1e-6) == pytest.approx(3e-6, abs=2e-8)
+    assert post.full_range_time(t, full_on, vin, 6e-6) == pytest.approx(2e-6, abs=2e-8)
+
+
+def test_supply_step_missing_ripple_record(run):
+    write_supply(run.folder, {})
+    (run.folder / "ripple_1600mv.txt").unlink()
+    with pytest.raises(MeasureError):
+        run("supply_step")
+
+
+def test_supply_step_that_never_settles(run):
+    write_supply(run.folder, {})
+    columns = supply_record({})
+    columns["v(vout)"] = columns["v(vout)"] + 0.02 * (columns["time"] > 70e-6) * np.sin(2 * np.pi * 1e5 * columns["time"])
+    write_table(run.folder / "lp_50ua.txt", columns)
+    # a ringing of 20 mV leaves the 13 mV band until the last period of the record
+    assert run("supply_step")["lp_settle_us"][0] > 40
+
+
+def test_supply_step_missing_record(run):
+    write_supply(run.folder, {})
+    (run.folder / "full_100ua.txt").unlink()
+    with pytest.raises(MeasureError):
+        run("supply_step")
+
+
+def test_supply_step_short_record(run):
+    write_supply(run.folder, {})
+    columns = supply_record({}, end=110e-6)
+    write_table(run.folder / "full_10000ua.txt", columns)
+    with pytest.raises(MeasureError, match="outside the record"):
+        run("supply_step")
+
+
+def short_record(peak_ma=25.0, settled_ma=20.0, overshoot=0.030, tau=3e-6, final=1.30, shorted=0.02):
+    """Short record: VIN current jumps to peak_ma and relaxes to settled_ma; VOUT recovers with an overshoot."""
+    t = np.arange(0, 60.001e-6, 10e-9)
+    during = (t >= 20e-6) & (t <= 30e-6)
+    supply = np.where(during, 1e-3 * (settled_ma + (peak_ma - settled_ma) * np.exp(-(t - 20e-6) / 0.5e-6)), 10.1e-3)
+    after = t > 30e-6
+    vout = np.where(during, shorted, final)
+    vout = np.where(after, final + overshoot * final * np.exp(-(t - 30e-6) / tau), vout)
+    return {"time": t, "v(vout)": vout, "i(vin)": -supply} | running_bias(np.full_like(t, 1.8))
+
+
+def test_short(run):
+    write_table(run.folder / "short_full.txt", short_record(peak_ma=60, settled_ma=22, overshoot=0.04, tau=2e-6))
+    write_table(run.folder / "short_lp.txt", short_record(peak_ma=30, settled_ma=18, overshoot=0.03, tau=4e-6))
+    figures = run("short")
+
+    # from 2 us in, the current has relaxed to settled + (peak - settled) e^-4
+    assert figures["full_short_ma"] == [pytest.approx(22 + 38 * math.exp(-4), rel=0.01)]
+    assert figures["lp_short_ma"] == [pytest.approx(18 + 12 * math.exp(-4), rel=0.01)]
+    assert figures["short_ma"] == figures["full_short_ma"]
+    assert figures["full_release_overshoot_pct"] == [pytest.approx(4, rel=0.01)]
+    assert figures["release_overshoot_pct"] == [pytest.approx(4, rel=0.01)]
+
+    # back within 1 %: tau ln(overshoot / 1 %)
+    assert figures["full_release_settle_us"] == [pytest.approx(2 * math.log(4), rel=0.02)]
+    assert figures["lp_release_settle_us"] == [pytest.approx(4 * math.log(3), rel=0.02)]
+    assert figures["release_settle_us"] == [pytest.approx(4 * math.log(3), rel=0.02)]
+
+
+def test_short_worst_in_either_order(run):
+    write_table(run.folder / "short_full.txt", short_record(settled_ma=28))
+    write_table(run.folder / "short_lp.txt", short_record(settled_ma=14))
+    first = run("short")["short_ma"]
+    write_table(run.folder / "short_full.txt", short_record(settled_ma=14))
+    write_table(run.folder / "short_lp.txt", short_record(settled_ma=28))
+    assert run("short")["short_ma"] == first
+    assert first[0] == pytest.approx(28 + (25 - 28) * math.exp(-4), rel=0.01)
+
+
+def test_short_that_does_not_short(run):
+    write_table(run.folder / "short_full.txt", short_record(shorted=0.5))
+    write_table(run.folder / "short_lp.txt", short_record())
+    with pytest.raises(MeasureError, match="not held"):
+        run("short")
+
+
+def test_short_without_a_limit(run):
+    # 1 ohm at 104 mA leaves VOUT at about 0.1 V, which must still give a figure
+    write_table(run.folder / "short_full.txt", short_record(shorted=0.104))
+    write_table(run.folder / "short_lp.txt", short_record())
+    assert "short_ma" in run("short")
+
+
+def test_short_that_never_recovers(run):
+    write_table(run.folder / "short_full.txt", short_record())
+    write_table(run.folder / "short_lp.txt", short_record(final=0.9))
+    with pytest.raises(MeasureError, match="did not recover"):
+        run("short")
+
+
+def limit_record(knee_ma, slope_mv_per_ma=20.0):
+    """Limit record: VOUT flat at 1.30 V up to the knee, then falling linearly with the load."""
+    t = np.arange(0, 370.001e-6, 0.5e-6)
+    load = np.interp(t, [0, 20e-6, 370e-6], [10e-3, 10e-3, 45e-3])
+    vout = 1.30 - 1e-3 * slope_mv_per_ma * np.clip(1e3 * load - knee_ma, 0, None)
+    return {"time": t, "v(vout)": vout, "i(vin)": -(load + 0.1e-3)} | running_bias(np.full_like(t, 1.8))
+
+
+@pytest.mark.parametrize("knee_ma, slope", [(18.0, 20.0), (25.0, 5.0)])
+def test_limit(run, knee_ma, slope):
+    write_table(run.folder / "limit.txt", limit_record(knee_ma, slope))
+    figures = run("limit")
+    # 65 mV under 1.30 V at slope mV per mA past the knee
+    assert figures["limit_ma"] == [pytest.approx(knee_ma + 65 / slope, abs=0.02)]
+    assert figures["limit_supply_ma"] == [pytest.approx(knee_ma + 65 / slope + 0.1, abs=0.02)]
+
+
+def test_limit_never_reached(run):
+    write_table(run.folder / "limit.txt", limit_record(60.0))
+    with pytest.raises(MeasureError, match="never falls"):
+        run("limit")
+
+
+def uvlo_record(rise, fall):
+    t = np.arange(0, 605.001e-6, 0.5e-6)
+    vin = np.interp(t, [0, 10e-6, 297.5e-6, 317.5e-6, 605e-6], [0.6, 0.6, 1.75, 1.75, 0.6])
+    up = t <= 317.5e-6
+    released = np.where(up, vin >= rise, vin >= fall)
+    return {"time": t, "v(vin)": vin, "v(vout)": np.zeros_like(t), "v(xdut.enok)": np.where(released, vin, 0.0)}
+
+
+def test_uvlo(run):
+    write_table(run.folder / "uvlo.txt", uvlo_record(1.50, 1.41))
+    figures = run("uvlo")
+    # 0.5 us samples at 4 mV/us: within one sample
+    assert figures["rise_v"] == [pytest.approx(1.50, abs=0.0021)]
+    assert figures["fall_v"] == [pytest.approx(1.41, abs=0.0021)]
+    assert figures["hysteresis_mv"] == [pytest.approx(90, abs=4.2)]
+
+
+@pytest.mark.parametrize("rise, fall, message", [(0.5, 0.4, "already released"), (1.8, 1.4, "never releases"),
+                                                 (1.5, 0.5, "never trips")])
+def test_uvlo_out_of_the_sweep(run, rise, fall, message):
+    write_table(run.folder / "uvlo.txt", uvlo_record(rise, fall))
+    with pytest.raises(MeasureError, match=message):
+        run("uvlo")

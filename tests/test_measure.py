@@ -15,6 +15,7 @@ from colrail.measure import (
     settled_error_pct,
     settling_time,
     tian_loop_gain,
+    time_above,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -133,6 +134,38 @@ def test_droop_peak_negative():
 def test_droop_peak_empty_window():
     with pytest.raises(MeasureError, match="no sample"):
         droop_peak(np.arange(4.0), np.ones(4), 1.2, 1.8, 1.0)
+
+
+# time_above
+
+def test_time_above_triangle():
+    # a triangle between 0 and 2 spends half of each slope above 1
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert time_above(t, v, 1.0, 0.0, 4.0) == pytest.approx(2.0)
+    assert time_above(t, v, 1.0, 1.0, 3.0) == pytest.approx(1.0)
+    assert time_above(t, v, 1.5, 0.0, 4.0) == pytest.approx(1.0)
+
+
+def test_time_above_window_between_samples():
+    t = np.array([0.0, 10.0])
+    v = np.array([0.0, 10.0])
+    assert time_above(t, v, 4.0, 2.0, 7.0) == pytest.approx(3.0)
+
+
+def test_time_above_never_and_always():
+    t = np.linspace(0, 1e-5, 101)
+    v = np.sin(2 * np.pi * 1e5 * t)
+    assert time_above(t, v, 1.5, 0.0, 1e-5) == 0.0
+    assert time_above(t, v, -1.5, 2e-6, 1e-5) == pytest.approx(8e-6)
+
+
+def test_time_above_outside_the_record():
+    t = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError, match="outside the record"):
+        time_above(t, t, 0.5, 0.0, 2.0)
+    with pytest.raises(MeasureError, match="before"):
+        time_above(t, t, 0.5, 0.8, 0.2)
 
 
 # overshoot_pct

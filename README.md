@@ -3,16 +3,16 @@
 Colrail is a capless low-dropout regulator for the always-on domain of a handset SoC, in SKY130. It delivers 1.30 V at up to 10 mA from a 1.6 to 1.95 V rail, from -20 to 85 C, into an on-chip 100 pF load. The LP pin selects a low-power range of 1 mA at about a fifth of the quiescent current. The error amplifier and the pass device are self-cascodes whose drain-side halves sit in forward-biased wells: NMOS drain halves in deep-n-well isolated p-wells at VBN, about 0.4 V above ground, and PMOS drain halves in their own n-wells at VBP, about 0.4 V below VIN. The forward bias falls as temperature rises, so the junction current stays small when hot.
 
 ```
- VREF ---------------------------------+ ref
- IBIAS --> [range] --ib, ibst, sthold--> [ota] --out = GATE--+--[Rz]--[Cc]--+
- EN, LP -->   |   en_b, enb_b, lp_b      ^ fb      ^ vout    |              |
-              |   bleeder on VOUT        |         |      [pass] VIN -> VOUT --+-- VOUT (100 pF)
-           [bbgen] VBN, VBP --> ota, pass |         |         |                 |
-                                   FB <-- [divider] <--------+-----------------+
+ VREF ------------------------------------+ ref
+ IBIAS --> [range] --ib, ibst, sthold-----> [ota] --out = GATE--+--[Rz]--[Cc]--+
+ EN -> [uvlo] -enok-> |  en_b, enb_b, lp_b  ^ fb      ^ vout    |              |
+ LP ------------>     |  bleeder on VOUT    |         |      [pass] VIN -> VOUT --+-- VOUT (100 pF)
+          full_on, fulln --> [ff] --------------------------->+ |  isense        |
+           [bbgen] VBN, VBP --> ota, pass   |  [ilim] <---------+-+ (pulls GATE up) |
+                                   FB <-- [divider] <--------------------------------+
  [wells]: well diodes and parasitic bipolars of every forward-biased well
 ```
-
-Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK's devices (nfet_01v8_lvt, nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the well diodes and the vertical bipolars). The core, the error amplifier (colrail_ota) and the body-bias generator (colrail_bbgen), is drawn by two gdstk scripts in layout/, checked in Magic and netgen, and simulated from its extraction; the pass device, divider, range switch and wells are still schematics. The design is described in the Colrail architecture document, the review of its plan in the design review, and the failures met on the way in the design notes, all in doc/. The datasheet in doc/ gives the main figures and curves.
+Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK's devices (nfet_01v8_lvt, nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, the well diodes and the vertical bipolars). The core, the error amplifier (colrail_ota) and the body-bias generator (colrail_bbgen), is drawn by two gdstk scripts in layout/, checked in Magic and netgen, and simulated from its extraction; the pass device with its current-sense finger, the divider, the range switch with its supply-edge sense, the supply feedforward (colrail_ff), the current limit (colrail_ilim), the undervoltage lockout (colrail_uvlo) and the wells are still schematics. The design is described in the Colrail architecture document, the review of its plan in the design review, and the failures met on the way in the design notes, all in doc/. The datasheet in doc/ gives the main figures and curves.
 
 ## Pins
 
@@ -23,66 +23,85 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 | VOUT | output | 1.30 V, 0.1 to 10 mA (full range) or 0.05 to 1 mA (low-power range) |
 | VREF | input | 0.9 V reference, gate only |
 | IBIAS | input | 1 uA sourced into the pin from VIN; it must be present whenever EN is high |
-| EN | input | 1 enables; 0 turns every current off (the IBIAS diode stays connected) and pulls the pass gate to VIN |
+| EN | input | 1 enables once VIN is above the undervoltage lockout's release (1.26 to 1.44 V); 0 turns every current off (the IBIAS diode stays connected) and pulls the pass gate to VIN |
 | LP | input | 1 selects the low-power range |
 
 ## Results
 
-The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 6776bc8 (`.ci/run` in a fresh clone with the shared folder beside it), which ended SIGNOFF OPEN because one project row, range_to_lp_settle, is missed at ss_hot and stands in signoff/pending. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the pass device, divider, range switch and wells from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one.
+The table below is the regulator's `signoff run signoff/colrail.toml` at commit b48c4e4, run outside CI on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 116.5 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.07 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget were added after that run. They judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ, whose values they repeat here.
 
-The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
+The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. The supply-step rows judge VOUT through a 0.35 V supply edge with 1 us edges in both ranges, and the ripple row the time the low-power range spends in the full range under 100 mV of 100 kHz ripple. The short rows judge the VIN current of a 1 ohm short and the release after it, limit_knee the load at which the limit pulls VOUT 5 % low, dropout_with_limit the dropout at the slow corners with the limit in place, the limit-loop rows the margins of the limit's own loop, and the uvlo rows the lockout's thresholds. pm_full_margin, pm_lp_margin and the two budget rows hold the phase margins and the quiescent current at tt with room for the on-chip reference. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ (%) | max 2.5 | 0.4061 |  |  |  | met |
-| function (%) | max 2.5 | 0.4061 | 0.4941 | 0.3804 | 0.291 | met |
-| accuracy_full (%) | max 2.5 | 0.4021 | 0.3678 | 0.4303 | 0.4165 | met |
-| accuracy_lp (%) | max 2.5 | 0.3926 | 0.5366 | 0.3104 | 0.2191 | met |
-| accuracy_full_mismatch (%) | max 2.5 | 1.17 (30) | 1.16 (30) | 1.168 (30) | 1.195 (30) | met |
-| accuracy_lp_mismatch (%) | max 2.5 | 0.8846 (30) | 1.112 (30) | 0.8705 (30) | 0.7752 (30) | met |
-| dropout (mV) | max 280 |  | 195.4 | 189.3 |  | met |
-| step_full_droop (mV) | max 120 | 79.44 | 64.98 | 103.2 | 99.1 | met |
-| step_full_peak (mV) | max 120 | 79.77 | 66.31 | 107.1 | 99.23 | met |
-| step_full_settle (us) | max 5 | 1.146 | 1.123 | 1.273 | 1.314 | met |
-| step_lp_droop (mV) | max 120 | 80.42 | 63.94 | 103.4 | 101 | met |
-| step_lp_peak (mV) | max 120 | 81.62 | 65.87 | 106 | 101.9 | met |
-| step_lp_settle (us) | max 20 | 1.678 | 1.468 | 2.804 | 2.47 | met |
-| pm_full (deg) | min 50 | 65.03 (5) | 69.67 (5) | 69.09 (5) | 58.32 (5) | met |
-| pm_lp (deg) | min 50 | 69.77 (4) | 74.54 (4) | 74.01 (4) | 66.21 (4) | met |
-| startup_full_settle (us) | max 20 | 3.27 | 4.013 | 2.859 | 2.598 | met |
-| startup_full_overshoot (%) | max 5 | 1.137 | 0.6255 | 0.8412 | 1.08 | met |
-| startup_lp_settle (us) | max 20 | 8.217 | 11.95 | 11.22 | 6.72 | met |
-| startup_lp_overshoot (%) | max 5 | 1.572 | 1.594 | 1.962 | 1.686 | met |
-| bbgen_startup (us) | max 20 | 8.361 | 15.55 | 13.56 | 4.634 | met |
-| iq_full_typ (uA) | max 100 | 94.42 |  |  |  | met |
-| iq_lp_typ (uA) | max 20 | 17.72 |  |  |  | met |
-| iq_full_hot (uA) | max 250 |  |  |  | 94.71 | met |
-| iq_lp_hot (uA) | max 60 |  |  |  | 18.19 | met |
-| model_loadreg (mV) | max 2 | 0.03061 | 0.04582 | 0.1216 | 0.1018 | met |
-| psrr (dB) | min 30 | 33.77 | 32.92 | 30.56 | 31.6 | met (stretch) |
-| noise (uVrms) | max 60 | 40.49 | 36.59 | 42.36 | 46.17 | met (stretch) |
-| gm_full (dB) | min 10 | 11.19 (5) | 10.64 (5) | 12.54 (5) | 12.49 (5) | met |
-| gm_lp (dB) | min 10 | 20.82 (4) | 18.94 (4) | 21.86 (4) | 23.15 (4) | met |
-| iq_full_corners (uA) | max 250 | 94.42 | 93.86 | 92.21 | 94.71 | met |
-| step_full_droop_margin (mV) | max 108 | 79.44 | 64.98 | 103.2 | 99.1 | met |
-| step_full_peak_margin (mV) | max 108 | 79.77 | 66.31 | 107.1 | 99.23 | met |
-| step_lp_droop_margin (mV) | max 108 | 80.42 | 63.94 | 103.4 | 101 | met |
-| step_lp_peak_margin (mV) | max 108 | 81.62 | 65.87 | 106 | 101.9 | met |
-| range_to_lp_excursion (mV) | max 30 | 8.48 | 7.66 | 10.38 | 10.46 | met |
-| range_to_full_excursion (mV) | max 30 | 10.32 | 13.43 | 11.2 | 12.38 | met |
-| range_to_lp_settle (us) | max 20 | 15.9 | 11.86 | 21.63 | 16.34 | missed |
-| range_to_full_settle (us) | max 5 | 1.396 | 1.223 | 1.976 | 1.499 | met |
-| startup_full_ramp_overshoot (%) | max 5 | 2.285 | 1.642 | 4.831e-05 | 1.179 | met |
-| startup_lp_ramp_overshoot (%) | max 5 | 3.07 | 2.518 | 1.34 | 1.687 | met |
-| model_shape (mV) | max 0.25 | 0.03345 | 0.06967 | 0.09795 | 0.08695 | met |
-| model_vin_ends (mV) | max 2 | 0.0411 | 0.06253 | 0.1216 | 0.1045 | met |
-| model_vref_moved (mV) | max 2 | 0.02869 | 0.06979 | 0.151 | 0.09837 | met |
-| vout_model_v (V) | 1.2675 to 1.3325 | 1.298 | 1.298 | 1.298 | 1.3 | met |
-| load-step figure of merit (ps) | | 7.5 | 6.1 | 9.52 | 9.39 | computed |
+| function_typ (%) | max 2.5 | 0.3643 |  |  |  | met |
+| function (%) | max 2.5 | 0.3643 | 0.4309 | 0.3079 | 0.2796 | met |
+| accuracy_full (%) | max 2.5 | 0.3169 | 0.258 | 0.3541 | 0.3888 | met |
+| accuracy_lp (%) | max 2.5 | 0.3927 | 0.5363 | 0.3101 | 0.2201 | met |
+| accuracy_full_mismatch (%) | max 2.5 | 1.207 (30) | 1.15 (30) | 1.214 (30) | 1.294 (30) | met |
+| accuracy_lp_mismatch (%) | max 2.5 | 1.727 (30) | 1.85 (30) | 1.575 (30) | 1.565 (30) | met |
+| dropout (mV) | max 280 |  | 192.9 | 187.2 |  | met |
+| step_full_droop (mV) | max 120 | 80 | 65.03 | 103.5 | 99.2 | met |
+| step_full_peak (mV) | max 120 | 80.16 | 65.7 | 107.4 | 99.99 | met |
+| step_full_settle (us) | max 5 | 1.148 | 1.124 | 1.266 | 1.321 | met |
+| step_lp_droop (mV) | max 120 | 80.6 | 64.02 | 103.6 | 101.3 | met |
+| step_lp_peak (mV) | max 120 | 81.78 | 65.97 | 106.2 | 102.1 | met |
+| step_lp_settle (us) | max 20 | 1.682 | 1.469 | 2.819 | 2.477 | met |
+| pm_full (deg) | min 50 | 64.9 (5) | 69.56 (5) | 68.97 (5) | 58.19 (5) | met |
+| pm_lp (deg) | min 50 | 69.73 (4) | 74.51 (4) | 73.97 (4) | 66.16 (4) | met |
+| startup_full_settle (us) | max 20 | 4.818 | 6.528 | 5.293 | 3.634 | met |
+| startup_full_overshoot (%) | max 5 | 1.151 | 0.6039 | 0.85 | 1.113 | met |
+| startup_lp_settle (us) | max 20 | 10.68 | 12.84 | 14.39 | 8.894 | met |
+| startup_lp_overshoot (%) | max 5 | 1.537 | 1.472 | 1.726 | 1.784 | met |
+| bbgen_startup (us) | max 20 | 8.423 | 15.37 | 13.57 | 4.41 | met |
+| iq_full_typ (uA) | max 100 | 94.88 |  |  |  | met |
+| iq_lp_typ (uA) | max 20 | 17.96 |  |  |  | met |
+| iq_full_hot (uA) | max 250 |  |  |  | 95.34 | met |
+| iq_lp_hot (uA) | max 60 |  |  |  | 18.7 | met |
+| model_loadreg (mV) | max 2 | 0.03082 | 0.04418 | 0.1254 | 0.1007 | met |
+| psrr (dB) | min 30 | 35.66 | 32.88 | 31.08 | 33.16 | met (stretch) |
+| noise (uVrms) | max 60 | 40.29 | 36.07 | 42.09 | 46.15 | met (stretch) |
+| gm_full (dB) | min 10 | 11.1 (5) | 10.56 (5) | 12.44 (5) | 12.39 (5) | met |
+| gm_lp (dB) | min 10 | 20.8 (4) | 18.94 (4) | 21.84 (4) | 23.13 (4) | met |
+| pm_full_margin (deg) | min 55 | 64.9 (5) | 69.56 (5) | 68.97 (5) | 58.19 (5) | met |
+| pm_lp_margin (deg) | min 63 | 69.73 (4) | 74.51 (4) | 73.97 (4) | 66.16 (4) | met |
+| iq_full_corners (uA) | max 250 | 94.88 | 94.19 | 92.6 | 95.34 | met |
+| iq_full_budget (uA) | max 95 | 94.88 |  |  |  | met |
+| iq_lp_budget (uA) | max 18 | 17.96 |  |  |  | met |
+| step_full_droop_margin (mV) | max 108 | 80 | 65.03 | 103.5 | 99.2 | met |
+| step_full_peak_margin (mV) | max 108 | 80.16 | 65.7 | 107.4 | 99.99 | met |
+| step_lp_droop_margin (mV) | max 108 | 80.6 | 64.02 | 103.6 | 101.3 | met |
+| step_lp_peak_margin (mV) | max 108 | 81.78 | 65.97 | 106.2 | 102.1 | met |
+| range_to_lp_excursion (mV) | max 30 | 8.502 | 7.49 | 10.37 | 10.46 | met |
+| range_to_full_excursion (mV) | max 30 | 14.23 | 18.27 | 14.28 | 12.13 | met |
+| range_to_lp_settle (us) | max 20 | 12.41 | 10.51 | 17.64 | 13.53 | met |
+| range_to_full_settle (us) | max 5 | 1.385 | 1.091 | 2.046 | 1.496 | met |
+| supply_step_full_move (mV) | max 60 | 18.29 | 17.57 | 27.49 | 20.86 | met |
+| supply_step_full_settle (us) | max 5 | 2.845 | 2.953 | 3.58 | 2.717 | met |
+| supply_step_lp_move (mV) | max 60 | 111.5 | 107.7 | 116.5 | 114.2 | missed |
+| supply_step_lp_settle (us) | max 20 | 8.363 | 10.07 | 11.14 | 7.189 | met |
+| supply_ripple_full_on (us) | max 0 | 0 | 0 | 0 | 0 | met |
+| startup_full_ramp_overshoot (%) | max 5 | 0.2012 | 2.028e-05 | 0.01297 | 2.835e-06 | met |
+| startup_lp_ramp_overshoot (%) | max 5 | 3.475 | 1.269 | 2.082 | 5.068 | missed |
+| short_supply (mA) | max 30 | 20.49 | 20.65 | 21.06 | 20.23 | met |
+| short_release_overshoot (%) | max 5 | 1.121 | 0.3323 | 1.252 | 1.079 | met |
+| short_release_settle (us) | max 20 | 6.544 | 15.3 | 8.147 | 6.235 | met |
+| limit_knee (mA) | 12 to 30 | 17.14 | 17.82 | 17.51 | 16.57 | met |
+| dropout_with_limit (mV) | max 240 |  | 192.9 | 187.2 |  | met |
+| limit_loop_pm (deg) | min 45 | 85.79 | 90.08 | 73.54 | 63.66 | met |
+| limit_loop_gm (dB) | min 10 | 23.51 | 22.2 | 24.03 | 26.49 | met |
+| uvlo_rise (V) | max 1.55 | 1.326 | 1.373 | 1.276 | 1.256 | met |
+| uvlo_fall (V) | max 1.45 | 1.269 | 1.314 | 1.209 | 1.2 | met |
+| uvlo_hysteresis (mV) | min 20 | 56.87 | 58.41 | 66.59 | 55.9 | met |
+| model_shape (mV) | max 0.25 | 0.0798 | 0.07033 | 0.1291 | 0.08632 | met |
+| model_vin_ends (mV) | max 2 | 0.07436 | 0.06248 | 0.1254 | 0.1007 | met |
+| model_vref_moved (mV) | max 2 | 0.02891 | 0.0661 | 0.1765 | 0.09727 | met |
+| vout_model_v (V) | 1.2675 to 1.3325 | 1.298 | 1.299 | 1.299 | 1.3 | met |
+| load-step figure of merit (ps) | | 7.59 | 6.13 | 9.58 | 9.46 | computed |
 
-Against the CI run of commit 24c2b15, the full-range load step went from 118.0 / 111.8 mV (droop / overshoot, ss_hot) to 103.2 / 107.1 mV, and the low-power step from 111.5 / 111.8 mV to 103.4 / 106.0 mV. The pass device shrank from 1500 to 800 um a half, which also raised the dropout from 113 to 195 mV (ss_cold), and the full-range booster bias rose to 1.0 uA. The gain margins stay at 10.6 dB or more and the phase margins rose to 58.3 deg (full) and 66.2 deg (low-power). The quiescent current at tt is 94.4 and 17.7 uA. PSRR fell from 35.4 to 30.6 dB at ss_hot and noise rose from 39.6 to 46.2 uVrms at ff_hot, both stretch rows. The worst mismatch sample of the full-range accuracy row rose from 0.62 to 1.20 %. The design notes give the sweep that chose these sizes and every attempt on the way.
+Against the CI run of commit 3502f01, the worst figures moved as follows. The full-range load-step overshoot at ss_hot went from 107.1 to 107.4 mV and the droops stayed within 0.3 mV. range_to_lp_settle came in from 21.6 to 17.6 us (ss_hot). Dropout at 10 mA went from 195.4 to 192.9 mV (ss_cold). The quiescent current at tt went from 94.4 to 94.9 uA (full) and from 17.7 to 17.96 uA (low-power). The phase margins stay at 58.2 and 66.2 deg (ff_hot) and the gain margins at 10.6 and 18.9 dB (ss_cold). PSRR at ss_hot rose from 30.6 to 31.1 dB. Start-up from EN at ss_cold now takes 6.5 us (full) and 12.8 us (low-power) against 4.0 and 12.0 us, because the lockout's replica charges first. The worst low-power mismatch sample rose from 1.11 to 1.85 % (ss_cold), with the model's offset sigmas unchanged, because the new devices change which mismatch draw falls on which device (signoff/pending).
 
-signoff/pending, which CI prints, lists what is not met. After LP rises VOUT settles within 2 mV in 21.6 us at ss_hot, against 20 us, because the booster bias falls from 1.0 to 0.25 uA. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core every row is met at every crossing except at -20 C and 1.6 V: a 100 us VIN ramp overshoots 5.8 to 9.0 % at ff_cold_bottom and sf_cold_bottom, and the full-range loop bench finds no point at 10 mA at sf_cold_bottom. Both are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
+signoff/pending, which CI prints, lists what is not met. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core at commit b48c4e4 every row is met at every crossing, the full-range loop point at sf, -20 C, 1.6 V and the ramp rows at ff and sf, -20 C, 1.6 V included, except the low-power supply step (97 to 122 mV), the low-power ramp at ff_cold_top_rc_high and ff_hot_rc_high (6.5 and 7.7 %), and the release from a short at fs_cold_bottom (21.5 us). All are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
 
 ### Drawn core
 
@@ -110,7 +129,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make layout` | runs layout/colrail_ota.py and layout/colrail_bbgen.py, which write build/gds/colrail_ota.gds and build/gds/colrail_bbgen.gds |
-| `make crossings` | outside CI: each block's benches at the eight crossings in crossings/, on the extracted core, with the verdicts written into doc/ (about 6 minutes on 8 cores) |
+| `make crossings` | outside CI: each block's benches at the ten crossings in crossings/, on the extracted core, with the verdicts written into doc/ (39 minutes with four jobs on 8 cores, beside a signoff run) |
 | `make crossings-schematic` | the same on the schematics |
 | `make yield` | after a signoff run of colrail.toml: 100,000 samples of the behavioural model's mismatch terms at each corner, against the run's 30 transistor samples, into doc/yield.md (about 3 minutes) |
 | `make plots` | after a signoff run of colrail.toml: the datasheet plots in doc/img/ |
@@ -123,7 +142,7 @@ The project needs `signoff`, its sign-off tool, on the PATH, with ngspice and th
 
 | Path | Contents |
 |---|---|
-| netlist/ | the six leaf blocks and the top level (colrail.spice, instances and one estimated wire load) |
+| netlist/ | the nine leaf blocks and the top level (colrail.spice, instances and the estimated wire loads of the nets that no drawn cell reaches) |
 | bench/ | plain ngspice testbenches, one for each bench of the plan, the loop-probe copy of the top level, and the block and whole-regulator decks of the model bench (model_*.sp) |
 | layout/ | the gdstk scripts of the drawn core |
 | crossings/ | configurations that add the crossings to each configuration's corners, for `make crossings` |

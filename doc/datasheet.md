@@ -2,7 +2,7 @@
 
 Colrail regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full range and 1 mA in the low-power range, into an on-chip 100 pF load, from -20 to 85 C. It needs no external capacitor. The error amplifier and the pass device are self-cascodes whose drain halves sit in wells forward-biased by about 0.4 V, which the on-chip body-bias generator supplies. In the full range a supply feedforward into the pass gate keeps over 30 dB of supply rejection at 100 kHz.
 
-Unless a figure says otherwise, it comes from the `signoff run` of signoff/colrail.toml in the CI run of commit 6776bc8, on transistors, with the drawn core (colrail_ota and colrail_bbgen) simulated from its extracted layout (capacitance only) and the pass device, divider, range switch and wells as schematics. Figures marked "model" come from the behavioural model, fitted at each corner in the same run. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. Every row at every corner is in the README.
+Unless a figure says otherwise, it comes from the `signoff run` of signoff/colrail.toml at commit b48c4e4, on transistors, with the drawn core (colrail_ota and colrail_bbgen) simulated from its extracted layout (capacitance only) and the other blocks (pass device with its sense finger, divider, range switch, supply feedforward, current limit, lockout and wells) as schematics. Figures marked "model" come from the behavioural model, fitted at each corner in the same run. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. Every row at every corner is in the README.
 
 ## Pins
 
@@ -13,7 +13,7 @@ Unless a figure says otherwise, it comes from the `signoff run` of signoff/colra
 | VOUT | output | 1.30 V, 0.1 to 10 mA (full range) or 0.05 to 1 mA (low-power range) |
 | VREF | input | 0.9 V reference, gate only |
 | IBIAS | input | 1 uA sourced into the pin from VIN, present whenever EN is high |
-| EN | input | high enables; low turns every current off except IBIAS and pulls the pass gate to VIN |
+| EN | input | high enables once VIN is above the lockout's release (1.26 to 1.44 V); low turns every current off except IBIAS and pulls the pass gate to VIN |
 | LP | input | high selects the low-power range |
 
 ## Operating conditions
@@ -35,31 +35,39 @@ Typical is tt. The worst corner is the one of the four where the figure is close
 
 | Parameter | Bench | Condition | Typical | Worst corner | Limit | Source |
 |---|---|---|---|---|---|---|
-| Output error, full range | accuracy_full | 0.1 to 10 mA, VIN 1.6 to 1.95 V | 0.40 % | 0.43 % (ss_hot) | 2.5 % | transistors, extracted core |
-| Output error, full range, 30 mismatch samples | accuracy_full | as above, worst sample | 1.17 % | 1.20 % (ff_hot) | 2.5 % | transistors, extracted core |
+| Output error, full range | accuracy_full | 0.1 to 10 mA, VIN 1.6 to 1.95 V | 0.32 % | 0.39 % (ff_hot) | 2.5 % | transistors, extracted core |
+| Output error, full range, 30 mismatch samples | accuracy_full | as above, worst sample | 1.21 % | 1.29 % (ff_hot) | 2.5 % | transistors, extracted core |
 | Output error, low-power range | accuracy_lp | 0.05 to 1 mA, VIN 1.6 to 1.95 V | 0.39 % | 0.54 % (ss_cold) | 2.5 % | transistors, extracted core |
-| Output error, low-power range, 30 mismatch samples | accuracy_lp | as above, worst sample | 0.88 % | 1.11 % (ss_cold) | 2.5 % | transistors, extracted core |
-| Whole-circuit function | function | enable, 1 and 5 mA, low-power range and back | 0.41 % | 0.49 % (ss_cold) | 2.5 % | transistors, extracted core |
-| Dropout | dropout | 10 mA, VOUT 1 % low, slow corners | | 195 mV (ss_cold) | 280 mV | transistors, extracted core |
-| Load step, full range, droop / overshoot | step_full | 0.1 to 10 mA, 1 us edges | 79 / 80 mV | 103.2 / 107.1 mV (ss_hot) | 120 mV (108 mV project rows) | transistors, extracted core |
-| Load step, low-power range, droop / overshoot | step_lp | 0.05 to 1 mA, 1 us edges | 80 / 82 mV | 103.4 / 106.0 mV (ss_hot) | 120 mV (108 mV project rows) | transistors, extracted core |
+| Output error, low-power range, 30 mismatch samples | accuracy_lp | as above, worst sample | 1.73 % | 1.85 % (ss_cold) | 2.5 % | transistors, extracted core |
+| Whole-circuit function | function | enable, 1 and 5 mA, low-power range and back | 0.36 % | 0.43 % (ss_cold) | 2.5 % | transistors, extracted core |
+| Dropout | dropout | 10 mA, VOUT 1 % low, slow corners | | 193 mV (ss_cold) | 280 mV (240 mV project row) | transistors, extracted core |
+| Load step, full range, droop / overshoot | step_full | 0.1 to 10 mA, 1 us edges | 80 / 80 mV | 103.5 / 107.4 mV (ss_hot) | 120 mV (108 mV project rows) | transistors, extracted core |
+| Load step, low-power range, droop / overshoot | step_lp | 0.05 to 1 mA, 1 us edges | 81 / 82 mV | 103.6 / 106.2 mV (ss_hot) | 120 mV (108 mV project rows) | transistors, extracted core |
 | Settling to 1 % after a step, full / low-power | step_full, step_lp | | 1.1 / 1.7 us | 1.3 (ff_hot) / 2.8 us (ss_hot) | 5 / 20 us | transistors, extracted core |
-| Phase margin, full / low-power | loop_full, loop_lp | every load of the range's span | 65 / 70 deg | 58 / 66 deg (ff_hot) | 50 deg | transistors, extracted core |
-| Gain margin, full / low-power | loop_full, loop_lp | every load of the range's span | 11.2 / 20.8 dB | 10.6 / 18.9 dB (ss_cold) | 10 dB | transistors, extracted core |
-| Start-up from EN to 1 %, full / low-power | startup_full, startup_lp | 10 mA / 1 mA and light load | 3.3 / 8.2 us | 4.0 / 12.0 us (ss_cold) | 20 us | transistors, extracted core |
-| Start-up overshoot, full / low-power | startup_full, startup_lp | | 1.1 / 1.6 % | 1.1 (tt) / 2.0 % (ss_hot) | 5 % | transistors, extracted core |
-| Overshoot of a 100 us VIN ramp with EN tied to VIN, full / low-power | startup_full, startup_lp | least and greatest load | 2.3 / 3.1 % | 2.3 / 3.1 % (tt) | 5 % (project rows) | transistors, extracted core |
-| Range change, excursion into the low-power / full range | range_change | LP switched at 0.1 and 1 mA | 8.5 / 10.3 mV | 10.5 (ff_hot) / 13.4 mV (ss_cold) | 30 mV (project rows) | transistors, extracted core |
-| Range change, settling to 2 mV of the new range's level, into the low-power / full range | range_change | as above | 15.9 / 1.4 us | 21.6 (ss_hot, missed) / 2.0 us (ss_hot) | 20 / 5 us (project rows) | transistors, extracted core |
-| Body-bias generator start-up | bbgen_startup | to 1 % of its levels | 8.4 us | 15.6 us (ss_cold) | 20 us | transistors, extracted core |
-| Quiescent current, full / low-power | iq_full, iq_lp | no load, VIN and well currents included | 94.4 / 17.7 uA | 94.7 / 18.2 uA (ff_hot) | 100 / 20 uA (tt), 250 / 60 uA (ff_hot) | transistors, extracted core |
-| PSRR | psrr | 100 kHz, 10 mA | 33.8 dB | 30.6 dB (ss_hot) | 30 dB (stretch) | transistors, extracted core |
-| Output noise | noise | 10 Hz to 100 kHz, 10 mA, from .noise | 40.5 uVrms | 46.2 uVrms (ff_hot) | 60 uVrms (stretch) | transistors, extracted core |
-| Load-step figure of merit | step_full, iq_full | 100 pF x full-range droop x iq_full / (10 mA)^2 | 7.5 ps | 9.5 ps (ss_hot) | | computed from transistor figures |
-| Model against transistors, load regulation | model | corner's VIN, both ranges | 0.031 mV | 0.122 mV (ss_hot) | 2 mV | model against transistors, extracted core |
-| Model against transistors, curve less its 1 mA point | model_curves | every VIN and REF run | 0.033 mV | 0.098 mV (ss_hot) | 0.25 mV | model against transistors, extracted core |
-| Model against transistors, VIN ends / REF at 0.92 V | model_curves | both ranges | 0.041 / 0.029 mV | 0.122 / 0.151 mV (ss_hot) | 2 mV | model against transistors, extracted core |
-| Nominal output | model_nominal | 1 mA, full range, corner's VIN | 1.2981 V | 1.2976 V (ss_cold) | 1.2675 to 1.3325 V | model |
+| Phase margin, full / low-power | loop_full, loop_lp | every load of the range's span | 65 / 70 deg | 58 / 66 deg (ff_hot) | 50 deg (55 / 63 deg project rows) | transistors, extracted core |
+| Gain margin, full / low-power | loop_full, loop_lp | every load of the range's span | 11.1 / 20.8 dB | 10.6 / 18.9 dB (ss_cold) | 10 dB | transistors, extracted core |
+| Start-up from EN to 1 %, full / low-power | startup_full, startup_lp | 10 mA / 1 mA and light load | 4.8 / 10.7 us | 6.5 (ss_cold) / 14.4 us (ss_hot) | 20 us | transistors, extracted core |
+| Start-up overshoot, full / low-power | startup_full, startup_lp | | 1.2 / 1.5 % | 1.2 (tt) / 1.8 % (ff_hot) | 5 % | transistors, extracted core |
+| Overshoot of a 100 us VIN ramp with EN tied to VIN, full / low-power | startup_full, startup_lp | least and greatest load | 0.2 / 3.5 % | 0.2 (tt) / 5.07 % (ff_hot, missed) | 5 % (project rows) | transistors, extracted core |
+| Range change, excursion into the low-power / full range | range_change | LP switched at 0.1 and 1 mA | 8.5 / 14.2 mV | 10.5 (ff_hot) / 18.3 mV (ss_cold) | 30 mV (project rows) | transistors, extracted core |
+| Range change, settling to 2 mV of the new range's level, into the low-power / full range | range_change | as above | 12.4 / 1.4 us | 17.6 / 2.0 us (ss_hot) | 20 / 5 us (project rows) | transistors, extracted core |
+| Supply step, VOUT move, full / low-power | supply_step | VIN 1.6 to 1.95 V and back, 1 us edges; 10 and 0.1 mA / 1 and 0.05 mA | 18.3 / 111.5 mV | 27.5 (ss_hot) / 116.5 mV (ss_hot, missed) | 60 mV (project rows) | transistors, extracted core |
+| Supply step, settling to 1 % of the new level, full / low-power | supply_step | as above | 2.8 / 8.4 us | 3.6 / 11.1 us (ss_hot) | 5 / 20 us (project rows) | transistors, extracted core |
+| Time in the full range under supply ripple, low-power range | supply_step | 100 mV, 100 kHz on 1.6 and 1.95 V, 1 mA | 0 us | 0 us | 0 us (project row) | transistors, extracted core |
+| Short-circuit current from VIN, full / low-power | short | VOUT to VSS through 1 ohm for 10 us, from 2 us in | 20.5 / 19.8 mA | 21.1 / 20.6 mA (ss_hot) | 30 mA (project row) | transistors, extracted core |
+| Release from a short, overshoot / settling to 1 % | short | both ranges | 1.1 % / 6.5 us | 1.3 % (ss_hot) / 15.3 us (ss_cold) | 5 % / 20 us (project rows) | transistors, extracted core |
+| Current limit, load at which VOUT falls 5 % | limit | full range, corner's VIN, load raised at 0.1 mA/us | 17.1 mA | 16.6 mA (ff_hot) to 17.8 mA (ss_cold) | 12 to 30 mA (project row) | transistors, extracted core |
+| Current limit's loop, phase / gain margin | loop_limit | VOUT held through 1 ohm at VSS and at 1.235 V | 85.8 deg / 23.5 dB | 63.7 deg (ff_hot) / 22.2 dB (ss_cold) | 45 deg / 10 dB (project rows) | transistors, extracted core |
+| Lockout release / trip / hysteresis | uvlo | VIN ramped at 4 mV/us with EN high | 1.326 / 1.269 V / 57 mV | release 1.373 V, trip 1.314 V (ss_cold), hysteresis 56 mV (ff_hot) | release at most 1.55 V, trip at most 1.45 V, hysteresis at least 20 mV (project rows) | transistors, extracted core |
+| Body-bias generator start-up | bbgen_startup | to 1 % of its levels | 8.4 us | 15.4 us (ss_cold) | 20 us | transistors, extracted core |
+| Quiescent current, full / low-power | iq_full, iq_lp | no load, VIN and well currents included | 94.9 / 17.96 uA | 95.3 / 18.7 uA (ff_hot) | 100 / 20 uA (tt; 95 / 18 uA project rows), 250 / 60 uA (ff_hot) | transistors, extracted core |
+| PSRR, full / low-power | psrr | 100 kHz, 10 mA / 1 mA | 35.7 / 8.6 dB | 31.1 (ss_hot) / 7.5 dB (ss_hot) | 30 dB (stretch, full range) | transistors, extracted core |
+| Output noise | noise | 10 Hz to 100 kHz, 10 mA, from .noise | 40.3 uVrms | 46.2 uVrms (ff_hot) | 60 uVrms (stretch) | transistors, extracted core |
+| Load-step figure of merit | step_full, iq_full | 100 pF x full-range droop x iq_full / (10 mA)^2 | 7.6 ps | 9.6 ps (ss_hot) | | computed from transistor figures |
+| Model against transistors, load regulation | model | corner's VIN, both ranges | 0.031 mV | 0.125 mV (ss_hot) | 2 mV | model against transistors, extracted core |
+| Model against transistors, curve less its 1 mA point | model_curves | every VIN and REF run | 0.080 mV | 0.129 mV (ss_hot) | 0.25 mV | model against transistors, extracted core |
+| Model against transistors, VIN ends / REF at 0.92 V | model_curves | both ranges | 0.074 / 0.029 mV | 0.125 / 0.177 mV (ss_hot) | 2 mV | model against transistors, extracted core |
+| Nominal output | model_nominal | 1 mA, full range, corner's VIN | 1.298 V | 1.298 V (tt) | 1.2675 to 1.3325 V | model |
 
 The gain margin is taken where the loop phase at the pass gate first reaches -180 deg, at each load of the span (0.1, 0.3, 1, 3 and 10 mA, or 0.05, 0.1, 0.3 and 1 mA). Outside the four corners, the crossings run by `make crossings` are in the table Crossings, extracted core, in doc/, which names its own run. On the extracted core every row is met at every crossing except at -20 C and 1.6 V, where a 100 us VIN ramp overshoots 5.8 to 9.0 % (ff_cold_bottom and sf_cold_bottom) and the full-range loop bench finds no operating point at 10 mA at sf_cold_bottom (see Operating notes). The least gain margin there is 10.2 dB (full range, ss_cold_top).
 
@@ -117,15 +125,23 @@ Loop gain at the pass gate at 0.1, 1 and 10 mA (loop_full bench, tt). Above the 
 
 ![PSRR at 10 mA](img/psrr.png)
 
-Supply rejection at 10 mA in the full range at the four corners (psrr bench). It is 30.6 to 33.8 dB at 100 kHz, against the stretch goal of 30 dB, with the supply feedforward into the pass gate that the full range switches in. Above 200 kHz it falls with the loop gain, to about 0 dB at 10 MHz.
+Supply rejection at 10 mA in the full range at the four corners (psrr bench). It is 31.1 to 35.7 dB at 100 kHz, against the stretch goal of 30 dB, with the supply feedforward into the pass gate that the full range switches in. Above 200 kHz it falls with the loop gain, to about 0 dB at 10 MHz.
 
 ![Output noise at 10 mA](img/noise.png)
 
-Output noise density at 10 mA in the full range, from .noise (noise bench). The integral from 10 Hz to 100 kHz is 37 to 46 uVrms.
+Output noise density at 10 mA in the full range, from .noise (noise bench). The integral from 10 Hz to 100 kHz is 36 to 46 uVrms.
 
 ![VOUT through enable, load steps and range changes, function bench at tt](img/function_tt.png)
 
 VOUT through enable at 5 us, 1 mA, 5 mA, back to 1 mA and 0.5 mA, the low-power range from 125 us and the full range again from 170 us (function bench, tt).
+
+![Supply step in both ranges at the four corners](img/supply_step.png)
+
+VOUT through a supply step from 1.6 to 1.95 V at 20 us and back at 70 us, with 1 us edges, at 10 mA in the full range and 1 mA in the low-power range (supply_step bench, four corners). The full range moves by 18 to 28 mV. In the low-power range the edge sense hands the regulator to the full range 0.28 us into a rising edge and 0.37 us into a falling one, and VOUT moves by up to 116 mV before it does, against the project's aim of 60 mV, then settles within 1 % in 7 to 11 us.
+
+![Output short in the full range at the four corners](img/short_full.png)
+
+VIN current and VOUT with VOUT shorted to VSS through 1 ohm from 20 to 30 us, from a 10 mA load (short bench, full range). The limit holds VIN's current at 20.2 to 21.1 mA over the four corners, and VOUT is back within 1 % 3.5 to 15.3 us after the release.
 
 All plots are drawn by `make plots` from the vectors of the run named above.
 
@@ -147,6 +163,8 @@ IBIAS must be present whenever EN is high, because without it the pass gate is h
 
 The phase margin at no load (16 to 29 deg) and the gain margin there (5.4 to 19.4 dB) lie outside the specified load spans. They are printed by the loop benches and not guaranteed, so the SoC should keep at least 0.1 mA (0.05 mA in the low-power range) on VOUT.
 
-A 100 us VIN ramp with EN tied to VIN overshoots at most 2.3 % (full range) and 3.1 % (low-power range) at the four corners. A slew sense in the range switch keeps the regulator in the full range while VIN rises, so the low-power range takes over only when VIN stops, and its printed settling after a ramp grows to 33 to 39 us at the slow corners. At -20 C with VIN ending at 1.6 V and fast or skewed NMOS (the crossings ff_cold_bottom and sf_cold_bottom), the ramp overshoots 5.8 to 9.0 %, because the booster's bias collapses below about 1.4 V of VIN and the gate stays at VSS until the body-bias generator starts. Raising EN after VIN has settled avoids it.
+An undervoltage lockout passes EN to the regulator only once VIN can carry it: it releases at 1.26 to 1.37 V over the four corners (1.44 V at sf, -20 C) and trips 50 to 70 mV lower, so the regulator stays on down to its dropout point. A 100 us VIN ramp with EN tied to VIN therefore starts like an EN edge at the release, and overshoots at most 0.2 % in the full range. In the low-power range the start-up hold ends while VIN is still rising, and the ramp overshoots up to 3.5 % at three corners and 5.07 % at ff_hot, which misses the project's 5 % row. A supply that ramps more slowly than 20 mV/us, or EN raised after VIN has settled, avoids this.
 
-After LP falls, VOUT moves by at most 13.4 mV and is within 2 mV of the full range's level after 2.0 us. After LP rises it moves by at most 10.5 mV and settles within 2 mV in 11.9 to 16.3 us at three corners and 21.6 us at ss_hot. The two ranges settle a few mV apart.
+After LP falls, VOUT moves by at most 18.3 mV and is within 2 mV of the full range's level after 2.0 us. After LP rises it moves by at most 10.5 mV and settles within 2 mV in 10.5 to 17.6 us. The two ranges settle a few mV apart.
+
+The current limit holds a shorted output at about 20 mA from VIN at every corner and crossing, and a short in the low-power range is carried in the full range, so the recovery after it is that of the full range. The limit acts above 16.6 to 17.8 mA of load (VOUT 5 % low), well above the 10 mA rating, and it does not change the dropout at 10 mA.

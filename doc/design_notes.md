@@ -215,6 +215,36 @@ With the load-step change merged onto the range-change fixes, range_to_lp_settle
 The short of attempt 2 takes the booster's coupling away while VOUT still moves, and ibst must then drag the sink side's 4 pF with 0.25 uA. Attempt 3 meets the row but gives back the load-step margin. The merged circuit stays, and range_to_lp_settle is listed in signoff/pending with its best figure with the 1.0 uA bias, 21.6 us at ss_hot. The other three corners settle in 11.9 to 16.3 us (signoff run of colrail.toml at commit b80c1e5).
 
 
+## Low-power range change settled late, mended by a booster-bias undershoot
+The slow part of range_to_lp_settle is not the ibst step itself but the recovery of the booster's bias nodes. Once ibst reaches 0.25 uA, the sink-side diode supplies the charging current of its 4 pF through the 0.5 MOhm, the NMOS bias diode copies that extra current, and both nodes creep to their low-power levels with a time constant of 5 to 7 us at ss_hot. The low-power loop follows the difference of the two standing currents, so VOUT sat 4 mV low 8 us after LP rose and took until 21.6 us to come within 2 mV.
+
+Scratch copies of the deck with ideal sources on ibst and sthold sorted the ideas out (ss_hot, 1 mA edge):
+
+| Shape | range_to_lp_settle |
+|---|---|
+| as drawn | 21.6 us |
+| both bias resistors shorted for 4 us from the edge, or from 1 us | 25.4, 24.8 us (VOUT 13 mV low) |
+| the 0.75 uA released exponentially over 3 or 6 us | 26.2, 30.6 us |
+| 100 to 150 nA fed into ibst, decaying over 3 to 15 us | 19.5 to 20.9 us |
+| 100 to 150 nA fed into ibst for 6 to 13 us, then removed | 17.6 to 19.8 us |
+
+A slower release only moves the same offset later, and a short removes the booster while the range change still moves VOUT. What works is a brief undershoot of ibst. The nodes overshoot towards their low-power levels, and the return to 0.25 uA then kicks them back, which cancels most of the tail.
+
+colrail_range now sinks about half the low-power ibst for a window after full_on falls. The 0.25 uA mirror is switched out and a stacked pair of its 1/8 unit is switched in, so the full range and the low-power rest keep the very same devices and currents as before. The window comes from its own RC (2.9 MOhm and 2.9 pF), charged through a PMOS while full_on is high and discharged through the resistor once it falls. A first cut with 5 pF held the window for 19.5 us at ss_hot and settled in 20.3 us, and a split of the 0.25 uA mirror into two stacked halves ran 11 % light in the low-power range, so neither was kept.
+
+`signoff sim` of range_change at commit b360b1f:
+
+| Corner | to_lp_settle | to_lp_excursion | to_full_settle | to_full_excursion |
+|---|---|---|---|---|
+| tt | 12.4 us | 8.5 mV | 1.4 us | 14.4 mV |
+| ss_cold | 10.5 us | 7.5 mV | 1.1 us | 18.3 mV |
+| ss_hot | 17.6 us | 10.4 mV | 2.0 us | 14.4 mV |
+| ff_hot | 13.5 us | 10.5 mV | 1.5 us | 12.1 mV |
+
+Before, tt read 15.8 us. The other rows did not move. At tt iq_lp is 17.96 uA against 17.96 uA before, function 0.36 %. At ss_hot step_full gives 103.5 / 107.4 mV and step_lp 103.6 / 106.2 mV, the same as before to 0.01 mV. startup_lp settles in 12.84 us at ss_cold (12.82 us before) and startup_full in 6.53 us, with overshoots under 1.7 % and ramp overshoots under 3.5 %. supply_step at the four corners gives full_move 17.6 to 27.5 mV, full_settle 2.7 to 3.6 us, lp_settle 7.2 to 11.1 us and no time in the full range under ripple, and lp_move stays at 107.7 to 116.5 mV. These are within 0.6 mV and 0.12 us of the figures in the architecture's supply-edge table, which come from an earlier commit. supply_step was not run at 2fab9cd itself.
+
+Note that at commit 2fab9cd range_change at ss_hot stops in its transient operating point (NaN, timestep too small), and so did it at commit db1347b, while 096cc1c runs. The cause is the 0.42/20 flag sink in colrail_ilim, the geometry that already failed the model's check at ss in the edge sense. The ss figures above therefore come from a copy of the tree in which that one device is a pair of 0.42/10 in series, which also gave the before figures at ss, and tt and ff_hot were run on the tree itself. The flag sink is now 0.42/8 (commit 021751d), with which these benches run at ss on the tree itself.
+
 ## Model's curve shape missed at ss_cold with the smaller pass device
 The first signoff run with the 800 um pass device (commit b80c1e5, extracted core) gave model_shape 0.328 mV at ss_cold against 0.25 mV, and the fault fault_model_ideal_ota could then catch nothing. The worst points were the full range's 10 mA points at 1.6 V, 0.21 mV under the transistors, and the full range's OTA fit residual at ss_cold had risen from 36 to 400 uV. The OTA's terms were fitted over the gates that carry 20 uA to 15 mA. With 800 um at 1.6 V and ss, the 15 mA gate lies under 0.25 V, where the OTA's NMOS output mirror leaves saturation, and the quadratic term had to follow that knee. The fit now ends at 11 mA, above the heaviest load with the divider and bleeder, and `signoff sim` of model_curves gives shape_err_mv 0.070 at ss_cold and 0.098 at ss_hot.
 
@@ -230,3 +260,70 @@ At sf_cold_bottom the full-range loop bench found no operating point at 10 mA, b
 | 3 | as 1, with the replica's diode back at the booster's current density (8/4 for 1.0 uA) and a 24/4 replica | -4.15 mV | 34.3 dB | 8.15 % (low-power range, ss_cold) |
 
 Each attempt finds the loop point at the crossing, but the first two push PSRR under the 30 dB of its stretch row and the first leaves the ramp row 0.18 % from its limit, and the third brings back the ramp overshoot that the low replica density had cured (see the supply ramp note). None went in, and the case is listed in signoff/pending.
+
+## Short-circuit current read low by the sense finger
+The first limit sank 125 times IBIAS, for a nominal 20 mA of pass current. The short bench at tt drew 30.8 mA 2 us into the short and settled at 29.4 mA (working copy of commit bff4303, extracted core). In the short hg falls to VSS, so sdrain rests one VSG of the hold device above it, about 0.9 V, and the 0.15 um sense finger sees about 1 V of VSD against 1.78 V on the pass device. Its channel-length modulation then reads the pass current about 1.45 times low. The sink went down to 100 times IBIAS (about 16 mA nominal), and the short then drew 24.6 mA at tt and 26.3 mA at ss_cold (commit 4d64583). The 5 % point of the limit bench sits where the drains match, 19.0 mA at ff_hot.
+
+## Low-power release from a short is slow
+After a short in the low-power range VOUT took 23 to 38 us to come back within 1 %, against 20 us, while the full range took 3.6 us at tt and 15.3 us at ss_cold. On release the Miller capacitor lifts the gate with VOUT, so VOUT stalls at 0.3 to 0.4 V with the pass device carrying only the load, and the low-power OTA must then slew about 1 V across 15.8 pF with its 2 uA tail. A scratch run at tt with the limit removed (isense tied to VSS) showed the same stall and VOUT still 22 mV low 20 us after the release, so the slew belongs to the main loop rather than to the limit. A smaller limit current makes it worse, because the gate rests higher during the short and VOUT stalls lower: 23.2 us with a 125 times sink and 29.2 us with the 100 times sink at tt.
+
+A third attempt, on the guess that the limit's mirror kept sourcing into the gate after the release, added 200 kOhm from VIN to the mirror's diode node and halved the mirror. It gave 29.0 us at tt against 29.2 us and was not kept. The row short_release_settle stays missed in the low-power range, and the full range meets it at every corner (3.5 to 15.3 us).
+
+## Full-range load-step peak at ss_hot
+With the limit in place step_full at ss_hot peaks at 109.0 mV, against 107.1 mV at commit bff4303 and the 108 mV margin row. The droop moved by under 0.1 mV. Halving the limit's output mirror, whose drain sits on the gate, changed the peak by 0.04 mV, so the rise comes from the sense finger and its drain hold (their gate capacitance, and an eighth of the sense current drawn from VOUT) rather than from colrail_ilim. It is not mended.
+
+## Start-up from EN waits for the generator
+With the undervoltage lockout in place, enok rises only once the body-bias generator runs, because the lockout's pull-up passes through an lvt PMOS gated by VBP. The regulator's start-up from EN then begins when the generator has started instead of with it. `signoff sim` of startup_full at ss_cold on commit 5801417 gave a settling time of 18.28 us (limit 20), where the design notes above give 3.9 us, with the ramp overshoot at 0.134 %. At ff_cold_bottom the same commit gave 11.73 us (full) and 14.67 us (low-power) of settling and 0.93 % and 1.15 % of ramp overshoot, against 8.5 % and 9.0 % before. The margin on the settling row is the figure to watch. Dropping the generator condition from the lockout, or starting the hold's delay from bias_en while holding the range switch off until enok, are the ways back, and neither has been run.
+
+## Limit's sink coupled the load step into the bias line
+With the limit in place, step_full at ss_hot peaked at 108.5 mV against the 108 mV margin row (commit d9f244e, `signoff sim`, extracted core), 1.8 mV more than without it. Scratch copies of the deck showed that neither the sense finger alone nor the limit alone raised the peak, only the two together. Below the limit the 200/4 sink runs in triode, so its whole channel sits between isense and the shared IBIAS line, and the 55 mV that isense moves between 0.1 and 10 mA is coupled into every mirror of IBIAS while the loop is recovering. Isolating the sink's gate behind 2 or 10 MOhm brought the peak to 107.3 and 106.8 mV, but then the onset of a short kicked the isolated gate up and the short drew 42.3 mA (10 MOhm) and 31.9 mA (2 MOhm with 20 pF on the gate) at ss_cold. A sink of 100/2 couples a quarter of the charge: the peak reads 107.4 mV at ss_hot in a scratch run, and the short 20.7 mA (ss_cold) and 20.2 mA (ff_hot), with the 5 % point at 17.8 and 16.5 mA (`signoff sim` on a working copy of commit d9f244e with the change). The sink's ratio runs light at L = 2, which lowers the limit a little at every corner.
+
+## Low-power supply edges slower than the 60 mV aim
+With the edge sense in colrail_range, supply_step in the low-power range reads 111.3 mV (tt), 107.8 mV (ss_cold), 116.4 mV (ss_hot) and 114.0 mV (ff_hot) of largest move, against 246 and 257 mV at tt and ss_hot without it, and settles in 7.1 to 11.1 us (extracted core, the commit after 12192bd). The aim is 60 mV. The full range takes over about 0.28 us into a rising edge and 0.37 us into a falling one in a bench of colrail_range alone at tt, and the low-power VOUT moves about 0.24 V/us until then, so the peak comes before the takeover. Four attempts are logged:
+
+| Attempt | Change | lp_move, tt | lp_settle, tt |
+|---|---|---|---|
+| 1 | one PMOS diode at 66 nA with 0.3 pF, copies against 52 and 40 nA, hold 2.5 us | 171.9 mV | 18.4 us |
+| 2 | separate halves at 38 nA, each resting at half its decision current, hold 8 us | 111.2 mV | 13.7 us |
+| 3 | as 2, sthold raised by the edge hold with LP high, and an lvt second stage on the falling half | 88.9 mV | 8.3 us |
+| 4 | as 3, an lvt NMOS for the rising half's pull-down on hld | not run | |
+| kept | as 3 with a plain PMOS in the falling half's second stage | 111.3 mV | 8.3 us |
+
+In attempt 1 the decision needed 70 to 80 mV of VSG travel, because the PMOS diode's subthreshold slope is about 55 mV an e-fold, not the 35 mV of a steep device, and each return to the low-power range came while the booster's bias nodes still lagged VIN. In attempt 2 VOUT climbed back to +58 mV after the takeover, because the booster's sink-side PMOS pulls the pass gate down while its gate lags VIN, and the replica that cancels it in the full range stays shorted to its diode for 2 us after a range change. Attempt 3 went in at commit 4099d93, but at ff_hot the lvt PMOS of the falling half leaked past its 84 nA sink at rest, so the full range stayed on through the whole ripple run (ripple_full_on_us 50 us) and every low-power edge. A plain pfet_01v8 there costs 22 mV on the falling edge at tt and keeps the low-power range at every corner. Attempt 4 gained 13 ns at tt, but at ff_hot the lvt leakage likewise held hld low at rest, so it was dropped. The rest of the time is the sense's own travel, and a faster takeover needs either a steeper sense device or a smaller fraction of the bias, which mismatch does not allow against the ripple's 63 mV/us.
+
+The rising sense no longer holds the full range through a slow ramp. With LP high a 100 us ramp with EN tied to VIN overshoots 9.9 % at tt and 12.6 % at ss_cold (startup_lp, commit 4099d93), so the ramp rows depend on the undervoltage lockout, whose enok edge starts the start-up hold.
+
+## Lockout released without the generator
+The lockout's wait for the generator (previous note) cost more than the settling margin at ss_cold. `signoff sim` at commit d9f244e gave 24.32 us of settling for startup_lp and 18.26 us for startup_full at ss_cold, against the 20 us rows. The generator condition is gone. The replica is now switched from VIN by a 1/0.15 PMOS on bias_enb, the sink by an NMOS on bias_en, and ok is held at VSS while EN is low, so the lockout still draws nothing then (commit 096cc1c). Taking the lvt switch out moved the thresholds by under 1 mV (uvlo at ff_cold_bottom, 1.3722 V rising and 1.3234 V falling against 1.3723 V and 1.3242 V), so the replica keeps its seven units.
+
+A first version left the replica connected to VIN and only switched the sink. It released enok with EN, but an EN edge at a steady VIN under the threshold found the replica's gates charged, and at ff_cold_bottom and 1.35 V enok stayed high for 28.7 us, until the 17 nA sink had drained them, with VOUT up to 1.318 V (scratch run of the EN step). With the reset the same edge keeps enok low, and the replica costs 1.5 to 2.7 us of charging after EN at the bottom of the rail. `signoff sim` at commit 096cc1c, extracted core:
+
+| Corner | startup_full settle (us) | startup_lp settle (us) | Ramp overshoot, full / low-power (%) |
+|---|---|---|---|
+| tt | 4.83 | 9.77 | 0.19 / 1.10 |
+| ss_cold | 6.52 | 12.57 | 0.00 / 1.31 |
+| ss_hot | 5.24 | 13.17 | 0.00 / 1.35 |
+| ff_hot | 3.65 | 7.74 | 0.00 / 1.23 |
+| ff_cold_bottom | 5.20 | 8.16 | 0.17 / 0.94 |
+| sf_cold_bottom | 6.44 | 9.85 | 1.27 / 1.29 |
+| tt_cold_bottom | 5.61 | 10.26 | 0.12 / 1.07 |
+| fs_cold_bottom | 6.75 | 10.69 | 0.00 / 1.37 |
+
+The start-up overshoot is at most 1.69 % (startup_lp, ff_hot). At ss_cold the settling is 2.5 us longer than the 4.0 us (full) and 0.6 us longer than the 12.0 us (low-power) of the circuit before the lockout, which is the replica's charge. The connected replica of the first version gave 4.01 and 11.96 us there. The dropout bench finds the lockout released at the dropout point (192.9 mV at ss_cold, 187.2 mV at ss_hot), and iq_lp and iq_full at tt read 17.799 and 94.714 uA, against 17.800 and 94.717 uA at commit d9f244e.
+
+## Low-power release from a short mended by the limit's flag
+The low-power range took 26 to 38 us to recover from a released short (note above). The limit now raises a flag while its mirror sources into the gate, and the flag discharges the range switch's edge hold, so the full range holds through the short and for about 8 us after its release, as after a supply edge. With a 0.42/20 sink on the flag the short bench's 150 us transient operating point failed at ss_cold ("timestep too small" at the first time point, in the deep n-well diode of colrail_wells), while the same bench ran at the commit before. With a 0.42/8 sink it runs, and the low-power release settles in 7.0 us at ss_cold against 38.1 us (`signoff sim` of short on a working copy of commit 2fab9cd with the change). At tt the 0.42/20 version gave 2.7 us against 29.2 us. The failure is the same fragility of the whole regulator's first time point that the note on operating points describes.
+
+## Loop benches lost their Newton points with the limit's flag
+The `signoff run` of signoff/colrail.toml at commit 021751d found no Newton operating point for loop_lp at three corners and for loop_full at ss_hot, and each load fell back to a transient operating point, which the loop benches refuse. Scratch copies of the tt deck converged with colrail_ilim removed, and with the range switch of commit bff4303, which has no input for the flag, but not without the lockout. The limit's mirror diode carries nothing below the limit, so Newton iteration can move det away from VIN, turn on the flag's copy and hold the full range, and no state near the seed satisfies both ranges. A 5 MOhm res_high_po from VIN to det pins det while the mirror is off and takes 0.1 uA once it acts. With it the tt deck converges, and loop_full and loop_lp find every point at tt and ss_hot (`signoff sim` at commit b4f2f91).
+
+## Low-power supply ramp at ff_hot
+With the lockout and the two-sided edge sense, a 100 us VIN ramp with EN tied to VIN and LP high overshoots 5.15 % at ff_hot (`signoff run` at commit 021751d), against 5 %, and at most 1.35 % at the other corners and the cold crossings. At ff_hot the lockout releases at 1.26 V, the 10 us start-up hold ends near 1.46 V, and VIN still rises at 19.5 mV/us for 25 us in the low-power range. The booster's sink-side bias node lags VIN by about 40 mV behind its 0.5 MOhm, its coupled PMOS carries about three times its standing current, and VOUT climbs about 0.11 V per volt of VIN until the ramp stops. Three attempts (`signoff sim` at ff_hot on working copies of commit b4f2f91):
+
+| Attempt | Change | Ramp overshoot | Cost |
+|---|---|---|---|
+| 1 | lockout release starts the 10 us start-up hold (as built) | 5.15 % | |
+| 2 | start-up hold capacitor 1.5 times larger | 5.23 % | startup_lp settles in 27.1 us at ss_cold |
+| 3 | rising edge sense with 1.6 pF, deciding near 15 mV/us | 1.54 % | 49 us in the full range under 100 mV of 100 kHz ripple, and startup_lp settles in 19.7 us |
+
+The third attempt shows the conflict that the review of this change found by hand: a ramp of 16 to 20 mV/us is slower than the 63 mV/us of the ripple, so no slope threshold sees the one and not the other. Attempt 1 stays, and the row is listed in signoff/pending.
