@@ -36,6 +36,7 @@ crossings-schematic: setup
 
 # outside CI, after a signoff run of colrail.toml: the model's yield table in doc/yield.md
 yield: setup
+	signoff sim signoff/colrail.toml model_mismatch -j 4 --out build/yield
 	$(PYTHON) -m colrail.yields
 
 # datasheet plots in doc/img, from the vectors of the last signoff run of colrail.toml

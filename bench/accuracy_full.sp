@@ -34,6 +34,13 @@ Vpattern pattern 0 pwl(0 0 50u 0 51u 0.1 80u 0.1 81u 0.4 110u 0.4 111u 0.9 140u 
 + 170u 1.9 171u 4.9 200u 4.9 201u 9.9 229u 9.9 230u 0) r=0 td=20u
 Gload vout 0 pattern 0 1m
 
+* The levels are read once settled, so the time step needs no more truncation-error accuracy
+* than the default reltol of 1e-3 gives: trtol = 70 offsets the tenfold tighter reltol of the
+* sign-off options for that error alone, and Newton iteration keeps reltol = 1e-4. It takes
+* about 45 % of the accepted time points off the staircase and moves the settled levels by
+* under 50 uV, inside the 130 uV that reltol = 1e-4 allows each Newton solution at 1.3 V.
+.option trtol=70
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -62,6 +62,15 @@ START = 20e-6
 CONTROL_HEAD = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 BIAS_VECTORS = "v(vin) v(vbn) v(vbp) v(xbbgen.rtop) v(xbbgen.rbot)"
 
+# The OTA's DC sweeps hold VBN and VBP by sources at the levels that the generator gives at each
+# supply with the gate at its 1 mA point. With the generator in the circuit every low-power point
+# at ss_cold needed gmin stepping (133 s for one supply's sweep); held, the same sweep takes 10 s
+# with no gmin stepping. Over the sweep's gates the generator's VBP moves by 2.5 mV, and holding
+# it moved the OTA's output current by at most 0.19 nA of about 120 nA, some 6 uV at its input.
+GENERATOR = "xbbgen vin 0 en_b enb_b vbn vbp colrail_bbgen"
+HELD_GENERATOR = "Vbn vbn 0 0.5\nVbp vbp 0 1.1"
+HELD_VECTORS = "v(vin) v(vbn) v(vbp)"
+
 
 def deck(name, **fields):
     text = (ROOT / "bench" / f"{name}.sp").read_text()
@@ -88,8 +97,9 @@ def check_generator(data, what):
                 raise MeasureError(f"body-bias generator off in the {what}: {fault}")
 
 
-def columns(extra):
-    return ["v(gate)"] + extra + ["v(vin)", "v(vbn)", "v(vbp)", "v(xbbgen.rtop)", "v(xbbgen.rbot)"]
+def columns(extra, held=False):
+    bias = ["v(vin)", "v(vbn)", "v(vbp)"] + ([] if held else ["v(xbbgen.rtop)", "v(xbbgen.rbot)"])
+    return ["v(gate)"] + extra + bias
 
 
 # divider
@@ -155,25 +165,43 @@ def read_pass(folder, supply, names):
 # error amplifier
 
 def ota_sweep(supply, reference, vout, steps, tag, span, pass_device):
-    """Control lines of one OTA sweep, over the gates that the pass device's operating span needs.
+    """Control lines of one OTA sweep, over the gates that the pass device's operating span needs,
+    and of the generator's point before it, at the gate that carries 1 mA.
 
     FB is the inner sweep: each return of the gate from the top of its span to the bottom needed
     gmin stepping in the low-power range, where the OTA's nodes are slow to follow."""
     fb_low, fb_high = reference + steps[0], reference + steps[-1]
     fb_step = steps[1] - steps[0]
-    (low, high), _ = operating_gates(pass_device, supply, vout, 0.0, span)
+    (low, high), gate_ref = operating_gates(pass_device, supply, vout, 0.0, span)
     low = max(GATE_FLOOR, GATE_STEP * np.floor((low - SWEEP_MARGIN) / GATE_STEP))
     high = min(supply - model.GATE_TOP, GATE_STEP * np.ceil((high + SWEEP_MARGIN) / GATE_STEP))
     name = f"model_ota_{span}_{tag}.txt"
-    return name, (f"alter vin dc = {supply}\nalter vref dc = {reference}\nalter vout dc = {vout:.5f}\n"
-                  f"dc vfb {fb_low:.5f} {fb_high + 1e-7:.6f} {fb_step:.5f} "
-                  f"vgate {low:.4f} {high + 1e-6:.4f} {GATE_STEP}\n"
-                  f"wrdata {name} v(gate) v(fb) i(vgate) i(vbleed) {BIAS_VECTORS}\n")
+    setting = f"alter vin dc = {supply}\nalter vref dc = {reference}\nalter vout dc = {vout:.5f}\n"
+    point = (f"{setting}alter vgate dc = {gate_ref:.4f}\n"
+             f"dc vfb {reference:.5f} {reference + 1e-7:.6f} 1e-3\n"
+             f"wrdata generator_{name} v(gate) {BIAS_VECTORS}\n")
+    sweep = (f"{setting}dc vfb {fb_low:.5f} {fb_high + 1e-7:.6f} {fb_step:.5f} "
+             f"vgate {low:.4f} {high + 1e-6:.4f} {GATE_STEP}\n"
+             f"wrdata {name} v(gate) v(fb) i(vgate) i(vbleed) {HELD_VECTORS}\n")
+    return name, point, sweep
 
 
-def read_ota(folder, name, reference, what):
-    data = read_table(folder / name, columns(["v(fb)", "i(vgate)", "i(vbleed)"]))
-    check_generator(data, what)
+def held_sweeps(folder, includes, span, sweeps):
+    """Each sweep with VBN and VBP held at the generator's levels at its supply's 1 mA point."""
+    run(folder, includes, f"model_generator_{span}", deck("model_ota", range=RANGE_PINS[span], generator=GENERATOR),
+        "".join(point for _, point, _ in sweeps))
+    control = []
+    for name, _, sweep in sweeps:
+        data = read_table(folder / f"generator_{name}", columns([]))
+        check_generator(data, f"{span} OTA's generator point for {name}")
+        control.append(f"alter vbn dc = {float(data['v(vbn)'][0]):.7f}\n"
+                       f"alter vbp dc = {float(data['v(vbp)'][0]):.7f}\n{sweep}")
+    run(folder, includes, f"model_ota_{span}", deck("model_ota", range=RANGE_PINS[span], generator=HELD_GENERATOR),
+        "".join(control))
+
+
+def read_ota(folder, name, reference):
+    data = read_table(folder / name, columns(["v(fb)", "i(vgate)", "i(vbleed)"], held=True))
     gate, fb, current = data["v(gate)"], data["v(fb)"], data["i(vgate)"]
     gates, fbs = np.unique(np.round(gate, 6)), np.unique(np.round(fb, 7))
     if len(gates) * len(fbs) != len(gate):
@@ -190,21 +218,19 @@ def read_ota(folder, name, reference, what):
 
 def characterise_ota(folder, includes, span, pass_device, divider, corner_vin, supplies, moved=True):
     """The OTA's terms at each supply, and its common-mode term where the moved reference is wanted."""
-    control, names = [], []
-    for supply in supplies:
-        name, lines = ota_sweep(supply, model.REFERENCE, model.NOMINAL, FB_STEPS, f"{supply:.2f}", span, pass_device)
-        control.append(lines)
-        names.append(name)
+    sweeps = [ota_sweep(supply, model.REFERENCE, model.NOMINAL, FB_STEPS, f"{supply:.2f}", span, pass_device)
+              for supply in supplies]
+    names = [name for name, _, _ in sweeps]
     moved_vout = model.NOMINAL * MOVED_REFERENCE / model.REFERENCE
     if moved:
-        moved_name, lines = ota_sweep(corner_vin, MOVED_REFERENCE, moved_vout, FB_STEPS, "moved", span, pass_device)
-        control.append(lines)
-    run(folder, includes, f"model_ota_{span}", deck("model_ota", range=RANGE_PINS[span]), "".join(control))
+        sweeps.append(ota_sweep(corner_vin, MOVED_REFERENCE, moved_vout, FB_STEPS, "moved", span, pass_device))
+        moved_name = sweeps[-1][0]
+    held_sweeps(folder, includes, span, sweeps)
 
     terms = {key: [] for key in ("offset", "gain", "curvature", "gate_ref", "transconductance", "bleeder")}
     residuals = []
     for supply, name in zip(supplies, names):
-        gates, input_error, slope, bleeder = read_ota(folder, name, model.REFERENCE, f"{span} OTA sweep at {supply} V")
+        gates, input_error, slope, bleeder = read_ota(folder, name, model.REFERENCE)
         window, gate_ref = operating_gates(pass_device, supply, model.NOMINAL, divider.current(model.NOMINAL) + bleeder, span)
         offset, gain, curvature, residual = model.fit_ota_terms(gates, input_error, window, gate_ref)
         for key, value in zip(terms, (offset, gain, curvature, gate_ref, float(np.median(slope)), bleeder)):
@@ -217,7 +243,7 @@ def characterise_ota(folder, includes, span, pass_device, divider, corner_vin, s
         return ota, max(residuals)
 
     # common mode: offset at the moved reference against the same fit at the corner's VIN
-    gates, input_error, _, bleeder = read_ota(folder, moved_name, MOVED_REFERENCE, f"{span} OTA sweep at REF {MOVED_REFERENCE} V")
+    gates, input_error, _, bleeder = read_ota(folder, moved_name, MOVED_REFERENCE)
     window, gate_ref = operating_gates(pass_device, corner_vin, moved_vout, divider.current(moved_vout) + bleeder, span)
     moved_offset, *_ = model.fit_ota_terms(gates, input_error, window, gate_ref)
     plain = ota.input_error(np.array(gate_ref), corner_vin)
@@ -251,7 +277,8 @@ def mismatch_header(header, seed):
 
 def characterise_mismatch(folder, netlist, header, regulator, corner_vin):
     """Input offset of each range's OTA at its 1 mA gate, and the divider's ratio, over fixed seeds."""
-    blocks = {span: deck("model_ota", range=RANGE_PINS[span]).partition("\n")[2] for span in regulator.ota}
+    blocks = {span: deck("model_ota", range=RANGE_PINS[span], generator=GENERATOR).partition("\n")[2]
+              for span in regulator.ota}
     circuit = ["* Colrail model: mismatch of the OTA and the divider (run by colrail.model_bench)"]
     for span, text in blocks.items():
         circuit.append(rename(text, span))
@@ -470,26 +497,44 @@ def every_curve(folder, includes, divider, corner_vin):
     return result
 
 
-def corner_curves(folder, includes, divider, corner_vin, header, netlist):
-    """The model at the corner's VIN against the transistors there, and the mismatch samples."""
+def corner_curves(folder, includes, divider, corner_vin):
+    """The model at the corner's VIN against the transistors there."""
     pass_device = characterise_pass(folder, includes, [corner_vin])
     regulator, _, points = fit_ranges(folder, includes, divider, pass_device, corner_vin, [corner_vin],
                                       segments(corner_vin)[:1])
     figures = {"loadreg_err_mv": compare(regulator, points, corner_vin)["loadreg_err_mv"]}
-
-    mismatch = characterise_mismatch(folder, netlist, header, regulator, corner_vin)
     for span, ota in regulator.ota.items():
         figures[f"offset_{span}_mv"] = 1e3 * float(ota.offset[0])
         figures[f"gain_{span}_db"] = 20 * float(np.log10(ota.gain[0]))
-        figures[f"offset_sigma_{span}_mv"] = 1e3 * mismatch[f"offset_sigma_{span}"]
-    figures["ratio_sigma_pct"] = 100 * mismatch["ratio_sigma"]
-    (folder / "model_mismatch.json").write_text(json.dumps(mismatch, indent=1))
     (folder / "model_points.json").write_text(json.dumps(points, indent=1))
     return figures
 
 
-# command benches: model (the corner's VIN and the mismatch samples), model_curves, model_nominal
-BENCHES = ("model", "curves", "nominal")
+def corner_mismatch(folder, includes, divider, corner_vin, header, netlist):
+    """Each range's OTA at the corner's VIN and the mismatch samples around it, for the yield run.
+
+    No row judges these figures, so signoff run leaves this bench out, and `make yield` runs it."""
+    pass_device = characterise_pass(folder, includes, [corner_vin])
+
+    def one_range(span):
+        where = folder / span
+        where.mkdir(exist_ok=True)
+        ota, _ = characterise_ota(where, includes, span, pass_device, divider, corner_vin, [corner_vin], moved=False)
+        return ota
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        otas = dict(zip(LOADS, pool.map(one_range, LOADS)))
+    regulator = model.Regulator(divider, otas, pass_device)
+
+    mismatch = characterise_mismatch(folder, netlist, header, regulator, corner_vin)
+    figures = {f"offset_sigma_{span}_mv": 1e3 * mismatch[f"offset_sigma_{span}"] for span in otas}
+    figures["ratio_sigma_pct"] = 100 * mismatch["ratio_sigma"]
+    (folder / "model_mismatch.json").write_text(json.dumps(mismatch, indent=1))
+    return figures
+
+
+# command benches: model (the corner's VIN), model_curves, model_nominal, and model_mismatch for the yield run
+BENCHES = ("model", "curves", "nominal", "mismatch")
 
 
 def main(argv):
@@ -509,8 +554,10 @@ def main(argv):
             figures = nominal_output(folder, includes, divider, corner_vin)
         elif bench == "curves":
             figures = every_curve(folder, includes, divider, corner_vin)
+        elif bench == "mismatch":
+            figures = corner_mismatch(folder, includes, divider, corner_vin, header, netlist)
         else:
-            figures = corner_curves(folder, includes, divider, corner_vin, header, netlist)
+            figures = corner_curves(folder, includes, divider, corner_vin)
         for name, value in figures.items():
             post.report(name, value)
     except MeasureError as error:

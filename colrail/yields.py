@@ -16,6 +16,7 @@ from colrail.measure import MeasureError
 from colrail.model_bench import LOADS, SUPPLIES
 
 RUN = Path("build/signoff/colrail")
+MISMATCH_RUN = Path("build/yield")   # signoff sim of the model_mismatch bench, which signoff run leaves out
 OUT = Path("doc/yield.md")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 ROWS = {"full": "accuracy_full_mismatch", "lp": "accuracy_lp_mismatch"}
@@ -78,10 +79,10 @@ def source_commit():
 
 
 def corner_errors(job):
-    """The whole model from the model_curves bench, with the mismatch terms of the model bench."""
+    """The whole model from the model_curves bench, with the mismatch terms of the model_mismatch bench."""
     corner, span, seed = job
     parameters = RUN / "spec" / "model_curves" / corner / "model_parameters.json"
-    samples = RUN / "spec" / "model" / corner / "model_mismatch.json"
+    samples = MISMATCH_RUN / "spec" / "model_mismatch" / corner / "model_mismatch.json"
     for path in (parameters, samples):
         if not path.is_file():
             raise MeasureError(f"no {path.name} at {path.parent}")
@@ -136,7 +137,8 @@ def write(commit, lines, notes):
         f"The model and the transistor samples both come from the signoff run of colrail.toml on commit {commit}, "
         "with the drawn core extracted. At each corner the model's blocks were fitted from that run's block "
         "simulations, and its mismatch terms (the OTA's input offset in each range and the divider's ratio) from "
-        f"its fixed-seed runs of those blocks alone. The model then drew {SAMPLES:,} samples of those terms "
+        "fixed-seed runs of those blocks alone, which `make yield` makes with `signoff sim` of the model_mismatch "
+        f"bench on the same files. The model then drew {SAMPLES:,} samples of those terms "
         f"(seeds {SEED} to {SEED + 2 * len(CORNERS) - 1}, one stream for each row of the table) and solved VOUT on each range's accuracy grid "
         "(VIN 1.6 to 1.95 V in 50 mV steps, at every load level of the accuracy bench). Each sample's figure "
         "is its worst error from 1.30 V, as in the accuracy benches.",

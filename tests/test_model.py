@@ -178,22 +178,26 @@ def test_bands_bracket_a_known_sample():
 
 
 def yield_run(tmp_path, mismatch):
-    for bench, name, text in (("model_curves", "model_parameters.json", json.dumps(model.to_dict(regulator(), {}))),
-                              ("model", "model_mismatch.json", json.dumps(mismatch))):
-        folder = tmp_path / "spec" / bench / "tt"
+    """A signoff run with the model_curves fit, and a separate run of the model_mismatch bench."""
+    for run, bench, name, text in (
+            ("run", "model_curves", "model_parameters.json", json.dumps(model.to_dict(regulator(), {}))),
+            ("yield", "model_mismatch", "model_mismatch.json", json.dumps(mismatch))):
+        folder = tmp_path / run / "spec" / bench / "tt"
         folder.mkdir(parents=True)
         (folder / name).write_text(text)
-    return tmp_path
+    return tmp_path / "run", tmp_path / "yield"
 
 
 def test_yield_takes_the_model_and_its_mismatch_from_two_benches(tmp_path, monkeypatch):
-    monkeypatch.setattr(yields, "RUN", yield_run(tmp_path, {"offset_sigma_full": 0.0, "ratio_sigma": 0.0}))
+    run, mismatch_run = yield_run(tmp_path, {"offset_sigma_full": 0.0, "ratio_sigma": 0.0})
+    monkeypatch.setattr(yields, "RUN", run)
+    monkeypatch.setattr(yields, "MISMATCH_RUN", mismatch_run)
     monkeypatch.setattr(yields, "sample_errors", lambda regulator, mismatch, span, rng: (regulator, mismatch, span))
     found, mismatch, span = yields.corner_errors(("tt", "full", 1))
     assert found.ota["full"].gain == [400.0, 400.0] and mismatch["ratio_sigma"] == 0.0 and span == "full"
     with pytest.raises(MeasureError, match="no mismatch terms of the lp range"):
         yields.corner_errors(("tt", "lp", 1))
-    (tmp_path / "spec" / "model" / "tt" / "model_mismatch.json").unlink()
+    (mismatch_run / "spec" / "model_mismatch" / "tt" / "model_mismatch.json").unlink()
     with pytest.raises(MeasureError, match="no model_mismatch.json"):
         yields.corner_errors(("tt", "full", 1))
 

@@ -131,7 +131,7 @@ Other targets:
 | `make layout` | runs layout/colrail_ota.py and layout/colrail_bbgen.py, which write build/gds/colrail_ota.gds and build/gds/colrail_bbgen.gds |
 | `make crossings` | outside CI: each block's benches at the ten crossings in crossings/, on the extracted core, with the verdicts written into doc/ (39 minutes with four jobs on 8 cores, beside a signoff run) |
 | `make crossings-schematic` | the same on the schematics |
-| `make yield` | after a signoff run of colrail.toml: 100,000 samples of the behavioural model's mismatch terms at each corner, against the run's 30 transistor samples, into doc/yield.md (about 3 minutes) |
+| `make yield` | after a signoff run of colrail.toml: the model_mismatch bench at each corner (30 fixed-seed samples of the OTA and the divider, which the signoff run leaves out because no row judges them), then 100,000 samples of the behavioural model's mismatch terms at each corner, against the run's 30 transistor samples, into doc/yield.md |
 | `make plots` | after a signoff run of colrail.toml: the datasheet plots in doc/img/ |
 
 `make gmid` sweeps the PDK's nfet_01v8_lvt, nfet_01v8 and pfet_01v8 over L and body bias and writes gm/ID tables to build/gmid/.
@@ -146,7 +146,7 @@ The project needs `signoff`, its sign-off tool, on the PATH, with ngspice and th
 | bench/ | plain ngspice testbenches, one for each bench of the plan, the loop-probe copy of the top level, and the block and whole-regulator decks of the model bench (model_*.sp) |
 | layout/ | the gdstk scripts of the drawn core |
 | crossings/ | configurations that add the crossings to each configuration's corners, for `make crossings` |
-| colrail/ | measurement helpers (measure.py), testbench post scripts (post.py, blocks.py), the ngspice calls of the command benches (spice.py), the loop benches (loop.py, bbgen_loop.py), the behavioural model (model.py) and its three benches (model_bench.py), the yield table (yields.py), the crossings run (crossings.py), the gm/ID sweep (gmid.py), the results table (results.py) and the datasheet plots (plots.py) |
+| colrail/ | measurement helpers (measure.py), testbench post scripts (post.py, blocks.py), the ngspice calls of the command benches (spice.py), the loop benches (loop.py, bbgen_loop.py), the behavioural model (model.py) and its four benches (model_bench.py), the yield table (yields.py), the crossings run (crossings.py), the gm/ID sweep (gmid.py), the results table (results.py) and the datasheet plots (plots.py) |
 | tests/ | known-answer tests of the measurements and checks of the benches; own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the regulator's configuration, one configuration for each drawn cell, and the pending list |
 | doc/ | architecture, design review, design notes, datasheet and its plots (img/, drawn by `make plots` after a signoff run), the yield table (yield.md, written by `make yield`) and the crossing tables |

@@ -272,13 +272,14 @@ colrail/model.py holds one equation per block, and VOUT is the point where the f
 
 VG1 is the gate that carries 1 mA of load at that VIN, and the OTA's terms are fitted over the gates that carry 20 uA to 11 mA (full range) or 20 uA to 2 mA (low-power range). The loop is solved by bisection on the gate. When the pass device cannot carry the load even with the gate at 0.25 V, the lowest gate characterised, the model is in dropout and VOUT alone is solved from the pass device's surface. The mismatch terms dVos (one for each range) and dk come from 30 fixed-seed runs of the OTA at its 1 mA gate and of the divider, alone.
 
-colrail/model_bench.py runs these block decks through the corner's header and netlist, then runs the whole regulator on transistors in model_loadreg.sp: 0.1 to 10 mA and 0.05 to 1 mA, falling through the loads, at the corner's VIN, at 1.6 and 1.95 V, and with REF at 0.92 V. In the full range the first level of each pass is 60 us long and the others 30 us, and in the low-power range 150 us and 50 us, because its loop has a longer tail. The work is split over three command benches that list every block. Benches share no files, so each one fits the blocks it needs itself, and each fault reruns only the bench of its own row.
+colrail/model_bench.py runs these block decks through the corner's header and netlist, then runs the whole regulator on transistors in model_loadreg.sp: 0.1 to 10 mA and 0.05 to 1 mA, falling through the loads, at the corner's VIN, at 1.6 and 1.95 V, and with REF at 0.92 V. In the full range the first level of each pass is 60 us long and the others 30 us, and in the low-power range 150 us and 50 us, because its loop has a longer tail. The work is split over four command benches that list every block. Benches share no files, so each one fits the blocks it needs itself, and each fault reruns only the bench of its own row. The OTA's DC sweeps hold VBN and VBP by sources at the levels that the body-bias generator gives at each supply with the gate at its 1 mA point: with the generator in the sweep, Newton iteration failed at almost every low-power point and each fell back to gmin stepping, while the generator's outputs move by at most 2.5 mV over a sweep, some 6 uV at the OTA's input.
 
 | Bench | Fits | Transistor curves | Prints | Leaves for later |
 |---|---|---|---|---|
-| model | pass device and OTA terms at the corner's VIN, both ranges | the corner's VIN | loadreg_err_mv (the locked row), each range's offset and gain, the mismatch sigmas | model_mismatch.json (30 fixed-seed samples) |
+| model | pass device and OTA terms at the corner's VIN, both ranges | the corner's VIN | loadreg_err_mv (the locked row), each range's offset and gain | model_points.json |
 | model_curves | the whole model, every VIN | every pass | shape_err_mv (each curve less its 1 mA point), vin_err_mv, vref_err_mv, the OTA fits' worst residual | model_parameters.json, model_points.json |
 | model_nominal | pass device and full-range OTA terms at the corner's VIN | none | vout_model_v, the model's 1 mA output | |
+| model_mismatch | pass device and OTA terms at the corner's VIN, both ranges, then 30 fixed-seed samples of the OTA and the divider with the generator in the circuit | none | the mismatch sigmas; no row judges them, so `signoff run` leaves the bench out | model_mismatch.json |
 
-`make yield` rebuilds each corner's model from model_curves and draws 100,000 samples of the mismatch terms of the model bench, then writes doc/yield.md. `make plots` draws the model's curves from model_curves.
+`make yield` runs the model_mismatch bench at the four corners with `signoff sim` into build/yield, rebuilds each corner's model from model_curves of the last signoff run and draws 100,000 samples of the mismatch terms, then writes doc/yield.md. `make plots` draws the model's curves from model_curves.
 

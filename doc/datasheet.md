@@ -82,7 +82,7 @@ The model solves four block equations for VOUT: the divider's ratio, the OTA's i
 | ss_hot | -1.06 / -2.60 mV | 42.5 / 46.3 dB | 2.58 / 3.36 mV | 0.035 % |
 | ff_hot | -0.22 / -1.94 mV | 41.0 / 45.2 dB | 2.75 / 3.53 mV | 0.035 % |
 
-The offsets are input-referred systematic offsets with no mismatch, at the corner's VIN. The sigmas come from 30 fixed-seed mismatch runs of the OTA (with its range switch, generator and pass gate) and of the divider, alone.
+The offsets are input-referred systematic offsets with no mismatch, at the corner's VIN. The sigmas come from 30 fixed-seed mismatch runs of the OTA (with its range switch, generator and pass gate) and of the divider, alone, in the model_mismatch bench that `make yield` runs.
 
 ![Load regulation, model and transistors](img/model_loadreg.png)
 
