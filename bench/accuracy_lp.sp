@@ -45,8 +45,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
-* Steps of up to 2 us: the settled levels read within 5 uV of those with 1 us steps, for a fifth less time.
-tran 100n 2020u 0 2u
+* Steps of up to 5 us. With 2 us steps half of the accepted time points lay on the settled
+* levels, five every 10 us; 5 us steps moved the level means by under 8 uV and took 28 % of the
+* accepted points and 20 % of the Newton iterations off the full-range staircase at tt.
+tran 100n 2020u 0 5u
 wrdata accuracy.txt v(vout) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 .endc
 

@@ -26,7 +26,10 @@ Iload vout 0 pwl(0 10m 20u 10m 370u 45m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 150u 0
+* The transient operating point steps by up to 1 us, not 100 ns: its end only seeds the Newton
+* solution, which came out the same to the printed digit at ss_hot in the 10 mA load step for
+* half of its Newton iterations.
+optran 0 0 0 1u 150u 0
 save vin#branch vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
 tran 100n 370u 0 0.5u
 wrdata limit.txt v(vout) i(vin) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)

@@ -27,11 +27,13 @@ Iload vout 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin vref vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot xdut.gate_ota xdut.fb_div v.xdut.vprobe#branch v.xdut.vfbprobe#branch v.xdut.vffprobe#branch
-
 foreach load 0 0.1m 0.3m 1m 3m 10m
   alter iload dc = $load
+  * every node is kept at the operating point, whose listing seeds the next point's Newton
+  * iteration, and the small-signal runs keep only what the post reads
   op
+  print all > loop_{$load}_nodes.txt
+  save vin vref vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot xdut.gate_ota xdut.fb_div v.xdut.vprobe#branch v.xdut.vfbprobe#branch v.xdut.vffprobe#branch
   wrdata loop_{$load}_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot) i(v.xdut.vprobe) v(vref) v(xdut.fb_div) i(v.xdut.vffprobe) v(xdut.gate_ota)
 
   * pass gate

@@ -29,11 +29,13 @@ Vhold held 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin vref vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot xdut.gate_lim xdut.isense v.xdut.vlimprobe#branch v.xdut.vprobe#branch vin#branch
-
 foreach load 0 1.215
   alter vhold dc = $load
+  * every node is kept at the operating point, whose listing seeds the next point's Newton
+  * iteration, and the small-signal runs keep only what the post reads
   op
+  print all > loop_{$load}_nodes.txt
+  save vin vref vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot xdut.gate_lim xdut.isense v.xdut.vlimprobe#branch v.xdut.vprobe#branch vin#branch
   wrdata loop_{$load}_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot) i(v.xdut.vlimprobe) i(v.xdut.vprobe) i(vin) v(xdut.isense)
 
   alter @v.xdut.vlimprobe[acmag] = 1

@@ -28,7 +28,10 @@ set wr_vecnames
 * Direct Newton iteration rarely converges on this circuit, and the default 10 us
 * transient operating point leaves its slow nodes unsettled, so the operating point
 * is a 150 us start from the full supply; the post checks that everything runs.
-optran 0 0 0 100n 150u 0
+* The transient operating point steps by up to 1 us, not 100 ns: its end only seeds the Newton
+* solution, which came out the same to the printed digit at ss_hot in the 10 mA load step for
+* half of its Newton iterations.
+optran 0 0 0 1u 150u 0
 op
 wrdata noise_op.txt v(vin) v(vout) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 noise v(vout) Vref dec 20 10 100k

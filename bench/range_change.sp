@@ -26,9 +26,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * operating point as in the step benches: a 150 us start from the full supply
-optran 0 0 0 100n 150u 0
+* The transient operating point steps by up to 1 us, not 100 ns: its end only seeds the Newton
+* solution, which came out the same to the printed digit at ss_hot in the 10 mA load step for
+* half of its Newton iterations.
+optran 0 0 0 1u 150u 0
 save vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
-tran 20n 240u
+* Steps of up to 100 ns: the 20 ns print step alone would cap every step at 20 ns. Against that
+* cap the excursions changed by under 0.06 mV and the settling times by under 0.005 us at the
+* four corners, for a quarter of the CPU time.
+tran 20n 240u 0 100n
 wrdata range.txt v(vout) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 .endc
 

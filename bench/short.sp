@@ -31,11 +31,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 150 us transient operating point, as in the other transient benches
-optran 0 0 0 100n 150u 0
+* The transient operating point steps by up to 1 us, not 100 ns: its end only seeds the Newton
+* solution, which came out the same to the printed digit at ss_hot in the 10 mA load step for
+* half of its Newton iterations.
+optran 0 0 0 1u 150u 0
 
 * full range at 10 mA, then the low-power range at 1 mA
+* Steps of up to 100 ns: the 10 ns print step alone would cap every step at 10 ns. Against that
+* cap the short currents changed by under 0.02 mA, the overshoots by under 0.03 % and the
+* settling times by under 0.03 us at the four corners, for a fifth of the CPU time.
 save vin#branch vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
-tran 10n 60u
+tran 10n 60u 0 100n
 wrdata short_full.txt v(vout) i(vin) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 
 * The low-power OTA slews the Miller capacitor back with its 2 uA tail after the release,
@@ -44,7 +50,7 @@ alterparam lpsel = 1
 alterparam iload = 1m
 reset
 save vin#branch vin vout xdut.vbn xdut.vbp xdut.xbbgen.rtop xdut.xbbgen.rbot
-tran 10n 100u
+tran 10n 100u 0 100n
 wrdata short_lp.txt v(vout) i(vin) v(vin) v(xdut.vbn) v(xdut.vbp) v(xdut.xbbgen.rtop) v(xdut.xbbgen.rbot)
 .endc
 

@@ -18,10 +18,11 @@ RANGES = {
 }
 LOAD_LOOP = re.compile(r"^foreach load .*$", re.MULTILINE)
 
+# the transient start steps by up to 1 us: its end only seeds the Newton solution
 SETTLE_CONTROL = """\
 .control
 set num_threads=1
-optran 0 0 0 100n 150u 0
+optran 0 0 0 1u 150u 0
 alter {source} dc = {load}
 op
 print all > loop_settled_{load}.txt
@@ -75,18 +76,22 @@ def main(argv):
             raise MeasureError(f"{deck} must step its loads in exactly one foreach loop")
 
         # Newton iteration rarely finds the operating point from scratch, so a transient start
-        # settles the circuit at the lightest load, and its node voltages seed every load's Newton
-        # point. Where that seed is too far off, the load gets a transient start of its own.
+        # settles the circuit at the lightest load, and its node voltages seed the first load's
+        # Newton point. Each later load is seeded by the point before it, which lies closer than
+        # the lightest: seeded from the lightest, the 3 mA point at ss_cold spent 77 s in gmin and
+        # source stepping before it failed, and the 10 mA point needed gmin stepping at each of
+        # its five operating points. Where the seed is too far off, the load gets a transient
+        # start of its own.
         def settle(load):
             simulate(folder, f"{title}\n{includes}{circuit}{SETTLE_CONTROL.format(source=source, load=load)}\n.end\n",
                      f"loop_settle_{load}", newton_only=False)
             return nodesets(folder / f"loop_settled_{load}.txt")
 
-        lightest = settle(settle_load)
+        previous = settle(settle_load)
         for load in loads:
             one_load = LOAD_LOOP.sub(f"foreach load {load}", control)
             failures = []
-            for seeds in (lambda: lightest, lambda: settle(load)):
+            for seeds in (lambda: previous, lambda: settle(load)):
                 try:
                     simulate(folder, f"{title}\n{includes}{seeds()}{circuit}{one_load}\n\n.end\n", f"loop_{load}")
                     break
@@ -94,6 +99,7 @@ def main(argv):
                     failures.append(str(error))
             else:
                 raise MeasureError(f"no Newton operating point at load {load}: {'; then '.join(failures)}")
+            previous = nodesets(folder / f"loop_{load}_nodes.txt")
         figures(loads)
     except MeasureError as error:
         print(f"loop_{argv[1]}: {error}", file=sys.stderr)
