@@ -110,7 +110,7 @@ signoff/pending, which CI prints, lists what is not met. The crossings outside t
 | colrail_ota | 103.8 x 111.8 um | 11,600 um2 | 1711 fF | clean (KLayout deck and Magic) | match, 52 devices | boost hysteresis 0.012 mV (at most 5), balance-current shift 1.2e-4 % (at most 1), peak current ratio 1.28 (at most 2) |
 | colrail_bbgen | 76.0 x 81.0 um | 6,156 um2 | 381 fF | clean (KLayout deck and Magic) | match | loop phase margin 68.9 deg (at least 50), gain margin 12.3 dB (at least 10) |
 
-Both come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The regulator's configuration plants three faults, each a patch in tests/faults/ applied to a copy. The Miller capacitor returned to VIN makes pm_full fall to -14.6 deg (ss_cold). A divider unit dropped from the bottom string fails accuracy_full on the transistors (4.0 % at ff_hot) and, in a second entry, vout_model_v (1.350 V), because the model is fitted from the faulted divider. An OTA of infinite gain in the model fails model_shape (4.4 mV against 0.25 mV, ff_hot). The model's faults are judged by the two short model benches that can show them, model_nominal and model_curves.
+Both come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The regulator's configuration plants four faults, each a patch in tests/faults/ applied to a copy. The Miller capacitor returned to VIN makes the low-power range's 1 mA load step droop 185 to 291 mV against 120 mV (step_lp_droop; `signoff sim` of the patched copy at commit 778aac2), where the loop bench of pm_full falls back to gmin stepping at every point and would set the length of CI. A divider unit dropped from the bottom string fails accuracy_full on the transistors (4.0 % at ff_hot) and, in a second entry, vout_model_v (1.350 V), because the model is fitted from the faulted divider. An OTA of infinite gain in the model fails model_loadreg (1.7 to 3.7 mV against 2 mV; `signoff sim` of the patched copy at commit 778aac2). The model's faults are judged by the two short model benches that can show them, model_nominal and model, which fit the corner's VIN alone. The sense finger's drain returned to VOUT hides the load from the limit and fails short_supply (42 to 106 mA against 30 mA; `signoff sim` of the patched copy at commit cb6e189).
 
 ![colrail_ota layout](doc/img/colrail_ota_layout.png)
 ![colrail_bbgen layout](doc/img/colrail_bbgen_layout.png)

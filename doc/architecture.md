@@ -257,7 +257,7 @@ signoff/colrail.toml (kind models) includes the locked limits, lists the leaf bl
 | ss_hot_rc_low | ss | 1.6 V | 85 C | low |
 | ff_hot_rc_high | ff | 1.95 V | 85 C | high |
 
-Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail pm_full), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). A divider unit dropped from the bottom string gives 1.35 V, 3.8 % high, and must fail accuracy_full on the transistors and vout_model_v in the model, which fits its divider from the patched netlist. The model's own guard gives its OTA infinite gain, which flattens the load-regulation curve and must fail model_shape. The sense finger's drain hold returned to VOUT instead of isense hides the sense current from the limit, so a short draws whatever the pass device carries, and must fail short_supply.
+Planted faults, each a patch in tests/faults/ applied to a copy: the Miller capacitor returned to VIN instead of VOUT (must fail step_lp_droop, the shortest bench that shows the lost margin at every corner), and the deep n-well left out from under the NMOS drain halves of colrail_ota (must fail lvs, because VBN then joins the substrate). A divider unit dropped from the bottom string gives 1.35 V, 3.8 % high, and must fail accuracy_full on the transistors and vout_model_v in the model, which fits its divider from the patched netlist. The model's own guard gives its OTA infinite gain, which flattens the load-regulation curve and must fail model_loadreg. The sense finger's drain hold returned to VOUT instead of isense hides the sense current from the limit, so a short draws whatever the pass device carries, and must fail short_supply.
 
 ## Behavioural model
 
