@@ -28,7 +28,7 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 
 ## Results
 
-The table below is the regulator's `signoff run signoff/colrail.toml` at commit b48c4e4, run outside CI on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 116.5 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.07 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget were added after that run. They judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ, whose values they repeat here.
+The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit a56c936 (`bash .ci/run` in a fresh clone), on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 116.2 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.07 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ.
 
 The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. The supply-step rows judge VOUT through a 0.35 V supply edge with 1 us edges in both ranges, and the ripple row the time the low-power range spends in the full range under 100 mV of 100 kHz ripple. The short rows judge the VIN current of a 1 ohm short and the release after it, limit_knee the load at which the limit pulls VOUT 5 % low, dropout_with_limit the dropout at the slow corners with the limit in place, the limit-loop rows the margins of the limit's own loop, and the uvlo rows the lockout's thresholds. pm_full_margin, pm_lp_margin and the two budget rows hold the phase margins and the quiescent current at tt with room for the on-chip reference. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
@@ -36,17 +36,17 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 |---|---|---|---|---|---|---|
 | function_typ (%) | max 2.5 | 0.3643 |  |  |  | met |
 | function (%) | max 2.5 | 0.3643 | 0.4309 | 0.3079 | 0.2796 | met |
-| accuracy_full (%) | max 2.5 | 0.3169 | 0.258 | 0.3541 | 0.3888 | met |
-| accuracy_lp (%) | max 2.5 | 0.3927 | 0.5363 | 0.3101 | 0.2201 | met |
-| accuracy_full_mismatch (%) | max 2.5 | 1.207 (30) | 1.15 (30) | 1.214 (30) | 1.294 (30) | met |
-| accuracy_lp_mismatch (%) | max 2.5 | 1.727 (30) | 1.85 (30) | 1.575 (30) | 1.565 (30) | met |
+| accuracy_full (%) | max 2.5 | 0.3183 | 0.257 | 0.3525 | 0.389 | met |
+| accuracy_lp (%) | max 2.5 | 0.3915 | 0.5343 | 0.3112 | 0.2189 | met |
+| accuracy_full_mismatch (%) | max 2.5 | 1.212 (30) | 1.152 (30) | 1.216 (30) | 1.294 (30) | met |
+| accuracy_lp_mismatch (%) | max 2.5 | 1.727 (30) | 1.85 (30) | 1.577 (30) | 1.565 (30) | met |
 | dropout (mV) | max 280 |  | 192.9 | 187.2 |  | met |
 | step_full_droop (mV) | max 120 | 80 | 65.03 | 103.5 | 99.2 | met |
-| step_full_peak (mV) | max 120 | 80.16 | 65.7 | 107.4 | 99.99 | met |
-| step_full_settle (us) | max 5 | 1.148 | 1.124 | 1.266 | 1.321 | met |
+| step_full_peak (mV) | max 120 | 80.17 | 65.7 | 107.4 | 99.91 | met |
+| step_full_settle (us) | max 5 | 1.148 | 1.124 | 1.266 | 1.32 | met |
 | step_lp_droop (mV) | max 120 | 80.6 | 64.02 | 103.6 | 101.3 | met |
 | step_lp_peak (mV) | max 120 | 81.78 | 65.97 | 106.2 | 102.1 | met |
-| step_lp_settle (us) | max 20 | 1.682 | 1.469 | 2.819 | 2.477 | met |
+| step_lp_settle (us) | max 20 | 1.682 | 1.469 | 2.819 | 2.48 | met |
 | pm_full (deg) | min 50 | 64.9 (5) | 69.56 (5) | 68.97 (5) | 58.19 (5) | met |
 | pm_lp (deg) | min 50 | 69.73 (4) | 74.51 (4) | 73.97 (4) | 66.16 (4) | met |
 | startup_full_settle (us) | max 20 | 4.818 | 6.528 | 5.293 | 3.634 | met |
@@ -58,8 +58,8 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 | iq_lp_typ (uA) | max 20 | 17.96 |  |  |  | met |
 | iq_full_hot (uA) | max 250 |  |  |  | 95.34 | met |
 | iq_lp_hot (uA) | max 60 |  |  |  | 18.7 | met |
-| model_loadreg (mV) | max 2 | 0.03082 | 0.04418 | 0.1254 | 0.1007 | met |
-| psrr (dB) | min 30 | 35.66 | 32.88 | 31.08 | 33.16 | met (stretch) |
+| model_loadreg (mV) | max 2 | 0.01775 | 0.04452 | 0.1284 | 0.1036 | met |
+| psrr (dB) | min 30 | 36.82 | 33.79 | 31.08 | 33.52 | met (stretch) |
 | noise (uVrms) | max 60 | 40.29 | 36.07 | 42.09 | 46.15 | met (stretch) |
 | gm_full (dB) | min 10 | 11.1 (5) | 10.56 (5) | 12.44 (5) | 12.39 (5) | met |
 | gm_lp (dB) | min 10 | 20.8 (4) | 18.94 (4) | 21.84 (4) | 23.13 (4) | met |
@@ -69,23 +69,23 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 | iq_full_budget (uA) | max 95 | 94.88 |  |  |  | met |
 | iq_lp_budget (uA) | max 18 | 17.96 |  |  |  | met |
 | step_full_droop_margin (mV) | max 108 | 80 | 65.03 | 103.5 | 99.2 | met |
-| step_full_peak_margin (mV) | max 108 | 80.16 | 65.7 | 107.4 | 99.99 | met |
+| step_full_peak_margin (mV) | max 108 | 80.17 | 65.7 | 107.4 | 99.91 | met |
 | step_lp_droop_margin (mV) | max 108 | 80.6 | 64.02 | 103.6 | 101.3 | met |
 | step_lp_peak_margin (mV) | max 108 | 81.78 | 65.97 | 106.2 | 102.1 | met |
-| range_to_lp_excursion (mV) | max 30 | 8.502 | 7.49 | 10.37 | 10.46 | met |
-| range_to_full_excursion (mV) | max 30 | 14.23 | 18.27 | 14.28 | 12.13 | met |
-| range_to_lp_settle (us) | max 20 | 12.41 | 10.51 | 17.64 | 13.53 | met |
-| range_to_full_settle (us) | max 5 | 1.385 | 1.091 | 2.046 | 1.496 | met |
-| supply_step_full_move (mV) | max 60 | 18.29 | 17.57 | 27.49 | 20.86 | met |
-| supply_step_full_settle (us) | max 5 | 2.845 | 2.953 | 3.58 | 2.717 | met |
-| supply_step_lp_move (mV) | max 60 | 111.5 | 107.7 | 116.5 | 114.2 | missed |
-| supply_step_lp_settle (us) | max 20 | 8.363 | 10.07 | 11.14 | 7.189 | met |
+| range_to_lp_excursion (mV) | max 30 | 8.511 | 7.49 | 10.37 | 10.46 | met |
+| range_to_full_excursion (mV) | max 30 | 14.23 | 18.21 | 14.33 | 12.12 | met |
+| range_to_lp_settle (us) | max 20 | 12.4 | 10.5 | 17.64 | 13.53 | met |
+| range_to_full_settle (us) | max 5 | 1.386 | 1.093 | 2.046 | 1.497 | met |
+| supply_step_full_move (mV) | max 60 | 18.26 | 17.55 | 27.44 | 20.83 | met |
+| supply_step_full_settle (us) | max 5 | 2.845 | 2.952 | 3.581 | 2.719 | met |
+| supply_step_lp_move (mV) | max 60 | 111.2 | 107.8 | 116.2 | 113.6 | missed |
+| supply_step_lp_settle (us) | max 20 | 8.349 | 10.08 | 11.15 | 7.181 | met |
 | supply_ripple_full_on (us) | max 0 | 0 | 0 | 0 | 0 | met |
 | startup_full_ramp_overshoot (%) | max 5 | 0.2012 | 2.028e-05 | 0.01297 | 2.835e-06 | met |
 | startup_lp_ramp_overshoot (%) | max 5 | 3.475 | 1.269 | 2.082 | 5.068 | missed |
-| short_supply (mA) | max 30 | 20.49 | 20.65 | 21.06 | 20.23 | met |
-| short_release_overshoot (%) | max 5 | 1.121 | 0.3323 | 1.252 | 1.079 | met |
-| short_release_settle (us) | max 20 | 6.544 | 15.3 | 8.147 | 6.235 | met |
+| short_supply (mA) | max 30 | 20.49 | 20.65 | 21.06 | 20.22 | met |
+| short_release_overshoot (%) | max 5 | 1.122 | 0.3329 | 1.226 | 1.079 | met |
+| short_release_settle (us) | max 20 | 6.542 | 15.3 | 8.144 | 6.215 | met |
 | limit_knee (mA) | 12 to 30 | 17.14 | 17.82 | 17.51 | 16.57 | met |
 | dropout_with_limit (mV) | max 240 |  | 192.9 | 187.2 |  | met |
 | limit_loop_pm (deg) | min 45 | 85.79 | 90.08 | 73.54 | 63.66 | met |
@@ -93,9 +93,9 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 | uvlo_rise (V) | max 1.55 | 1.326 | 1.373 | 1.276 | 1.256 | met |
 | uvlo_fall (V) | max 1.45 | 1.269 | 1.314 | 1.209 | 1.2 | met |
 | uvlo_hysteresis (mV) | min 20 | 56.87 | 58.41 | 66.59 | 55.9 | met |
-| model_shape (mV) | max 0.25 | 0.0798 | 0.07033 | 0.1291 | 0.08632 | met |
-| model_vin_ends (mV) | max 2 | 0.07436 | 0.06248 | 0.1254 | 0.1007 | met |
-| model_vref_moved (mV) | max 2 | 0.02891 | 0.0661 | 0.1765 | 0.09727 | met |
+| model_shape (mV) | max 0.25 | 0.0798 | 0.06936 | 0.1292 | 0.08625 | met |
+| model_vin_ends (mV) | max 2 | 0.0773 | 0.04632 | 0.1284 | 0.1036 | met |
+| model_vref_moved (mV) | max 2 | 0.01742 | 0.06951 | 0.1795 | 0.1002 | met |
 | vout_model_v (V) | 1.2675 to 1.3325 | 1.298 | 1.299 | 1.299 | 1.3 | met |
 | load-step figure of merit (ps) | | 7.59 | 6.13 | 9.58 | 9.46 | computed |
 
@@ -122,7 +122,7 @@ Two commands do all of the set-up on a fresh machine (Python packages from requi
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws the core (as `make layout`), then runs the function testbench at the typical corner on its extraction, printing VOUT through enable, 1 and 5 mA, the low-power range and back |
-| `make test` | the unit tests (pytest), the drawn core, and `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests (pytest), the drawn core, and `signoff run` on every configuration in signoff/ (`bash .ci/run` of commit a56c936, which runs both, took 25:39 and 10,751 CPU-s on 8 cores) |
 
 Other targets:
 

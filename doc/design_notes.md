@@ -327,3 +327,23 @@ With the lockout and the two-sided edge sense, a 100 us VIN ramp with EN tied to
 | 3 | rising edge sense with 1.6 pF, deciding near 15 mV/us | 1.54 % | 49 us in the full range under 100 mV of 100 kHz ripple, and startup_lp settles in 19.7 us |
 
 The third attempt shows the conflict that the review of this change found by hand: a ramp of 16 to 20 mV/us is slower than the 63 mV/us of the ripple, so no slope threshold sees the one and not the other. Attempt 1 stays, and the row is listed in signoff/pending.
+## CI time doubled by the supply-step, limit and lockout blocks
+The signoff run of signoff/colrail.toml at commit 778aac2 (`/usr/bin/time -v signoff run signoff/colrail.toml -j 8`, alone on this 8-core machine) took 33:23 of wall time and 14,032 CPU-s (user plus system): 1,729 s in the spec rows and 274 s in the faults, after the first attempt below had already taken the model's mismatch samples out. The time from the first to the last file of each run folder gave each bench's job-seconds: the 240 accuracy mismatch staircases 5,137 s, supply_step 1,363 s, loop_full 748 s, short 630 s, loop_lp 564 s, range_change 515 s, model_curves 463 s, psrr 389 s, the two start-up benches 696 s and model 302 s, 12,620 s in all. Four causes stood out.
+
+- **The body-bias generator in the model's DC sweeps.** Newton iteration failed at every point of the low-power OTA sweep at ss_cold and fell back to gmin stepping: 89,576 iterations and 133 s for one supply's sweep of 51 points, eight supplies in model_curves. With VBN and VBP held by sources at the generator's own levels the same sweep took 10 s with no gmin stepping; rshunt = 1e12 then took the 1.65 V sweep from 40 to 17 s. Each of the model bench's 30 mismatch samples also needed gmin stepping, about 40 s a sample at ss_cold, and they feed only the yield table.
+- **The print step as the largest step.** ngspice caps the time step at the print step when no larger one is given, so `tran 20n 120u` takes at least 6,000 points however settled the circuit is. supply_step ran six such records a corner, short two at 10 ns, range_change one of 240 us at 20 ns.
+- **Seeds far from the point.** The loop benches seeded every load's Newton point from the lightest load's transient start. At ss_cold the 3 mA point spent 77 s in gmin and source stepping before it failed and took a transient start of its own, and the 10 mA point needed gmin stepping at each of its five operating points.
+- **Faults in slow benches.** The Miller capacitor returned to VIN left the loop bench in gmin and source stepping at every operating point: after 7 minutes it had finished one corner of four. The ideal-OTA fault reran model_curves, the longest model bench.
+
+**First attempt (commit 778aac2).** The mismatch samples moved to a bench of their own, model_mismatch, which no row judges, so `signoff run` leaves it out and `make yield` runs it with `signoff sim`. The OTA's sweeps hold VBN and VBP at the generator's levels at the supply's 1 mA gate; over a sweep the generator's VBP moves by 2.5 mV, and holding it moved the OTA's output current by at most 0.19 nA of about 120 nA, some 6 uV at its input. The model rows at the four corners moved by at most 17 uV (model_curves at ss_cold went from 861 s of wall time and 1,298 CPU-s, alone with its two threads, to 204 s for the four corners at once). The ideal-OTA fault is judged by the locked model_loadreg row on the model bench, which now fits the corner's VIN alone (1.7 to 3.7 mV against 2 mV at three corners), and the accuracy staircases run with trtol = 70, which gives back the default truncation-error tolerance under the tenfold tighter reltol (err_pct at tt 0.3169 to 0.3205 %, 3,430 to 1,936 accepted points). The Miller fault went to step_full_droop, which missed: the full-range step on the faulted circuit rings on at tt, its post finds no settled level, and a row with no value at one corner does not count as caught.
+
+**Second attempt (commit 51a95ae).** The transient operating points step by up to 1 us instead of 100 ns: their end only seeds the Newton solution, which came out the same to the printed digit in step_full at ss_hot for half of the start's Newton iterations. The loop benches seed each load from the one before (loop_full at the four corners: 748 to 122 job-s, every margin the same to the printed digit). The accuracy staircases step by up to 5 us (28 % fewer points, level means within 8 uV). supply_step, short and range_change step by up to 100 ns: against the print-step cap, the supply-step moves changed by under 0.6 mV and its settling times by under 0.02 us, the short currents by under 0.02 mA, the overshoots by under 0.03 % and the settling times by under 0.03 us, the range-change excursions by under 0.06 mV and its settling times by under 0.005 us, for a third, a fifth and a quarter of their CPU time. The Miller fault is judged by step_lp_droop, which gives a value at every corner (185 to 291 mV against 120 mV) in about a minute.
+
+**Result.** `/usr/bin/time -v bash .ci/run` in fresh clones with the shared folder beside them and an empty HOME, alone on this 8-core machine, one after the other:
+
+| Commit | Wall time | CPU time (user plus system) | colrail spec rows | colrail faults | colrail_ota | colrail_bbgen |
+|---|---|---|---|---|---|---|
+| 3502f01 | 39:23 | 14,835 s | 1,654 s | 567 s (4 faults) | 86 s of spec rows, 11 s of DRC | 6 s of DRC |
+| a56c936 | 25:39 | 10,751 s | 1,251 s | 150 s (5 faults) | 84 s of spec rows, 8 s of DRC | 5 s of DRC |
+
+Commit 3502f01 had taken 17:54 and 6,243 CPU-s on the machine on which it was first timed, so this machine runs the same CI about 2.2 times as slowly. On it the regulator's CI now takes 35 % less wall time and 28 % less CPU time than before the supply-step, limit and lockout blocks, with all five faults caught (the Miller fault by step_lp_droop, the ideal-OTA fault by model_loadreg). Against the signoff run of commit b48c4e4 every row moved by under 0.6 mV, 0.03 us, 0.02 mA or 0.01 % of output error, except the stretch row psrr, which rose at three corners (35.66 to 36.82 dB at tt, 32.88 to 33.79 dB at ss_cold and 33.16 to 33.52 dB at ff_hot; 31.08 dB at ss_hot in both). Its AC run starts from the operating point that the 1 us start leads to, so that point depends on the start's path by more than the other benches show; this was not traced further. The model's offset sigmas now come from `make yield`, which was not rerun here, so the datasheet's sigma column still names its earlier run.
