@@ -22,10 +22,11 @@ unit:
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-# drawn core: build/gds/colrail_ota.gds and build/gds/colrail_bbgen.gds
+# drawn core: build/gds/colrail_ota.gds, build/gds/colrail_bbgen.gds and build/gds/colrail_pass.gds
 layout: setup
 	$(PYTHON) layout/colrail_ota.py build/gds
 	$(PYTHON) layout/colrail_bbgen.py build/gds
+	$(PYTHON) layout/colrail_pass.py build/gds
 
 # outside CI: each block's benches at the crossings in crossings/, tables into doc/
 crossings: layout
