@@ -2,7 +2,12 @@
 
 .include ../netlist/colrail.spice
 
-xdut vin 0 vout vref ibias en lp colrail
+xdut vin_cell 0 vout vref ibias en lp colrail
+
+* metal of the drawn pass cell from its VIN pin to its VOUT pin, which a capacitance-only
+* extraction leaves out; a row sets rmetal from the layout script's figure, and VIN is read at the pin
+.param rmetal = 1u
+Rmetal vin vin_cell {rmetal}
 
 * The regulator is started from EN and VIN is ramped down in a transient, because DC
 * sweeps of it need gmin stepping at almost every point, which is slow and can leave the

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Layout of colrail_pass, the self-cascode pass device: python3 layout/colrail_pass.py OUTDIR"""
+"""Layout of colrail_pass, the self-cascode pass device: python3 layout/colrail_pass.py OUTDIR,
+or --png GDS PNG with KLayout's Python."""
 import os
 import sys
-
-import gdstk
 
 from kit import (CAPM, CUT, DIFF, LABEL, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC,
                  NSDM, NWELL, NWELL_ENCLOSURE, NWELL_SPACE, PIN, POLY, POLYRES, PSDM, RPM, SHEET,
@@ -491,6 +490,7 @@ def build():
 
 
 def write_gds(path):
+    import gdstk
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("colrail_pass")
     for (layer, datatype), x0, y0, x1, y1 in shapes:
@@ -500,7 +500,21 @@ def write_gds(path):
     library.write_gds(path)
 
 
+def write_png(gds, png):
+    # run with the Python that has the klayout module
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(gds, True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 700, 700)
+
+
 if __name__ == "__main__":
+    if sys.argv[1] == "--png":
+        write_png(sys.argv[2], sys.argv[3])
+        sys.exit(0)
     build()
     os.makedirs(sys.argv[1], exist_ok=True)
     write_gds(os.path.join(sys.argv[1], "colrail_pass.gds"))

@@ -2,7 +2,8 @@
 .subckt colrail_wells vin vss vbn vbp
 
 * well outlines (um2, um)
-.param pass_nwell_area=3200 pass_nwell_perim=226
+* the pass device's VBP well as layout/colrail_pass.py draws it; the others are estimates
+.param pass_nwell_area=697 pass_nwell_perim=176.3
 .param ota_nwell_area=600 ota_nwell_perim=100
 .param pwell_area=600 pwell_perim=100
 .param dnw_area=1200 dnw_perim=140

@@ -109,11 +109,13 @@ signoff/pending, which CI prints, lists what is not met. The crossings outside t
 |---|---|---|---|---|---|---|
 | colrail_ota | 103.8 x 111.8 um | 11,600 um2 | 1711 fF | clean (KLayout deck and Magic) | match, 52 devices | boost hysteresis 0.012 mV (at most 5), balance-current shift 1.2e-4 % (at most 1), peak current ratio 1.28 (at most 2) |
 | colrail_bbgen | 76.0 x 81.0 um | 6,156 um2 | 381 fF | clean (KLayout deck and Magic) | match | loop phase margin 68.9 deg (at least 50), gain margin 12.3 dB (at least 10) |
+| colrail_pass | 96.4 x 142.4 um | 13,729 um2 | 1663 fF | clean (KLayout deck and Magic) | match, 17 devices | gate capacitance to the rails at 10 mA 1.80 pF at ff_hot (at most 1.95; 1.64 pF on the schematic) |
 
-Both come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The regulator's configuration plants four faults, each a patch in tests/faults/ applied to a copy. The Miller capacitor returned to VIN makes the low-power range's 1 mA load step droop 185 to 291 mV against 120 mV (step_lp_droop; `signoff sim` of the patched copy at commit 778aac2), where the loop bench of pm_full falls back to gmin stepping at every point and would set the length of CI. A divider unit dropped from the bottom string fails accuracy_full on the transistors (4.0 % at ff_hot) and, in a second entry, vout_model_v (1.350 V), because the model is fitted from the faulted divider. An OTA of infinite gain in the model fails model_loadreg (1.7 to 3.7 mV against 2 mV; `signoff sim` of the patched copy at commit 778aac2). The model's faults are judged by the two short model benches that can show them, model_nominal and model, which fit the corner's VIN alone. The sense finger's drain returned to VOUT hides the load from the limit and fails short_supply (42 to 106 mA against 30 mA; `signoff sim` of the patched copy at commit cb6e189).
+The first two come from `signoff run signoff/colrail_ota.toml` and `signoff/colrail_bbgen.toml` in the same CI run, which also plants the missing deep n-well under the OTA's NMOS drain halves and sees LVS fail on it (VBN shorted to the substrate). The pass device's row comes from `signoff run signoff/colrail_pass.toml` at commit 7a05bf6 with the pass_gate bench added, which also plants its drain-half well drawn into the source-half well and sees LVS fail on it (VIN shorted to VBP). layout/colrail_pass.py computes 22.43 mV from the VIN pin to the VOUT pin at 10 mA: 1.80 mV in metal, vias and local interconnect, and 20.64 mV in the 585-Ohm contacts to the p+ diffusion, four layers of which the current crosses. The row dropout_drawn_metal takes the whole 2.243 Ohm in series with VIN. The regulator's configuration plants four faults, each a patch in tests/faults/ applied to a copy. The Miller capacitor returned to VIN makes the low-power range's 1 mA load step droop 185 to 291 mV against 120 mV (step_lp_droop; `signoff sim` of the patched copy at commit 778aac2), where the loop bench of pm_full falls back to gmin stepping at every point and would set the length of CI. A divider unit dropped from the bottom string fails accuracy_full on the transistors (4.0 % at ff_hot) and, in a second entry, vout_model_v (1.350 V), because the model is fitted from the faulted divider. An OTA of infinite gain in the model fails model_loadreg (1.7 to 3.7 mV against 2 mV; `signoff sim` of the patched copy at commit 778aac2). The model's faults are judged by the two short model benches that can show them, model_nominal and model, which fit the corner's VIN alone. The sense finger's drain returned to VOUT hides the load from the limit and fails short_supply (42 to 106 mA against 30 mA; `signoff sim` of the patched copy at commit cb6e189).
 
 ![colrail_ota layout](doc/img/colrail_ota_layout.png)
 ![colrail_bbgen layout](doc/img/colrail_bbgen_layout.png)
+![colrail_pass layout](doc/img/colrail_pass_layout.png)
 
 ## Use
 
@@ -128,7 +130,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | runs layout/colrail_ota.py and layout/colrail_bbgen.py, which write build/gds/colrail_ota.gds and build/gds/colrail_bbgen.gds |
+| `make layout` | runs layout/colrail_ota.py, layout/colrail_bbgen.py and layout/colrail_pass.py, which write build/gds/colrail_ota.gds, build/gds/colrail_bbgen.gds and build/gds/colrail_pass.gds; the pass script also prints its strap resistances, the drop from VIN to VOUT at 10 mA and its well areas |
 | `make crossings` | outside CI: each block's benches at the ten crossings in crossings/, on the extracted core, with the verdicts written into doc/ (39 minutes with four jobs on 8 cores, beside a signoff run) |
 | `make crossings-schematic` | the same on the schematics |
 | `make yield` | after a signoff run of colrail.toml: the model_mismatch bench at each corner (30 fixed-seed samples of the OTA and the divider, which the signoff run leaves out because no row judges them), then 100,000 samples of the behavioural model's mismatch terms at each corner, against the run's 30 transistor samples, into doc/yield.md |
@@ -144,7 +146,7 @@ The project needs `signoff`, its sign-off tool, on the PATH, with ngspice and th
 |---|---|
 | netlist/ | the nine leaf blocks and the top level (colrail.spice, instances and the estimated wire loads of the nets that no drawn cell reaches) |
 | bench/ | plain ngspice testbenches, one for each bench of the plan, the loop-probe copy of the top level, and the block and whole-regulator decks of the model bench (model_*.sp) |
-| layout/ | the gdstk scripts of the drawn core |
+| layout/ | the gdstk scripts of the drawn core and pass device, and their shared layer table (kit.py) |
 | crossings/ | configurations that add the crossings to each configuration's corners, for `make crossings` |
 | colrail/ | measurement helpers (measure.py), testbench post scripts (post.py, blocks.py), the ngspice calls of the command benches (spice.py), the loop benches (loop.py, bbgen_loop.py), the behavioural model (model.py) and its four benches (model_bench.py), the yield table (yields.py), the crossings run (crossings.py), the gm/ID sweep (gmid.py), the results table (results.py) and the datasheet plots (plots.py) |
 | tests/ | known-answer tests of the measurements and checks of the benches; own inputs in tests/cases/, planted faults in tests/faults/ |

@@ -347,3 +347,10 @@ The signoff run of signoff/colrail.toml at commit 778aac2 (`/usr/bin/time -v sig
 | a56c936 | 25:39 | 10,751 s | 1,251 s | 150 s (5 faults) | 84 s of spec rows, 8 s of DRC | 5 s of DRC |
 
 Commit 3502f01 had taken 17:54 and 6,243 CPU-s on the machine on which it was first timed, so this machine runs the same CI about 2.2 times as slowly. On it the regulator's CI now takes 35 % less wall time and 28 % less CPU time than before the supply-step, limit and lockout blocks, with all five faults caught (the Miller fault by step_lp_droop, the ideal-OTA fault by model_loadreg). Against the signoff run of commit b48c4e4 every row moved by under 0.6 mV, 0.03 us, 0.02 mA or 0.01 % of output error, except the stretch row psrr, which rose at three corners (35.66 to 36.82 dB at tt, 32.88 to 33.79 dB at ss_cold and 33.16 to 33.52 dB at ff_hot; 31.08 dB at ss_hot in both). Its AC run starts from the operating point that the 1 us start leads to, so that point depends on the start's path by more than the other benches show; this was not traced further. The model's offset sigmas now come from `make yield`, which was not rerun here, so the datasheet's sigma column still names its earlier run.
+
+## Pass device drawn
+layout/colrail_pass.py draws the pass device as two rows of 161 fingers, one in an n-well at VIN for the source half and one in an n-well at VBP for the drain half, each with the sense finger at its centre beside the small device of the sense hold that shares its well (xmbs or xmbd). The MIM capacitors sit above the rows and not over them, because the kit's MIM rules do not allow them over poly, local interconnect or metal 1. The cell is 96.4 by 142.4 um, and its extraction adds 1,663 fF of wiring capacitance (`signoff run signoff/colrail_pass.toml` at commit 7a05bf6).
+
+The script's own figure for the drop from the VIN pin to the VOUT pin at 10 mA is 22.43 mV, against the aim of 10 mV. Only 1.80 mV of it lies in metal, vias and local interconnect. The other 20.64 mV lies in the contacts to the p+ diffusion, which Magic's tech file gives 585 Ohm each: a 5 um finger has room for 14 of them on each strip, and the current crosses four strips (the source and drain of each half), about 2.06 Ohm in all. The finger width and strip width are set by the netlist, so no strapping removes it. The kit's pfet model carries its own source and drain resistance (rdsw, about 55 Ohm per side for a 5 um finger), which likely covers much of this contact resistance already, so the dropout row that takes the whole 2.243 Ohm counts some of it twice and errs high.
+
+Two effects of the drawing are not yet in a simulation. The sense finger has a source strip of its own, about 44.8 Ohm from the VIN pin, where each pass finger shares its strips and sees about 88.6 Ohm. At the limit's 16 mA each pass finger carries about 100 uA, so the pass fingers lose roughly 4 mV more VSG than the sense finger, which would make the limit act some per cent earlier. Magic also gives the drain half's fingers a source area (0.7 um2 a finger), where the schematic has none, because colrail_wells models that junction with the pnp list. A simulation of the extraction with colrail_wells may therefore count the forward-biased junction twice. Both stand in signoff/pending.
