@@ -27,6 +27,8 @@ layout: setup
 	$(PYTHON) layout/colrail_ota.py build/gds
 	$(PYTHON) layout/colrail_bbgen.py build/gds
 	$(PYTHON) layout/colrail_pass.py build/gds
+	signoff extract signoff/colrail_pass.toml colrail_pass
+	$(PYTHON) -m colrail.fingers build/extracted/colrail_pass.spice build/extracted/colrail_pass_merged.spice
 
 # outside CI: each block's benches at the crossings in crossings/, tables into doc/
 crossings: layout

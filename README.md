@@ -148,7 +148,7 @@ The project needs `signoff`, its sign-off tool, on the PATH, with ngspice and th
 | bench/ | plain ngspice testbenches, one for each bench of the plan, the loop-probe copy of the top level, and the block and whole-regulator decks of the model bench (model_*.sp) |
 | layout/ | the gdstk scripts of the drawn core and pass device, and their shared layer table (kit.py) |
 | crossings/ | configurations that add the crossings to each configuration's corners, for `make crossings` |
-| colrail/ | measurement helpers (measure.py), testbench post scripts (post.py, blocks.py), the ngspice calls of the command benches (spice.py), the loop benches (loop.py, bbgen_loop.py), the behavioural model (model.py) and its four benches (model_bench.py), the yield table (yields.py), the crossings run (crossings.py), the gm/ID sweep (gmid.py), the results table (results.py) and the datasheet plots (plots.py) |
+| colrail/ | measurement helpers (measure.py), testbench post scripts (post.py, blocks.py), the ngspice calls of the command benches (spice.py), the loop benches (loop.py, bbgen_loop.py), the behavioural model (model.py) and its four benches (model_bench.py), the yield table (yields.py), the finger merge of the extracted pass cell (fingers.py), the crossings run (crossings.py), the gm/ID sweep (gmid.py), the results table (results.py) and the datasheet plots (plots.py) |
 | tests/ | known-answer tests of the measurements and checks of the benches; own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the regulator's configuration, one configuration for each drawn cell, and the pending list |
 | doc/ | architecture, design review, design notes, datasheet and its plots (img/, drawn by `make plots` after a signoff run), the yield table (yield.md, written by `make yield`) and the crossing tables |

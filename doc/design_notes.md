@@ -353,4 +353,6 @@ layout/colrail_pass.py draws the pass device as two rows of 161 fingers, one in 
 
 The script's own figure for the drop from the VIN pin to the VOUT pin at 10 mA is 22.43 mV, against the aim of 10 mV. Only 1.80 mV of it lies in metal, vias and local interconnect. The other 20.64 mV lies in the contacts to the p+ diffusion, which Magic's tech file gives 585 Ohm each: a 5 um finger has room for 14 of them on each strip, and the current crosses four strips (the source and drain of each half), about 2.06 Ohm in all. The finger width and strip width are set by the netlist, so no strapping removes it. The kit's pfet model carries its own source and drain resistance (rdsw, about 55 Ohm per side for a 5 um finger), which likely covers much of this contact resistance already, so the dropout row that takes the whole 2.243 Ohm counts some of it twice and errs high.
 
+Magic extracts the array as 332 single fingers. In the first signoff run of the regulator with the pass cell drawn, each accuracy mismatch staircase took about 53 s against 18 s with the schematic's two 160-finger devices, and the function bench 137 s against about 45 s, so CI would have run for well over an hour. With capacitance-only extraction every finger of a device sits on the same nets, so colrail/fingers.py merges them back into one instance with the summed width, junction areas and nf, and colrail.toml signs off on that netlist (its `extracted` key), which signoff matches against the schematic and against Magic's capacitance. The function bench at tt then took 41 s alone and read 0.3665 % against 0.3643 % with the schematic pass device.
+
 Two effects of the drawing are not yet in a simulation. The sense finger has a source strip of its own, about 44.8 Ohm from the VIN pin, where each pass finger shares its strips and sees about 88.6 Ohm. At the limit's 16 mA each pass finger carries about 100 uA, so the pass fingers lose roughly 4 mV more VSG than the sense finger, which would make the limit act some per cent earlier. Magic also gives the drain half's fingers a source area (0.7 um2 a finger), where the schematic has none, because colrail_wells models that junction with the pnp list. A simulation of the extraction with colrail_wells may therefore count the forward-biased junction twice. Both stand in signoff/pending.
