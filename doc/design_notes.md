@@ -351,7 +351,7 @@ Commit 3502f01 had taken 17:54 and 6,243 CPU-s on the machine on which it was fi
 ## Pass device drawn
 layout/colrail_pass.py draws the pass device as two rows of 161 fingers, one in an n-well at VIN for the source half and one in an n-well at VBP for the drain half, each with the sense finger at its centre beside the small device of the sense hold that shares its well (xmbs or xmbd). The MIM capacitors sit above the rows and not over them, because the kit's MIM rules do not allow them over poly, local interconnect or metal 1. The cell is 96.4 by 142.4 um, and its extraction adds 1,663 fF of wiring capacitance (`signoff run signoff/colrail_pass.toml` at commit 7a05bf6).
 
-The script's own figure for the drop from the VIN pin to the VOUT pin at 10 mA is 22.43 mV, against the aim of 10 mV. Only 1.80 mV of it lies in metal, vias and local interconnect. The other 20.64 mV lies in the contacts to the p+ diffusion, which Magic's tech file gives 585 Ohm each: a 5 um finger has room for 14 of them on each strip, and the current crosses four strips (the source and drain of each half), about 2.06 Ohm in all. The finger width and strip width are set by the netlist, so no strapping removes it. The kit's pfet model carries its own source and drain resistance (rdsw, about 55 Ohm per side for a 5 um finger), which likely covers much of this contact resistance already, so the dropout row that takes the whole 2.243 Ohm counts some of it twice and errs high.
+The script's own figure for the drop from the VIN pin to the VOUT pin at 10 mA is 22.43 mV, against the aim of 10 mV. Only 1.80 mV of it lies in metal, vias and local interconnect. The other 20.64 mV lies in the contacts to the p+ diffusion, which Magic's tech file gives 585 Ohm each: a 5 um finger has room for 14 of them on each strip, and the current crosses four strips (the source and drain of each half), about 2.06 Ohm in all. The finger width and strip width are set by the netlist, so no strapping removes it. A second drawing was made alongside (ten rows of 32 fingers in VIN and VBP well combs, gate bars at both ends of every finger, four contact columns on every source and drain strip). It computes 8.17 mV from the VIN pin to the VOUT pin at 10 mA, but the wide strips give mid 1,040 um2 of junction, VOUT 559 um2 and VIN 569 um2, against about 116 um2 each in the schematic. The drain half's forward-biased source junction, the emitter of the wells' vertical pnp, then has about twice the 232 um2 that the pnp list counts, and that pnp's collector current to the substrate comes out of the quiescent current, where iq_full_budget has 0.12 uA left. It was not taken, and the compact drawing stands. The kit's pfet model carries its own source and drain resistance (rdsw, about 55 Ohm per side for a 5 um finger), which likely covers much of this contact resistance already, so the dropout row that takes the whole 2.243 Ohm counts some of it twice and errs high.
 
 Magic extracts the array as 332 single fingers. In the first signoff run of the regulator with the pass cell drawn, each accuracy mismatch staircase took about 53 s against 18 s with the schematic's two 160-finger devices, and the function bench 137 s against about 45 s, so CI would have run for well over an hour. With capacitance-only extraction every finger of a device sits on the same nets, so colrail/fingers.py merges them back into one instance with the summed width, junction areas and nf, and colrail.toml signs off on that netlist (its `extracted` key), which signoff matches against the schematic and against Magic's capacitance. The function bench at tt then took 41 s alone and read 0.3665 % against 0.3643 % with the schematic pass device.
 
