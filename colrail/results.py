@@ -24,11 +24,12 @@ def load_rows(*paths):
 
 
 def load_values(values_path):
-    """Worst value of each row at each corner; mismatch samples fold into their corner."""
+    """Worst value of each row at each corner; mismatch samples and a row's own parameters
+    (ss_cold rmetal=2.243) fold into their corner."""
     values = defaultdict(dict)
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(" sample ")[0]
+            corner = record["where"].split()[0]
             values[record["row"]].setdefault(corner, []).append(float(record["value"]))
     return values
 

@@ -238,7 +238,7 @@ The drawn cells each have a configuration of their own (kind analog), with one b
 
 The core is drawn by layout/colrail_ota.py and layout/colrail_bbgen.py, gdstk scripts with fixed placement and a track per net, run by `make layout` into build/gds/. Every PMOS drain half sits in an n-well of its own at VBP with an n+ ring, every NMOS drain half in an isolated p-well at VBN with a p+ ring, inside a deep n-well tied to VIN by its n-well ring, and each cell has a p+ ring at VSS, the only substrate tap. The input pair is common-centroid (nine main fingers and the sense finger of each side interleaved about the centre, dummies at both ends), the mirror halves are interdigitated, and the booster's coupled devices sit beside their bias diodes. Resistor strings are regular arrays of 45 um units with dummies at both ends. The generator's npn are a 4 by 2 array of the kit's own rf npn cell, which Magic extracts as npn_05v5_W1p00L2p00. MIM capacitors are plain plates. Extraction is capacitance only.
 
-The pass device is drawn by layout/colrail_pass.py, with the sense fingers, their drain hold, the Miller network and the gate pull-up. The source half sits in n-wells at VIN and the drain half in n-wells of its own at VBP, each well with its n+ ring, and mid is joined between them in metal. The sense fingers sit inside the array, in the same wells and with the same finger as the pass halves. Magic's extraction gives no wire resistance, so the script computes the resistance of its straps from the kit's sheet and via resistances and prints it: from the VIN pin to the pass fingers, to the sense finger, and the whole drop from the VIN pin to the VOUT pin at 10 mA, which must stay under 10 mV. The row dropout_drawn_metal runs the dropout bench at the slow corners with that resistance in series with VIN and holds it at 252 mV, 12 mV over dropout_with_limit. Magic extracts the array finger by finger, and colrail/fingers.py merges each device's fingers, which share every net in a capacitance-only extraction, back into one instance, so that the regulator's benches simulate 11 devices and not 332. The drawing can only add capacitance, so the pass cell's own row judges the one figure that wiring moves most: the gate's capacitance to the rails at 10 mA (bench pass_gate, with VOUT moving with the gate so that the Miller network carries no current). The schematic gives 1.44 to 1.64 pF over the four corners (`signoff sim --schematic` at commit 4d92b6d), and the plan allows 0.3 pF of drawn gate wiring (about 1.2 fF for the gate heads and straps of each of the 160 finger pairs, and 0.1 pF for the straps to the Miller network and the OTA), so the row holds it at 1.95 pF.
+The pass device is drawn by layout/colrail_pass.py, with the sense fingers, their drain hold, the Miller network and the gate pull-up. The source half sits in n-wells at VIN and the drain half in n-wells of its own at VBP, each well with its n+ ring, and mid is joined between them in metal. The sense fingers sit inside the array, in the same wells and with the same finger as the pass halves. Magic's extraction gives no wire resistance, so the script computes the resistance of its straps from the kit's sheet and via resistances and prints it: from the VIN pin to the pass fingers, to the sense finger, and the whole drop from the VIN pin to the VOUT pin at 10 mA, which must stay under 10 mV. The row dropout_drawn_metal runs the dropout bench at the slow corners with that resistance in series with VIN and holds it at 252 mV, 12 mV over dropout_with_limit. Magic extracts the array finger by finger, and colrail/fingers.py merges each device's fingers, which share every net in a capacitance-only extraction, back into one instance, so that the regulator's benches can simulate 11 devices and not 332. The regulator still simulates the pass device's schematic, because on the extraction the load-step peak margin rows fail (design notes). The drawing can only add capacitance, so the pass cell's own row judges the one figure that wiring moves most: the gate's capacitance to the rails at 10 mA (bench pass_gate, with VOUT moving with the gate so that the Miller network carries no current). The schematic gives 1.44 to 1.64 pF over the four corners (`signoff sim --schematic` at commit 4d92b6d), and the plan allows 0.3 pF of drawn gate wiring (about 1.2 fF for the gate heads and straps of each of the 160 finger pairs, and 0.1 pF for the straps to the Miller network and the OTA), so the row holds it at 1.95 pF.
 
 ## Verification
 
