@@ -358,5 +358,15 @@ Magic extracts the array as 332 single fingers. In the first signoff run of the 
 ## Drawn pass device ate the load-step peak margin
 The signoff run of signoff/colrail.toml at commit 446b2c5, with the pass cell simulated from its merged extraction and the OTA and generator from theirs, met every row but two margin gates: step_full_peak_margin read 110.05 mV and step_lp_peak_margin 108.30 mV at ss_hot, against 108 mV (107.4 and 106.2 mV with the schematic pass device). The other rows moved little: pm_full 58.19 to 59.50 deg and gm_full 10.56 to 10.47 dB at their worst corners, psrr at ss_hot 31.08 to 30.82 dB, iq unchanged, and dropout_drawn_metal read 215.4 and 210.1 mV at ss_cold and ss_hot. The extraction adds 677 fF from rzc to VOUT, the coupling of the MIM plates' edges, to the 15.8 pF Miller capacitor, and about 0.16 pF to the gate's capacitance to the rails. The Miller capacitor was trimmed by 0.6 pF once before to take 1.5 mV off both peaks, so a trim of xcc4 by the drawn coupling is the first thing to try, but it would likely recover only about 1.7 mV of the 2.6 mV. The two circuit faults that patch colrail_pass.spice (the Miller capacitor to VIN and the sense drain to VOUT) also gave no value on the drawn cell, because a patched schematic no longer matches the unpatched drawing, so they must be planted in the layout script too. Because no margin gate may be eased, the regulator keeps the schematic pass device in colrail.toml until both are mended, and the drawn cell is signed alone in colrail_pass.toml.
 
+The trim was then tried in a scratch copy with the drawn cell in the regulator, xcc4 shortened in both the netlist and the layout script, one `signoff sim` at the corner where each figure is worst:
+
+| xcc4 (um) | step_full droop / peak, ss_hot (mV) | step_lp droop / peak, ss_hot (mV) | pm_full, ff_hot (deg) | gm_full, ss_cold (dB) | pm_lp, ff_hot (deg) |
+|---|---|---|---|---|---|
+| 45 x 38 (as drawn) | 105.47 / 110.05 | 103.6 / 108.30 | 59.50 | 10.47 | 67.42 |
+| 45 x 30 | 105.48 / 108.29 | 104.57 / 106.81 | 57.69 | | |
+| 45 x 25 | 105.49 / 107.15 | 104.14 / 105.84 | 56.51 | 10.39 | 65.02 |
+
+The first line is the signoff run at commit 446b2c5. At 45 x 25 um (1.17 pF off, against the 0.68 pF that the drawing adds) every margin gate holds at its worst corner, with 0.85 mV, 1.5 deg and 0.39 dB to spare. It has not been run at every corner and row, so it is not in the design yet.
+
 ## Drawn pass device, open items
 Two effects of the drawing are not yet in a simulation. The sense finger has a source strip of its own, about 44.8 Ohm from the VIN pin, where each pass finger shares its strips and sees about 88.6 Ohm. At the limit's 16 mA each pass finger carries about 100 uA, so the pass fingers lose roughly 4 mV more VSG than the sense finger, which would make the limit act some per cent earlier. Magic also gives the drain half's fingers a source area (0.7 um2 a finger), where the schematic has none, because colrail_wells models that junction with the pnp list. A simulation of the extraction with colrail_wells may therefore count the forward-biased junction twice. Both stand in signoff/pending.
