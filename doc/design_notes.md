@@ -362,7 +362,7 @@ The trim was then tried in a scratch copy with the drawn cell in the regulator, 
 
 | xcc4 (um) | step_full droop / peak, ss_hot (mV) | step_lp droop / peak, ss_hot (mV) | pm_full, ff_hot (deg) | gm_full, ss_cold (dB) | pm_lp, ff_hot (deg) |
 |---|---|---|---|---|---|
-| 45 x 38 (as drawn) | 105.47 / 110.05 | 103.6 / 108.30 | 59.50 | 10.47 | 67.42 |
+| 45 x 38 (as drawn) | 105.47 / 110.05 | 105.33 / 108.30 | 59.50 | 10.47 | 67.42 |
 | 45 x 30 | 105.48 / 108.29 | 104.57 / 106.81 | 57.69 | | |
 | 45 x 25 | 105.49 / 107.15 | 104.14 / 105.84 | 56.51 | 10.39 | 65.02 |
 
