@@ -534,20 +534,31 @@ def loop_lp():
     loop(LOADS_LP)
 
 
-def startup():
+def startup(reenable=False):
+    """Start-up figures; with reenable the light record also drops EN for a moment and raises it again."""
     worst_settle, worst_overshoot = -math.inf, -math.inf
     for load in ("light", "heavy"):
         data = table(f"enable_{load}.txt", ["time", "v(vin)", "v(en)", "v(vout)"])
-        t, vout = data["time"], data["v(vout)"]
-        enable = crossing(t, data["v(en)"], 0.5 * data["v(vin)"][-1])
-        final = mean(t, vout, t[-1] - 5e-6, t[-1])
+        t, en, vout = data["time"], data["v(en)"], data["v(vout)"]
+        level = 0.5 * data["v(vin)"][-1]
+        enable = crossing(t, en, level)
+        starts = [(enable, t[-1], load)]
+        if reenable and load == "light":
+            later = t > enable
+            drop = crossing(t[later], -en[later], -level)
+            after = t > drop
+            starts = [(enable, drop, load), (crossing(t[after], en[after], level), t[-1], "reenable")]
 
-        settle = measure.settling_time(t, vout, enable, final, BAND)
-        overshoot = measure.overshoot_pct(t, vout, enable, final)
-        report(f"{load}_settle_us", 1e6 * settle)
-        report(f"{load}_overshoot_pct", overshoot)
-        worst_settle = max(worst_settle, settle)
-        worst_overshoot = max(worst_overshoot, overshoot)
+        for start, end, name in starts:
+            # each start is judged up to the end of its own record, and settles to the mean of its last 5 us
+            kept = t <= end
+            final = mean(t, vout, end - 5e-6, end)
+            settle = measure.settling_time(t[kept], vout[kept], start, final, BAND)
+            overshoot = measure.overshoot_pct(t[kept], vout[kept], start, final)
+            report(f"{name}_settle_us", 1e6 * settle)
+            report(f"{name}_overshoot_pct", overshoot)
+            worst_settle = max(worst_settle, settle)
+            worst_overshoot = max(worst_overshoot, overshoot)
 
     report("settle_us", 1e6 * worst_settle)
     report("overshoot_pct", worst_overshoot)
@@ -571,7 +582,7 @@ def startup_full():
 
 
 def startup_lp():
-    startup()
+    startup(reenable=True)
 
 
 def bias_record(name):

@@ -368,6 +368,45 @@ def test_startup(run, slow):
     assert figures["ramp_settle_us"] == [pytest.approx(0.1 + 2 * math.log(0.05 / 0.013), rel=0.01)]
 
 
+def reenable_record(first, second, tau=0.5e-6):
+    """EN at 5 us, low from 70 to 70.5 us; VOUT falls to 1.0 V meanwhile and overshoots again on the return."""
+    t = np.arange(0, 100.001e-6, 10e-9)
+    en = np.interp(t, [0, 5e-6, 5.01e-6, 70e-6, 70.01e-6, 70.5e-6, 70.51e-6, 1], [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    first_peak, second_peak = 6e-6, 70.8e-6
+    vout = np.interp(t, [0, 5e-6, first_peak], [0, 0, 1.30 * (1 + first)])
+    vout = np.where(t > first_peak, 1.30 + 1.30 * first * np.exp(-(t - first_peak) / tau), vout)
+    vout = np.where(t > 70e-6, np.interp(t, [70e-6, 70.5e-6, second_peak], [1.30, 1.0, 1.30 * (1 + second)]), vout)
+    vout = np.where(t > second_peak, 1.30 + 1.30 * second * np.exp(-(t - second_peak) / tau), vout)
+    settle = second_peak + tau * math.log(100 * second) - 70.505e-6
+    return {"time": t, "v(vin)": np.full_like(t, 1.8), "v(en)": en, "v(vout)": vout}, settle
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.05)])
+def test_startup_reenable(run, first, second):
+    light, settle = reenable_record(first, second)
+    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6)
+    write_table(run.folder / "enable_light.txt", light)
+    write_table(run.folder / "enable_heavy.txt", heavy)
+    for load in ("light", "heavy"):
+        write_table(run.folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
+
+    figures = run("startup_lp")
+    assert figures["light_overshoot_pct"] == [pytest.approx(100 * first, rel=1e-3)]
+    assert figures["reenable_overshoot_pct"] == [pytest.approx(100 * second, rel=1e-3)]
+    assert figures["reenable_settle_us"] == [pytest.approx(1e6 * settle, rel=0.01)]
+    assert figures["overshoot_pct"] == [pytest.approx(100 * max(first, second, 0.03), rel=1e-3)]
+
+
+def test_startup_lp_needs_the_reenable(run):
+    # a record whose EN never falls again cannot give the re-enable figures
+    record, _ = startup_record(1e-6, 0.03, 0.5e-6)
+    for load in ("light", "heavy"):
+        write_table(run.folder / f"enable_{load}.txt", record)
+        write_table(run.folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
+    with pytest.raises(MeasureError, match="never rises through"):
+        run("startup_lp")
+
+
 def bias_record(t, vin, t_start, taus, finals=(0.6, 0.4, 0.4)):
     rise = [np.where(t <= t_start, 0, 1 - np.exp(-(t - t_start) / tau)) for tau in taus]
     return {
