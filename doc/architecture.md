@@ -39,7 +39,7 @@ One leaf block a file in netlist/, each a hand-written ngspice subcircuit. netli
 | colrail_bbgen | vin vss en_b enb_b vbn vbp | self-biased V_BE-referenced current (npn V_BE across a res_high_po string), start-up, VBN and VBP from resistor taps |
 | colrail_pass | vin vout gate vbp en_b vss isense | pfet_01v8 self-cascode, 800 um a half, L = 0.15 um; a sense copy of one 5 um finger a half, its drain held at VOUT; Miller Cc (15.8 pF MIM) in series with Rz (about 3.5 kOhm, bypassed by 1 pF of MIM); gate pull-up while disabled |
 | colrail_divider | vout fb vss | 13 equal res_high_po units of 38.5 kOhm, 4 above FB and 9 below, one dummy each end |
-| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold full_on fulln limiting | IBIAS diode and switched mirrors for the OTA tail (18 or 2 uA), the booster bias ibst (1.0 or 0.25 uA) and a VOUT bleeder (18 or 2 uA); EN and LP buffers; start-up hold; VIN edge sense that holds the full range through a supply edge |
+| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold full_on fulln limiting | IBIAS diode and switched mirrors for the OTA tail (18 or 2 uA, and about 36 uA during the start-up hold with LP high), the booster bias ibst (1.0 or 0.25 uA) and a VOUT bleeder (18 or 2 uA); EN and LP buffers; start-up hold; VIN edge sense that holds the full range through a supply edge |
 | colrail_ff | vin vss ibias gate en_b sthold full_on fulln | supply feedforward into the pass gate: replica of the booster's sink side, VIN differentiator and their DC sinks, full range only |
 | colrail_ilim | vin vss ibias isense gate en_b limiting | current limit: the sense finger's current against 100 times IBIAS, 20 pF and 2 kOhm on isense, and a PMOS mirror that pulls the pass gate towards VIN above it |
 | colrail_uvlo | vin vss ibias en enok bias_en bias_enb | undervoltage lockout: EN reaches the range switch as enok only while VIN can carry the OTA; buffers EN for the generator |
@@ -58,6 +58,8 @@ The booster's source side would fight a start-up, so its bias resistor is shorte
 
 ### Range and start-up hold
 colrail_range holds the full-range tail, bleeder and booster bias for about 10 us after EN rises (2.9 MOhm and 5 pF on the buffered EN, reset while EN is low) and exports sthold, which is high while EN is low and during that hold. The rise of VOUT at start-up pumps the booster's sink-side bias node (ibst) about 0.3 to 0.6 V above VIN, and only the ibst sink pulls it back, so the hold must outlast that recovery at the shortest RC. During the hold, and only while EN is high, a further 0.25 uA mirror of IBIAS sinks from ibst, so it pulls back 1.0 uA in all. Without it, at the shortest hold RC the node was still at 1.55 V when the hold ended, the low-power range's 0.25 uA took another 20 us to bring the booster back, and its return put a 13 mV bump on VOUT about 30 us after EN. The extra sink also raises the booster's coupled PMOS current while its NMOS copy stays put, so the pair must cancel the difference at the gate until the hold ends. A larger sink is not used, because at 0.5 uA that offset held VOUT outside 1 % for the whole of a long hold at ff, -20 C, with resistors and capacitors high. For the same reason the last 0.25 uA of the full range's ibst is switched in only once the hold has expired, so ibst is 0.75 uA during the hold and 1.0 uA after it.
+
+With LP high the OTA's tail is doubled during the hold, to about 36 uA, by a third mirror of IBIAS switched by EN, LP and the hold, for the sake of a re-enable. When EN falls for a moment, VOUT sags only to about 1 V at light load while the gate is pulled to VIN. Once EN returns, the OTA drives the gate through the pass device's threshold faster than VOUT can answer, and the gate ends up about 130 mV past its settled level with VOUT only 0.3 V short of its target. The OTA must then pull the gate back before VOUT passes 1.30 V, and the doubled tail gives it twice the current to do so. The extra current flows only during the hold, so it costs no quiescent current. The full range starts without it, because the tail's step at the end of the hold moves VOUT by about 8 mV there, while in the low-power range the tail falls to 2 uA at that moment anyway.
 
 When the full range ends, ibst does not go straight to its low-power 0.25 uA. For about 11 us (ss_hot, less at the faster corners) the 0.25 uA mirror is swapped for a stacked pair of the same unit, which sinks about half as much, and then the 0.25 uA returns. A direct step left the booster's bias nodes creeping through their 0.5 MOhm for some 20 us and VOUT 4 mV low. The undershoot and the second, smaller step drive the nodes back the other way and cancel most of that tail. The window is set by its own delay (2.9 MOhm and 2.9 pF), charged at once while full_on is high and discharged once it falls, so it follows every end of the full range: a range change, the start-up hold with LP high, an edge hold and a short. At rest the delay node sits at VSS and nothing in it draws current.
 
@@ -217,7 +219,7 @@ Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA sour
 | dropout | dropout_mv at 10 mA, gate voltage there printed |
 | step_full, step_lp | droop_mv, peak_mv, settle_us |
 | loop_full, loop_lp | pm_deg and gm_db per load; no-load margins, FB-probe margin, FB error, gate voltage and the feedforward's net DC current into the gate printed per load |
-| startup_full, startup_lp | settle_us, overshoot_pct; 100 us VIN ramp printed |
+| startup_full, startup_lp | settle_us, overshoot_pct; startup_lp also raises EN again after a 0.5 us drop from its settled 0.05 mA state, and the worst of both starts is judged; 100 us VIN ramp printed |
 | bbgen_startup | settle_us of core voltage, VBN and VIN - VBP, after a check that they lie in windows that exclude the zero-current state |
 | iq_full, iq_lp | iq_ua |
 | psrr, noise | stretch figures; psrr also prints the low-power range at 1 mA (33.9 dB full, 8.5 dB low-power at tt, commit 4099d93, whose range switch differs from the later one only in a device that carries nothing at rest) |
