@@ -564,3 +564,25 @@ The plan gained an edge sense on VIN in both directions, a current limit with a 
      - None needed.
      - iq_full, iq_lp
      - 94.88 and 17.96 uA at tt
+
+Faults found after review
+-------------------------
+
+These were found in simulation after the reviews above, not by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+     - Measured
+   * - E1
+     - Low-power range, 0.05 mA, EN low for 0.5 us: the re-enable overshoots 5.34 % at ff_hot.
+     - minor
+     - Tail doubled during the start-up hold with LP high.
+     - startup_lp
+     - 3.27 % at ff_hot (signoff run at commit 7e30889)

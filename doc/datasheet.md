@@ -36,9 +36,9 @@ Typical is tt. The worst corner is the one of the four where the figure is close
 | Parameter | Bench | Condition | Typical | Worst corner | Limit | Source |
 |---|---|---|---|---|---|---|
 | Output error, full range | accuracy_full | 0.1 to 10 mA, VIN 1.6 to 1.95 V | 0.32 % | 0.39 % (ff_hot) | 2.5 % | transistors, extracted core |
-| Output error, full range, 30 mismatch samples | accuracy_full | as above, worst sample | 1.21 % | 1.29 % (ff_hot) | 2.5 % | transistors, extracted core |
+| Output error, full range, 30 mismatch samples | accuracy_full | as above, worst sample | 1.12 % | 1.24 % (ff_hot) | 2.5 % | transistors, extracted core, signoff run at commit 7e30889 |
 | Output error, low-power range | accuracy_lp | 0.05 to 1 mA, VIN 1.6 to 1.95 V | 0.39 % | 0.54 % (ss_cold) | 2.5 % | transistors, extracted core |
-| Output error, low-power range, 30 mismatch samples | accuracy_lp | as above, worst sample | 1.73 % | 1.85 % (ss_cold) | 2.5 % | transistors, extracted core |
+| Output error, low-power range, 30 mismatch samples | accuracy_lp | as above, worst sample | 1.37 % | 1.43 % (ss_cold) | 2.5 % | transistors, extracted core, signoff run at commit 7e30889 |
 | Whole-circuit function | function | enable, 1 and 5 mA, low-power range and back | 0.36 % | 0.43 % (ss_cold) | 2.5 % | transistors, extracted core |
 | Dropout | dropout | 10 mA, VOUT 1 % low, slow corners | | 193 mV (ss_cold) | 280 mV (240 mV project row) | transistors, extracted core |
 | Load step, full range, droop / overshoot | step_full | 0.1 to 10 mA, 1 us edges | 80 / 80 mV | 103.5 / 107.4 mV (ss_hot) | 120 mV (108 mV project rows) | transistors, extracted core |
@@ -47,9 +47,9 @@ Typical is tt. The worst corner is the one of the four where the figure is close
 | Phase margin, full / low-power | loop_full, loop_lp | every load of the range's span | 65 / 70 deg | 58 / 66 deg (ff_hot) | 50 deg (55 / 63 deg project rows) | transistors, extracted core |
 | Gain margin, full / low-power | loop_full, loop_lp | every load of the range's span | 11.1 / 20.8 dB | 10.6 / 18.9 dB (ss_cold) | 10 dB | transistors, extracted core |
 | Start-up from EN to 1 %, full / low-power | startup_full, startup_lp | 10 mA / 1 mA and light load | 4.8 / 10.7 us | 6.5 (ss_cold) / 14.4 us (ss_hot) | 20 us | transistors, extracted core |
-| Start-up overshoot, full / low-power | startup_full, startup_lp | | 1.2 / 1.5 % | 1.2 (tt) / 1.8 % (ff_hot) | 5 % | transistors, extracted core |
+| Start-up overshoot, full / low-power | startup_full, startup_lp | low-power range also raised again after 0.5 us of EN low at 0.05 mA | 1.2 / 2.6 % | 1.2 (tt) / 3.3 % (ff_hot) | 5 % | transistors, extracted core, signoff run at commit 7e30889 |
 | Overshoot of a 100 us VIN ramp with EN tied to VIN, full / low-power | startup_full, startup_lp | least and greatest load | 0.2 / 3.5 % | 0.2 (tt) / 5.07 % (ff_hot, missed) | 5 % (project rows) | transistors, extracted core |
-| Range change, excursion into the low-power / full range | range_change | LP switched at 0.1 and 1 mA | 8.5 / 14.2 mV | 10.5 (ff_hot) / 18.3 mV (ss_cold) | 30 mV (project rows) | transistors, extracted core |
+| Range change, excursion into the low-power / full range | range_change | LP switched at 0.1 and 1 mA | 8.5 / 14.7 mV | 10.4 (ff_hot) / 18.7 mV (ss_cold) | 30 mV (project rows) | transistors, extracted core, signoff run at commit 7e30889 |
 | Range change, settling to 2 mV of the new range's level, into the low-power / full range | range_change | as above | 12.4 / 1.4 us | 17.6 / 2.0 us (ss_hot) | 20 / 5 us (project rows) | transistors, extracted core |
 | Supply step, VOUT move, full / low-power | supply_step | VIN 1.6 to 1.95 V and back, 1 us edges; 10 and 0.1 mA / 1 and 0.05 mA | 18.3 / 111.5 mV | 27.5 (ss_hot) / 116.5 mV (ss_hot, missed) | 60 mV (project rows) | transistors, extracted core |
 | Supply step, settling to 1 % of the new level, full / low-power | supply_step | as above | 2.8 / 8.4 us | 3.6 / 11.1 us (ss_hot) | 5 / 20 us (project rows) | transistors, extracted core |
@@ -113,7 +113,7 @@ The model's mean and sigma lie inside the transistors' 95 % bands at every corne
 
 ![Start-up from EN at tt](img/startup_tt.png)
 
-Start-up from EN at 10 mA in the full range and 1 mA in the low-power range (startup_full and startup_lp benches, tt). The low-power figure includes the end of the 10 us start-up hold.
+Start-up from EN at 10 mA in the full range and 1 mA in the low-power range (startup_full and startup_lp benches, tt, signoff run at commit 7e30889). The low-power figure includes the end of the 10 us start-up hold. A re-enable in the low-power range, with VOUT still charged after a short EN drop, overshoots more than a start from a discharged output: 2.6 % at tt and 3.3 % at ff_hot after 0.5 us of EN low at 0.05 mA.
 
 ![Full-range load step at three corners](img/step_full.png)
 

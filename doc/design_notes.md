@@ -327,6 +327,23 @@ With the lockout and the two-sided edge sense, a 100 us VIN ramp with EN tied to
 | 3 | rising edge sense with 1.6 pF, deciding near 15 mV/us | 1.54 % | 49 us in the full range under 100 mV of 100 kHz ripple, and startup_lp settles in 19.7 us |
 
 The third attempt shows the conflict that the review of this change found by hand: a ramp of 16 to 20 mV/us is slower than the 63 mV/us of the ripple, so no slope threshold sees the one and not the other. Attempt 1 stays, and the row is listed in signoff/pending.
+## Low-power re-enable overshoot at ff_hot
+startup_lp only started from a discharged output, so nothing raised EN again while VOUT was still charged. With a 0.5 us EN drop added to its 0.05 mA run, the second start overshot 4.20, 3.40, 4.31 and 5.34 % at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of startup_lp at commit 224b5d3), and 5.14 % at the crossing ff_hot_bottom. While EN is low, VOUT sags only to about 1.1 V and the gate is pulled to VIN. When EN returns, the OTA drives the gate through the pass device's threshold at about 2 V/us, faster than VOUT can answer through 100 pF, so the gate reaches 1.435 V against its settled 1.566 V (ff_hot) while VOUT is still at 1.16 V. VOUT then passes 1.30 V with the pass device carrying several times the load, before the OTA has pulled the gate back.
+
+Copies of that ff_hot deck, each with one change, run in ngspice on the extracted core, sorted the causes out:
+
+| Change | Re-enable overshoot |
+|---|---|
+| none | 5.34 % |
+| sthold not raised by the start-up hold | 5.31 % |
+| range held in the low-power range through the hold | 5.23 % |
+| booster's source side never shorted | 4.93 %, and the first start settles in 20.2 us |
+| full-range tail off during the hold | 10.88 % |
+| tail 1.5 times the full range's during the hold | 4.13 % |
+| tail twice the full range's during the hold | 3.29 % |
+
+The start-up hold and the held booster are not the cause. What decides the overshoot is how fast the OTA can pull the gate back once VOUT has passed its target, so a stronger tail helps even though it drives the gate down faster too. The first attempt added a third 16 uA tail mirror during the start-up hold in both ranges. It gave 2.57, 2.15, 2.68 and 3.29 % (signoff run on a working copy of commit 224b5d3), but in the full range the tail step at the end of the hold dipped VOUT by 8 mV at ss_hot in the function bench (function 0.61 % against 0.31 %), so the second attempt switches the extra tail by LP as well. The low-power figures stayed the same, and the full range starts as before. Its mirror was first a copy of the full range's 32/4, whose gate on IBIAS added 1.6 mV to range_to_full_excursion at ss_cold (19.78 against 18.20 mV), so it is now a 20/2 that carries the same current with a third of the gate. The signoff run of commit 7e30889 reads 2.55, 2.18, 2.63 and 3.27 % at the four corners, with every row that was met still met. startup_lp_ramp_overshoot moved from 5.068 to 5.087 % at ff_hot, supply_step_lp_move from 115.9 to 115.7 mV at ss_hot, and range_to_full_excursion from 18.20 to 18.71 mV at ss_cold. With the first attempt the EN drop was also varied at ff_hot: 3.54, 3.45, 3.29, 3.02 and 2.09 % for drops of 0.2, 0.3, 0.5, 1 and 2 us (5.34, 5.35, 5.34, 5.27 and 2.86 % before). A full-range re-enable at 0.1 mA, which no row judges, overshoots 4.42 % at ff_hot in a scratch run.
+
 ## CI time doubled by the supply-step, limit and lockout blocks
 The signoff run of signoff/colrail.toml at commit 778aac2 (`/usr/bin/time -v signoff run signoff/colrail.toml -j 8`, alone on this 8-core machine) took 33:23 of wall time and 14,032 CPU-s (user plus system): 1,729 s in the spec rows and 274 s in the faults, after the first attempt below had already taken the model's mismatch samples out. The time from the first to the last file of each run folder gave each bench's job-seconds: the 240 accuracy mismatch staircases 5,137 s, supply_step 1,363 s, loop_full 748 s, short 630 s, loop_lp 564 s, range_change 515 s, model_curves 463 s, psrr 389 s, the two start-up benches 696 s and model 302 s, 12,620 s in all. Four causes stood out.
 
