@@ -586,3 +586,9 @@ These were found in simulation after the reviews above, not by a reviewer.
      - Tail doubled during the start-up hold with LP high.
      - startup_lp
      - 3.27 % at ff_hot (signoff run at commit 7e30889)
+   * - E2
+     - Datasheet claims: PSRR over 30 dB (ff, VIN 1.6 V misses) and lockout hysteresis (under 20 mV on a ramp ten times slower).
+     - none
+     - Documents narrowed to what holds.
+     - psrr; uvlo
+     - 28.3 and 29.3 dB (signoff sim at commit 1952cb8); slow ramp not run

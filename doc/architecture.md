@@ -166,7 +166,7 @@ With the generator enabled from EN and an ideal lockout, the 100 us ramp at ff_c
 | rising | above the VIN at which the loop takes control at that corner (1.33 to 1.36 V at -20 C, the dropout point or lower when warm) | no ramp overshoot |
 | rising | at most 1.55 V at every corner and crossing | releases inside the rail with room for ripple |
 | falling | at most 1.45 V, below the dropout point at the slow corners (VIN about 1.48 V at 10 mA) | the dropout bench measures the pass device, not the lockout |
-| hysteresis | at least 20 mV | a VIN resting at a threshold must not toggle the regulator |
+| hysteresis | at least 20 mV on the uvlo bench's 4 mV/us ramp | a VIN moving through a threshold must not toggle the regulator; not met for a VIN resting near a threshold, where the lag that makes the hysteresis vanishes |
 
 The dropout bench prints enok at the dropout point and fails if the lockout has tripped above it. It reads the lockout released at 1.477 V (ss_cold) and 1.470 V (ss_hot) at commit 096cc1c.
 

@@ -1,6 +1,6 @@
 # Colrail datasheet
 
-Colrail regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full range and 1 mA in the low-power range, into an on-chip 100 pF load, from -20 to 85 C. It needs no external capacitor. The error amplifier and the pass device are self-cascodes whose drain halves sit in wells forward-biased by about 0.4 V, which the on-chip body-bias generator supplies. In the full range a supply feedforward into the pass gate keeps over 30 dB of supply rejection at 100 kHz.
+Colrail regulates 1.30 V from a 1.6 to 1.95 V rail, up to 10 mA in the full range and 1 mA in the low-power range, into an on-chip 100 pF load, from -20 to 85 C. It needs no external capacitor. The error amplifier and the pass device are self-cascodes whose drain halves sit in wells forward-biased by about 0.4 V, which the on-chip body-bias generator supplies. In the full range a supply feedforward into the pass gate keeps supply rejection at 100 kHz over 30 dB at the four sign-off corners.
 
 Unless a figure says otherwise, it comes from the `signoff run` of signoff/colrail.toml at commit b48c4e4, on transistors, with the drawn core (colrail_ota and colrail_bbgen) simulated from its extracted layout (capacitance only) and the other blocks (pass device with its sense finger, divider, range switch, supply feedforward, current limit, lockout and wells) as schematics. Figures marked "model" come from the behavioural model, fitted at each corner in the same run. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. Every row at every corner is in the README.
 
@@ -58,7 +58,7 @@ Typical is tt. The worst corner is the one of the four where the figure is close
 | Release from a short, overshoot / settling to 1 % | short | both ranges | 1.1 % / 6.5 us | 1.3 % (ss_hot) / 15.3 us (ss_cold) | 5 % / 20 us (project rows) | transistors, extracted core |
 | Current limit, load at which VOUT falls 5 % | limit | full range, corner's VIN, load raised at 0.1 mA/us | 17.1 mA | 16.6 mA (ff_hot) to 17.8 mA (ss_cold) | 12 to 30 mA (project row) | transistors, extracted core |
 | Current limit's loop, phase / gain margin | loop_limit | VOUT held through 1 ohm at VSS and at 1.235 V | 85.8 deg / 23.5 dB | 63.7 deg (ff_hot) / 22.2 dB (ss_cold) | 45 deg / 10 dB (project rows) | transistors, extracted core |
-| Lockout release / trip / hysteresis | uvlo | VIN ramped at 4 mV/us with EN high | 1.326 / 1.269 V / 57 mV | release 1.373 V, trip 1.314 V (ss_cold), hysteresis 56 mV (ff_hot) | release at most 1.55 V, trip at most 1.45 V, hysteresis at least 20 mV (project rows) | transistors, extracted core |
+| Lockout release / trip / hysteresis | uvlo | VIN ramped at 4 mV/us with EN high | 1.326 / 1.269 V / 57 mV | release 1.373 V, trip 1.314 V (ss_cold), hysteresis 56 mV (ff_hot) | release at most 1.55 V, trip at most 1.45 V, hysteresis at least 20 mV on the 4 mV/us ramp (project rows) | transistors, extracted core |
 | Body-bias generator start-up | bbgen_startup | to 1 % of its levels | 8.4 us | 15.4 us (ss_cold) | 20 us | transistors, extracted core |
 | Quiescent current, full / low-power | iq_full, iq_lp | no load, VIN and well currents included | 94.9 / 17.96 uA | 95.3 / 18.7 uA (ff_hot) | 100 / 20 uA (tt; 95 / 18 uA project rows), 250 / 60 uA (ff_hot) | transistors, extracted core |
 | PSRR, full / low-power | psrr | 100 kHz, 10 mA / 1 mA | 35.7 / 8.6 dB | 31.1 (ss_hot) / 7.5 dB (ss_hot) | 30 dB (stretch, full range) | transistors, extracted core |
@@ -125,7 +125,7 @@ Loop gain at the pass gate at 0.1, 1 and 10 mA (loop_full bench, tt). Above the 
 
 ![PSRR at 10 mA](img/psrr.png)
 
-Supply rejection at 10 mA in the full range at the four corners (psrr bench). It is 31.1 to 35.7 dB at 100 kHz, against the stretch goal of 30 dB, with the supply feedforward into the pass gate that the full range switches in. Above 200 kHz it falls with the loop gain, to about 0 dB at 10 MHz.
+Supply rejection at 10 mA in the full range at the four corners (psrr bench). It is 31.1 to 35.7 dB at 100 kHz, against the stretch goal of 30 dB, with the supply feedforward into the pass gate that the full range switches in. Above 200 kHz it falls with the loop gain, to about 0 dB at 10 MHz. At the fast corner with VIN at 1.6 V it falls below 30 dB at 100 kHz and 10 mA, to 28.3 dB at 85 C and 29.3 dB at -20 C (`signoff sim` of psrr at the crossings ff_hot_bottom and ff_cold_bottom, commit 1952cb8). make crossings does not run the psrr bench.
 
 ![Output noise at 10 mA](img/noise.png)
 
@@ -163,7 +163,7 @@ IBIAS must be present whenever EN is high, because without it the pass gate is h
 
 The phase margin at no load (16 to 29 deg) and the gain margin there (5.4 to 19.4 dB) lie outside the specified load spans. They are printed by the loop benches and not guaranteed, so the SoC should keep at least 0.1 mA (0.05 mA in the low-power range) on VOUT.
 
-An undervoltage lockout passes EN to the regulator only once VIN can carry it: it releases at 1.26 to 1.37 V over the four corners (1.44 V at sf, -20 C) and trips 50 to 70 mV lower, so the regulator stays on down to its dropout point. A 100 us VIN ramp with EN tied to VIN therefore starts like an EN edge at the release, and overshoots at most 0.2 % in the full range. In the low-power range the start-up hold ends while VIN is still rising, and the ramp overshoots up to 3.5 % at three corners and 5.07 % at ff_hot, which misses the project's 5 % row. A supply that ramps more slowly than 20 mV/us, or EN raised after VIN has settled, avoids this.
+An undervoltage lockout passes EN to the regulator only once VIN can carry it. It releases at 1.26 to 1.37 V over the four corners (1.44 V at sf, -20 C) and trips at 1.20 to 1.31 V (1.39 V at sf, -20 C), so the regulator stays on down to its dropout point. The hysteresis of 50 to 70 mV holds on the uvlo bench's 4 mV/us ramp only. It comes from a lag, the replica's gate capacitance trailing its sink, so it shrinks on slower ramps. On a ramp ten times slower it misses 20 mV at tt and at sf, -20 C, 1.6 V, a case that no bench of the project runs. A VIN that rests near a threshold can therefore toggle the regulator. A 100 us VIN ramp with EN tied to VIN therefore starts like an EN edge at the release, and overshoots at most 0.2 % in the full range. In the low-power range the start-up hold ends while VIN is still rising, and the ramp overshoots up to 3.5 % at three corners and 5.07 % at ff_hot, which misses the project's 5 % row. A supply that ramps more slowly than 20 mV/us, or EN raised after VIN has settled, avoids this.
 
 After LP falls, VOUT moves by at most 18.3 mV and is within 2 mV of the full range's level after 2.0 us. After LP rises it moves by at most 10.5 mV and settles within 2 mV in 10.5 to 17.6 us. The two ranges settle a few mV apart.
 
