@@ -69,7 +69,7 @@ Typical is tt. The worst corner is the one of the four where the figure is close
 | Model against transistors, VIN ends / REF at 0.92 V | model_curves | both ranges | 0.074 / 0.029 mV | 0.125 / 0.177 mV (ss_hot) | 2 mV | model against transistors, extracted core |
 | Nominal output | model_nominal | 1 mA, full range, corner's VIN | 1.298 V | 1.298 V (tt) | 1.2675 to 1.3325 V | model |
 
-The gain margin is taken where the loop phase at the pass gate first reaches -180 deg, at each load of the span (0.1, 0.3, 1, 3 and 10 mA, or 0.05, 0.1, 0.3 and 1 mA). Outside the four corners, the crossings run by `make crossings` are in the table Crossings, extracted core, in doc/, which names its own run. On the extracted core every row is met at every crossing except at -20 C and 1.6 V, where a 100 us VIN ramp overshoots 5.8 to 9.0 % (ff_cold_bottom and sf_cold_bottom) and the full-range loop bench finds no operating point at 10 mA at sf_cold_bottom (see Operating notes). The least gain margin there is 10.2 dB (full range, ss_cold_top).
+The gain margin is taken where the loop phase at the pass gate first reaches -180 deg, at each load of the span (0.1, 0.3, 1, 3 and 10 mA, or 0.05, 0.1, 0.3 and 1 mA). Outside the four corners, the crossings run by `make crossings` are in the table Crossings, extracted core, in doc/, which names its own run. At commit 7e30889 every row is met at every crossing except three. The low-power supply step moves VOUT by 96.9 to 121.3 mV against 60 mV, as it does at the four corners. The low-power 100 us VIN ramp overshoots 6.59 % at ff_cold_top_rc_high and 7.44 % at ff_hot_rc_high. The release from a short settles in 21.5 us at fs_cold_bottom. The least gain margin there is 10.06 dB (full range, ff_cold_top_rc_high).
 
 ## Behavioural model
 
@@ -163,8 +163,10 @@ IBIAS must be present whenever EN is high, because without it the pass gate is h
 
 The phase margin at no load (16 to 29 deg) and the gain margin there (5.4 to 19.4 dB) lie outside the specified load spans. They are printed by the loop benches and not guaranteed, so the SoC should keep at least 0.1 mA (0.05 mA in the low-power range) on VOUT.
 
-An undervoltage lockout passes EN to the regulator only once VIN can carry it. It releases at 1.26 to 1.37 V over the four corners (1.44 V at sf, -20 C) and trips at 1.20 to 1.31 V (1.39 V at sf, -20 C), so the regulator stays on down to its dropout point. The hysteresis of 50 to 70 mV holds on the uvlo bench's 4 mV/us ramp only. It comes from a lag, the replica's gate capacitance trailing its sink, so it shrinks on slower ramps. On a ramp ten times slower it misses 20 mV at tt and at sf, -20 C, 1.6 V, a case that no bench of the project runs. A VIN that rests near a threshold can therefore toggle the regulator. A 100 us VIN ramp with EN tied to VIN therefore starts like an EN edge at the release, and overshoots at most 0.2 % in the full range. In the low-power range the start-up hold ends while VIN is still rising, and the ramp overshoots up to 3.5 % at three corners and 5.07 % at ff_hot, which misses the project's 5 % row. A supply that ramps more slowly than 20 mV/us, or EN raised after VIN has settled, avoids this.
+An undervoltage lockout passes EN to the regulator only once VIN can carry it. It releases at 1.26 to 1.37 V over the four corners (1.44 V at sf, -20 C) and trips at 1.20 to 1.31 V (1.39 V at sf, -20 C), so the regulator stays on down to its dropout point. A 100 us VIN ramp with EN tied to VIN therefore starts like an EN edge at the release, and overshoots at most 0.2 % in the full range. In the low-power range the start-up hold ends while VIN is still rising, and the ramp overshoots up to 3.5 % at three corners and 5.09 % at ff_hot (signoff run at commit 7e30889), which misses the project's 5 % row. A supply that ramps more slowly than 20 mV/us, or EN raised after VIN has settled, avoids this.
 
-After LP falls, VOUT moves by at most 18.3 mV and is within 2 mV of the full range's level after 2.0 us. After LP rises it moves by at most 10.5 mV and settles within 2 mV in 10.5 to 17.6 us. The two ranges settle a few mV apart.
+The lockout's hysteresis of 50 to 70 mV holds on the uvlo bench's 4 mV/us ramp only. It comes from a lag, the replica's gate capacitance trailing its sink, so it shrinks on slower ramps. On a ramp ten times slower it misses 20 mV at tt and at sf, -20 C, 1.6 V, a case that no bench of the project runs. A VIN that rests near a threshold can therefore toggle the regulator.
+
+After LP falls, VOUT moves by at most 18.7 mV (signoff run at commit 7e30889) and is within 2 mV of the full range's level after 2.0 us. After LP rises it moves by at most 10.5 mV and settles within 2 mV in 10.5 to 17.6 us. The two ranges settle a few mV apart.
 
 The current limit holds a shorted output at about 20 mA from VIN at every corner and crossing, and a short in the low-power range is carried in the full range, so the recovery after it is that of the full range. The limit acts above 16.6 to 17.8 mA of load (VOUT 5 % low), well above the 10 mA rating, and it does not change the dropout at 10 mA.
