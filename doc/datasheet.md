@@ -98,16 +98,16 @@ Line regulation at the lightest and heaviest load of each range: the model (line
 
 | Corner | Range | Model mean / sigma | Model 99.9th percentile | Model yield at 2.5 % | Transistors, mean / sigma / worst of 30 |
 |---|---|---|---|---|---|
-| tt | full | 0.478 / 0.213 % | 1.308 % | 100.000 % (0 of 100,000 over) | 0.545 / 0.209 / 1.170 % |
-| tt | lp | 0.481 / 0.294 % | 1.598 % | 100.000 % (0 of 100,000 over) | 0.510 / 0.250 / 0.885 % |
-| ss_cold | full | 0.432 / 0.217 % | 1.274 % | 100.000 % (0 of 100,000 over) | 0.501 / 0.224 / 1.160 % |
-| ss_cold | lp | 0.571 / 0.325 % | 1.702 % | 100.000 % (0 of 100,000 over) | 0.583 / 0.314 / 1.112 % |
-| ss_hot | full | 0.516 / 0.200 % | 1.314 % | 100.000 % (0 of 100,000 over) | 0.588 / 0.191 / 1.168 % |
-| ss_hot | lp | 0.425 / 0.261 % | 1.457 % | 100.000 % (0 of 100,000 over) | 0.480 / 0.205 / 0.871 % |
-| ff_hot | full | 0.546 / 0.198 % | 1.354 % | 100.000 % (0 of 100,000 over) | 0.603 / 0.188 / 1.195 % |
-| ff_hot | lp | 0.420 / 0.248 % | 1.432 % | 100.000 % (0 of 100,000 over) | 0.463 / 0.188 / 0.775 % |
+| tt | full | 0.411 / 0.198 % | 1.197 % | 100.000 % (0 of 100,000 over) | 0.441 / 0.212 / 1.119 % |
+| tt | lp | 0.465 / 0.279 % | 1.515 % | 100.000 % (0 of 100,000 over) | 0.436 / 0.334 / 1.367 % |
+| ss_cold | full | 0.353 / 0.186 % | 1.115 % | 100.000 % (0 of 100,000 over) | 0.388 / 0.195 / 1.006 % |
+| ss_cold | lp | 0.560 / 0.308 % | 1.617 % | 100.000 % (0 of 100,000 over) | 0.518 / 0.371 / 1.425 % |
+| ss_hot | full | 0.455 / 0.185 % | 1.206 % | 100.000 % (0 of 100,000 over) | 0.504 / 0.196 / 1.168 % |
+| ss_hot | lp | 0.409 / 0.248 % | 1.383 % | 100.000 % (0 of 100,000 over) | 0.415 / 0.282 / 1.253 % |
+| ff_hot | full | 0.521 / 0.188 % | 1.287 % | 100.000 % (0 of 100,000 over) | 0.566 / 0.198 / 1.240 % |
+| ff_hot | lp | 0.403 / 0.234 % | 1.360 % | 100.000 % (0 of 100,000 over) | 0.391 / 0.268 / 1.210 % |
 
-The model's mean and sigma lie inside the transistors' 95 % bands at every corner and range, except the full range's mean at ss_hot, which lies 0.001 % under its band. The model's offset sigma is itself estimated from 30 block samples, and the bands leave that uncertainty out. None of the 100,000 samples at any corner and range exceeds 2.5 %. Both come from the CI run of commit 6776bc8.
+The model's mean and sigma lie inside the transistors' 95 % bands at every corner and range. The model's offset sigma is itself estimated from 30 block samples, and the bands leave that uncertainty out. None of the 100,000 samples at any corner and range exceeds 2.5 %. Both come from the signoff run of commit f2cee5f and `make yield` on it.
 
 ## Curves
 
