@@ -28,38 +28,38 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 
 ## Results
 
-The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 32b313e (`bash .ci/run` in a fresh clone), on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 115.9 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.07 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks, the drawn pass device included, from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ.
+The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 6d7bf27 (`bash .ci/run` in a fresh clone), on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 115.7 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.09 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks, the drawn pass device included, from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ.
 
 The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. The supply-step rows judge VOUT through a 0.35 V supply edge with 1 us edges in both ranges, and the ripple row the time the low-power range spends in the full range under 100 mV of 100 kHz ripple. The short rows judge the VIN current of a 1 ohm short and the release after it, limit_knee the load at which the limit pulls VOUT 5 % low, dropout_with_limit the dropout at the slow corners with the limit in place, dropout_drawn_metal the same with the drawn pass cell's metal and contacts (2.243 Ohm) in series with VIN, the limit-loop rows the margins of the limit's own loop, and the uvlo rows the lockout's thresholds. pm_full_margin, pm_lp_margin and the two budget rows hold the phase margins and the quiescent current at tt with room for the on-chip reference. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ (%) | max 2.5 | 0.3644 |  |  |  | met |
-| function (%) | max 2.5 | 0.3644 | 0.4309 | 0.3079 | 0.2796 | met |
-| accuracy_full (%) | max 2.5 | 0.3183 | 0.2584 | 0.3525 | 0.3913 | met |
+| function_typ (%) | max 2.5 | 0.3636 |  |  |  | met |
+| function (%) | max 2.5 | 0.3636 | 0.4309 | 0.3079 | 0.2787 | met |
+| accuracy_full (%) | max 2.5 | 0.3183 | 0.2597 | 0.3524 | 0.3914 | met |
 | accuracy_lp (%) | max 2.5 | 0.3915 | 0.5343 | 0.3111 | 0.219 | met |
-| accuracy_full_mismatch (%) | max 2.5 | 1.21 (30) | 1.152 (30) | 1.217 (30) | 1.294 (30) | met |
-| accuracy_lp_mismatch (%) | max 2.5 | 1.727 (30) | 1.85 (30) | 1.577 (30) | 1.565 (30) | met |
+| accuracy_full_mismatch (%) | max 2.5 | 1.119 (30) | 1.006 (30) | 1.168 (30) | 1.24 (30) | met |
+| accuracy_lp_mismatch (%) | max 2.5 | 1.367 (30) | 1.425 (30) | 1.253 (30) | 1.21 (30) | met |
 | dropout (mV) | max 280 |  | 192.9 | 187.2 |  | met |
 | step_full_droop (mV) | max 120 | 79.69 | 64.97 | 103.4 | 99.17 | met |
-| step_full_peak (mV) | max 120 | 80.04 | 65.7 | 107.4 | 100 | met |
-| step_full_settle (us) | max 5 | 1.148 | 1.124 | 1.266 | 1.32 | met |
+| step_full_peak (mV) | max 120 | 80.08 | 65.83 | 107.4 | 100 | met |
+| step_full_settle (us) | max 5 | 1.148 | 1.125 | 1.266 | 1.32 | met |
 | step_lp_droop (mV) | max 120 | 80.57 | 64 | 103.6 | 101.2 | met |
 | step_lp_peak (mV) | max 120 | 81.77 | 65.96 | 106.2 | 102.1 | met |
-| step_lp_settle (us) | max 20 | 1.683 | 1.469 | 2.819 | 2.479 | met |
+| step_lp_settle (us) | max 20 | 1.681 | 1.469 | 2.82 | 2.473 | met |
 | pm_full (deg) | min 50 | 64.92 (5) | 69.58 (5) | 69.01 (5) | 58.22 (5) | met |
 | pm_lp (deg) | min 50 | 69.74 (4) | 74.52 (4) | 73.98 (4) | 66.18 (4) | met |
-| startup_full_settle (us) | max 20 | 4.82 | 6.528 | 5.293 | 3.636 | met |
-| startup_full_overshoot (%) | max 5 | 1.151 | 0.6324 | 0.8509 | 1.115 | met |
-| startup_lp_settle (us) | max 20 | 10.71 | 12.84 | 14.4 | 8.893 | met |
-| startup_lp_overshoot (%) | max 5 | 1.607 | 1.462 | 1.721 | 1.779 | met |
-| bbgen_startup (us) | max 20 | 8.643 | 15.39 | 13.55 | 4.354 | met |
+| startup_full_settle (us) | max 20 | 4.818 | 6.528 | 5.292 | 3.64 | met |
+| startup_full_overshoot (%) | max 5 | 1.152 | 0.6321 | 0.851 | 1.115 | met |
+| startup_lp_settle (us) | max 20 | 10.69 | 12.83 | 14.42 | 8.915 | met |
+| startup_lp_overshoot (%) | max 5 | 2.553 | 2.177 | 2.627 | 3.27 | met |
+| bbgen_startup (us) | max 20 | 8.642 | 15.39 | 13.55 | 4.352 | met |
 | iq_full_typ (uA) | max 100 | 94.88 |  |  |  | met |
 | iq_lp_typ (uA) | max 20 | 17.96 |  |  |  | met |
 | iq_full_hot (uA) | max 250 |  |  |  | 95.34 | met |
 | iq_lp_hot (uA) | max 60 |  |  |  | 18.7 | met |
-| model_loadreg (mV) | max 2 | 0.01782 | 0.04451 | 0.1284 | 0.1036 | met |
-| psrr (dB) | min 30 | 37.04 | 33.95 | 31.85 | 34.28 | met (stretch) |
+| model_loadreg (mV) | max 2 | 0.0178 | 0.04451 | 0.1284 | 0.1036 | met |
+| psrr (dB) | min 30 | 36.91 | 33.34 | 31.86 | 34.3 | met (stretch) |
 | noise (uVrms) | max 60 | 40.29 | 36.07 | 42.09 | 46.16 | met (stretch) |
 | gm_full (dB) | min 10 | 11.1 (5) | 10.56 (5) | 12.44 (5) | 12.39 (5) | met |
 | gm_lp (dB) | min 10 | 20.78 (4) | 18.91 (4) | 21.82 (4) | 23.12 (4) | met |
@@ -69,40 +69,40 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 | iq_full_budget (uA) | max 95 | 94.88 |  |  |  | met |
 | iq_lp_budget (uA) | max 18 | 17.96 |  |  |  | met |
 | step_full_droop_margin (mV) | max 108 | 79.69 | 64.97 | 103.4 | 99.17 | met |
-| step_full_peak_margin (mV) | max 108 | 80.04 | 65.7 | 107.4 | 100 | met |
+| step_full_peak_margin (mV) | max 108 | 80.08 | 65.83 | 107.4 | 100 | met |
 | step_lp_droop_margin (mV) | max 108 | 80.57 | 64 | 103.6 | 101.2 | met |
 | step_lp_peak_margin (mV) | max 108 | 81.77 | 65.96 | 106.2 | 102.1 | met |
-| range_to_lp_excursion (mV) | max 30 | 8.485 | 7.469 | 10.33 | 10.43 | met |
-| range_to_full_excursion (mV) | max 30 | 14.28 | 18.2 | 14.39 | 12.06 | met |
-| range_to_lp_settle (us) | max 20 | 12.4 | 10.51 | 17.64 | 13.53 | met |
-| range_to_full_settle (us) | max 5 | 1.385 | 1.092 | 2.046 | 1.496 | met |
-| supply_step_full_move (mV) | max 60 | 18.14 | 17.41 | 27.3 | 20.75 | met |
+| range_to_lp_excursion (mV) | max 30 | 8.472 | 7.483 | 10.3 | 10.38 | met |
+| range_to_full_excursion (mV) | max 30 | 14.71 | 18.71 | 14.71 | 12.02 | met |
+| range_to_lp_settle (us) | max 20 | 12.41 | 10.51 | 17.63 | 13.53 | met |
+| range_to_full_settle (us) | max 5 | 1.376 | 1.079 | 2.047 | 1.486 | met |
+| supply_step_full_move (mV) | max 60 | 18.13 | 17.4 | 27.29 | 20.74 | met |
 | supply_step_full_settle (us) | max 5 | 2.841 | 2.948 | 3.575 | 2.715 | met |
-| supply_step_lp_move (mV) | max 60 | 110.8 | 107.6 | 115.9 | 113.4 | missed |
-| supply_step_lp_settle (us) | max 20 | 8.352 | 10.05 | 11.15 | 7.183 | met |
+| supply_step_lp_move (mV) | max 60 | 110.9 | 107.5 | 115.7 | 113.1 | missed |
+| supply_step_lp_settle (us) | max 20 | 8.354 | 10.06 | 11.14 | 7.199 | met |
 | supply_ripple_full_on (us) | max 0 | 0 | 0 | 0 | 0 | met |
-| startup_full_ramp_overshoot (%) | max 5 | 0.2007 | 2.034e-05 | 0.01232 | 2.835e-06 | met |
-| startup_lp_ramp_overshoot (%) | max 5 | 3.475 | 1.262 | 2.081 | 5.068 | missed |
-| short_supply (mA) | max 30 | 20.48 | 20.65 | 21.06 | 20.22 | met |
-| short_release_overshoot (%) | max 5 | 1.121 | 0.3334 | 0.9744 | 0.9632 | met |
-| short_release_settle (us) | max 20 | 6.543 | 15.3 | 6.041 | 6.217 | met |
+| startup_full_ramp_overshoot (%) | max 5 | 0.2025 | 1.955e-05 | 0.02751 | 2.834e-06 | met |
+| startup_lp_ramp_overshoot (%) | max 5 | 3.526 | 1.128 | 2.171 | 5.087 | missed |
+| short_supply (mA) | max 30 | 20.49 | 20.65 | 21.07 | 20.22 | met |
+| short_release_overshoot (%) | max 5 | 0.9539 | 0.3335 | 0.9874 | 0.9618 | met |
+| short_release_settle (us) | max 20 | 3.482 | 15.3 | 6.036 | 6.214 | met |
 | limit_knee (mA) | 12 to 30 | 17.14 | 17.82 | 17.51 | 16.57 | met |
 | dropout_with_limit (mV) | max 240 |  | 192.9 | 187.2 |  | met |
 | dropout_drawn_metal (mV) | max 252 |  | 215.8 | 210.1 |  | met |
-| limit_loop_pm (deg) | min 45 | 85.83 | 90.04 | 73.55 | 63.68 | met |
-| limit_loop_gm (dB) | min 10 | 23.5 | 22.19 | 24.02 | 26.48 | met |
+| limit_loop_pm (deg) | min 45 | 85.82 | 90.03 | 73.46 | 63.67 | met |
+| limit_loop_gm (dB) | min 10 | 23.48 | 22.19 | 24.01 | 26.46 | met |
 | uvlo_rise (V) | max 1.55 | 1.326 | 1.373 | 1.276 | 1.256 | met |
 | uvlo_fall (V) | max 1.45 | 1.269 | 1.314 | 1.209 | 1.2 | met |
-| uvlo_hysteresis (mV) | min 20 | 56.85 | 58.4 | 66.61 | 55.92 | met |
-| model_shape (mV) | max 0.25 | 0.07974 | 0.06935 | 0.1292 | 0.08626 | met |
-| model_vin_ends (mV) | max 2 | 0.0773 | 0.04632 | 0.1284 | 0.1036 | met |
-| model_vref_moved (mV) | max 2 | 0.01744 | 0.06959 | 0.1795 | 0.1002 | met |
+| uvlo_hysteresis (mV) | min 20 | 56.87 | 58.41 | 66.6 | 55.93 | met |
+| model_shape (mV) | max 0.25 | 0.07984 | 0.06937 | 0.1292 | 0.08625 | met |
+| model_vin_ends (mV) | max 2 | 0.0773 | 0.04631 | 0.1284 | 0.1036 | met |
+| model_vref_moved (mV) | max 2 | 0.01742 | 0.06956 | 0.1795 | 0.1002 | met |
 | vout_model_v (V) | 1.2675 to 1.3325 | 1.298 | 1.299 | 1.299 | 1.3 | met |
 | load-step figure of merit (ps) | | 7.56 | 6.12 | 9.57 | 9.46 | computed |
 
-Against the CI run of commit 3502f01, the worst figures moved as follows. The full-range load-step overshoot at ss_hot went from 107.1 to 107.4 mV and the droops stayed within 0.3 mV. range_to_lp_settle came in from 21.6 to 17.6 us (ss_hot). Dropout at 10 mA went from 195.4 to 192.9 mV (ss_cold). The quiescent current at tt went from 94.4 to 94.9 uA (full) and from 17.7 to 17.96 uA (low-power). The phase margins stay at 58.2 and 66.2 deg (ff_hot) and the gain margins at 10.6 and 18.9 dB (ss_cold). PSRR at ss_hot rose from 30.6 to 31.1 dB. Start-up from EN at ss_cold now takes 6.5 us (full) and 12.8 us (low-power) against 4.0 and 12.0 us, because the lockout's replica charges first. The worst low-power mismatch sample rose from 1.11 to 1.85 % (ss_cold), with the model's offset sigmas unchanged, because the new devices change which mismatch draw falls on which device (signoff/pending).
+Against the CI run of commit 32b313e, the low-power start-up overshoot rose from 1.6 to 1.8 % to 2.2 to 3.3 % (ff_hot), because startup_lp now also raises EN again after a 0.5 us drop from a settled 0.05 mA state, which a doubled OTA tail during the low-power start-up hold keeps under 5 % (design notes). That tail's mirror adds gate to IBIAS, and range_to_full_excursion went from 18.2 to 18.7 mV (ss_cold). The low-power ramp overshoot at ff_hot went from 5.07 to 5.09 %. The new devices also change which mismatch draw falls on which device, and the worst mismatch samples moved from 1.29 to 1.24 % (full, ff_hot) and from 1.85 to 1.43 % (low-power, ss_cold). The worst short-release overshoot fell from 1.12 % (tt) to 0.99 % (ss_hot), and every other worst figure moved by under 1 %. Away from the worst corners some moved more: short_release_settle at tt fell from 6.5 to 3.5 us, the low-power ramp overshoot at ss_cold from 1.26 to 1.13 %, and PSRR at ss_cold from 33.95 to 33.34 dB.
 
-signoff/pending, which CI prints, lists what is not met. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core at commit b48c4e4 every row is met at every crossing, the full-range loop point at sf, -20 C, 1.6 V and the ramp rows at ff and sf, -20 C, 1.6 V included, except the low-power supply step (97 to 122 mV), the low-power ramp at ff_cold_top_rc_high and ff_hot_rc_high (6.5 and 7.7 %), and the release from a short at fs_cold_bottom (21.5 us). All are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
+signoff/pending, which CI prints, lists what is not met. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core at commit 7e30889 every row is met at every crossing, the full-range loop point at sf, -20 C, 1.6 V and the ramp rows at ff and sf, -20 C, 1.6 V included, except the low-power supply step (97 to 121 mV), the low-power ramp at ff_cold_top_rc_high and ff_hot_rc_high (6.6 and 7.4 %), and the release from a short at fs_cold_bottom (21.5 us). All are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
 
 ### Drawn core
 
