@@ -568,7 +568,7 @@ The plan gained an edge sense on VIN in both directions, a current limit with a 
 Faults found after review
 -------------------------
 
-These were found in simulation after the reviews above, not by a reviewer.
+These were found after the reviews above, not by a reviewer.
 
 .. list-table::
    :header-rows: 1
