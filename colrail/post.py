@@ -534,8 +534,27 @@ def loop_lp():
     loop(LOADS_LP)
 
 
-def startup(reenable=False):
-    """Start-up figures; with reenable the light record also drops EN for a moment and raises it again."""
+# where the low-power range's start-ups take their final value, counted from EN
+SETTLED_AFTER = (145e-6, 155e-6)
+
+
+def settled_level(t, vout, enable):
+    """VOUT's mean 145 to 155 us after EN, once it has moved under a tenth of the band in the 10 us before."""
+    t_from, t_to = (enable + after for after in SETTLED_AFTER)
+    level = mean(t, vout, t_from, t_to)
+    before = mean(t, vout, 2 * t_from - t_to, t_from)
+    if abs(level - before) > 0.1 * BAND:
+        raise MeasureError(f"VOUT moved {1e3 * (level - before):.2f} mV between the 10 us before "
+                           f"{1e6 * t_from:.1f} us and the 10 us after, so it has not settled")
+    return level
+
+
+def startup(reenable=False, settled=False):
+    """Start-up figures; with reenable the light record also drops EN for a moment and raises it again.
+
+    Without settled each start settles to the mean of its record's last 5 us. With settled the
+    first start settles to settled_level, and a re-enable returns to that same level.
+    """
     worst_settle, worst_overshoot = -math.inf, -math.inf
     for load in ("light", "heavy"):
         data = table(f"enable_{load}.txt", ["time", "v(vin)", "v(en)", "v(vout)"])
@@ -548,11 +567,14 @@ def startup(reenable=False):
             drop = crossing(t[later], -en[later], -level)
             after = t > drop
             starts = [(enable, drop, load), (crossing(t[after], en[after], level), t[-1], "reenable")]
+        if settled:
+            first = t <= starts[0][1]
+            final_level = settled_level(t[first], vout[first], enable)
 
         for start, end, name in starts:
-            # each start is judged up to the end of its own record, and settles to the mean of its last 5 us
+            # each start is judged up to the end of its own record
             kept = t <= end
-            final = mean(t, vout, end - 5e-6, end)
+            final = final_level if settled else mean(t, vout, end - 5e-6, end)
             settle = measure.settling_time(t[kept], vout[kept], start, final, BAND)
             overshoot = measure.overshoot_pct(t[kept], vout[kept], start, final)
             report(f"{name}_settle_us", 1e6 * settle)
@@ -582,7 +604,7 @@ def startup_full():
 
 
 def startup_lp():
-    startup(reenable=True)
+    startup(reenable=True, settled=True)
 
 
 def bias_record(name):

@@ -320,9 +320,9 @@ def test_step(run, rise_tau, fall_tau):
     assert figures["settle_us"] == [pytest.approx(1e6 * max(settle_rise, settle_fall), rel=0.01)]
 
 
-def startup_record(rise_time, overshoot, tau):
+def startup_record(rise_time, overshoot, tau, end=70e-6):
     """EN at 5 us; VOUT rises linearly to 1.30 V plus the overshoot, then decays to 1.30 V."""
-    t = np.arange(0, 70.001e-6, 10e-9)
+    t = np.arange(0, end + 1e-9, 10e-9)
     en = np.interp(t, [0, 5e-6, 5.01e-6, 1], [0, 0, 1.8, 1.8])
     peak_time = 5e-6 + rise_time
     vout = np.where(t <= peak_time, np.interp(t, [0, 5e-6, peak_time], [0, 0, 1.30 * (1 + overshoot)]),
@@ -369,22 +369,23 @@ def test_startup(run, slow):
 
 
 def reenable_record(first, second, tau=0.5e-6):
-    """EN at 5 us, low from 70 to 70.5 us; VOUT falls to 1.0 V meanwhile and overshoots again on the return."""
-    t = np.arange(0, 100.001e-6, 10e-9)
-    en = np.interp(t, [0, 5e-6, 5.01e-6, 70e-6, 70.01e-6, 70.5e-6, 70.51e-6, 1], [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
-    first_peak, second_peak = 6e-6, 70.8e-6
+    """EN at 5 us, low from 165 to 165.5 us; VOUT falls to 1.0 V meanwhile and overshoots again on the return."""
+    t = np.arange(0, 195.001e-6, 10e-9)
+    en = np.interp(t, [0, 5e-6, 5.01e-6, 165e-6, 165.01e-6, 165.5e-6, 165.51e-6, 1],
+                   [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    first_peak, second_peak = 6e-6, 165.8e-6
     vout = np.interp(t, [0, 5e-6, first_peak], [0, 0, 1.30 * (1 + first)])
     vout = np.where(t > first_peak, 1.30 + 1.30 * first * np.exp(-(t - first_peak) / tau), vout)
-    vout = np.where(t > 70e-6, np.interp(t, [70e-6, 70.5e-6, second_peak], [1.30, 1.0, 1.30 * (1 + second)]), vout)
+    vout = np.where(t > 165e-6, np.interp(t, [165e-6, 165.5e-6, second_peak], [1.30, 1.0, 1.30 * (1 + second)]), vout)
     vout = np.where(t > second_peak, 1.30 + 1.30 * second * np.exp(-(t - second_peak) / tau), vout)
-    settle = second_peak + tau * math.log(100 * second) - 70.505e-6
+    settle = second_peak + tau * math.log(100 * second) - 165.505e-6
     return {"time": t, "v(vin)": np.full_like(t, 1.8), "v(en)": en, "v(vout)": vout}, settle
 
 
 @pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.05)])
 def test_startup_reenable(run, first, second):
     light, settle = reenable_record(first, second)
-    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6)
+    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6, end=165e-6)
     write_table(run.folder / "enable_light.txt", light)
     write_table(run.folder / "enable_heavy.txt", heavy)
     for load in ("light", "heavy"):
@@ -397,9 +398,46 @@ def test_startup_reenable(run, first, second):
     assert figures["overshoot_pct"] == [pytest.approx(100 * max(first, second, 0.03), rel=1e-3)]
 
 
+def creeping_record(start, creep, tau):
+    """reenable_record(0.02, 0.02) with a creep of VOUT from start on: creep times 1.30 V, falling with tau."""
+    record, _ = reenable_record(0.02, 0.02)
+    t = record["time"]
+    record["v(vout)"] = record["v(vout)"] + np.where(t > start, 1.30 * creep * np.exp(-(t - start) / tau), 0)
+    return record
+
+
+def write_startup_lp(folder, light):
+    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6, end=165e-6)
+    write_table(folder / "enable_light.txt", light)
+    write_table(folder / "enable_heavy.txt", heavy)
+    for load in ("light", "heavy"):
+        write_table(folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
+
+
+def test_startup_lp_reenable_returns_to_the_settled_level(run):
+    # After the re-enable VOUT creeps down from 0.8 % over with a 20 us time constant and is still
+    # 2.4 mV over 1.30 V when the record ends. Judged against its own last 5 us it would settle
+    # 1.1 us after EN returns; against the first start's level it settles where the sum of both
+    # tails falls under 1 %, 1.4 us after.
+    write_startup_lp(run.folder, creeping_record(165.8e-6, 0.008, 20e-6))
+    figures = run("startup_lp")
+    after_peak = np.arange(0, 29e-6, 1e-9)
+    excess = 0.02 * np.exp(-after_peak / 0.5e-6) + 0.008 * np.exp(-after_peak / 20e-6)
+    expected = 165.8e-6 + after_peak[np.flatnonzero(excess > 0.01)[-1]] - 165.505e-6
+    assert figures["reenable_settle_us"] == [pytest.approx(1e6 * expected, abs=0.01)]
+
+
+def test_startup_lp_refuses_a_moving_level(run):
+    # VOUT creeping 5 % down with a 100 us time constant still falls 1.5 mV between the 10 us
+    # before the settled window and the window itself, more than a tenth of the band
+    write_startup_lp(run.folder, creeping_record(5e-6, 0.05, 100e-6))
+    with pytest.raises(MeasureError, match="has not settled"):
+        run("startup_lp")
+
+
 def test_startup_lp_needs_the_reenable(run):
     # a record whose EN never falls again cannot give the re-enable figures
-    record, _ = startup_record(1e-6, 0.03, 0.5e-6)
+    record, _ = startup_record(1e-6, 0.03, 0.5e-6, end=165e-6)
     for load in ("light", "heavy"):
         write_table(run.folder / f"enable_{load}.txt", record)
         write_table(run.folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
