@@ -117,23 +117,28 @@ xmtl tl ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.
 xmtf tf ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmstl ib en_b tl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstf ib full_on tf vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* as much again with LP high while the full range runs and until the release delay has run out
+* as much again during the start-up hold in the low-power range
 * After a short EN drop VOUT has sagged only to about 1 V, and the OTA drives the gate from VIN
 * to about 130 mV past its settled level before VOUT responds. The doubled tail turns the gate
-* back before VOUT overshoots 5 %.
-* When the full range ends, ibst steps down and the booster's sink-side bias node lags it behind
-* 0.5 MOhm, so the booster pulls the gate down for about 11 us (ss, 85 C) against the 2 uA tail.
-* At ss, 85 C and 1.95 V the end of the start-up hold then lifted VOUT 2.8 % and the low-power
-* start settled in 20.3 us; with the tail held through the release delay, 1.6 % and 14.1 us. By
-* the time unsettled falls the node has caught up, so the tail's step no longer moves VOUT.
-* The full range does without it, because there the tail's step at the end of the hold moved
-* VOUT by 8 mV at ss and 85 C.
+* back before VOUT overshoots 5 %. The full range does without it, because there the tail's
+* step at the end of the hold moved VOUT by 8 mV at ss and 85 C.
 * 20/2 carries as much as the full-range share's 32/4 with a third of its gate. A 32/4 here put
 * enough gate on IBIAS to add 1.6 mV to the excursion of a change to the full range (ss, -20 C).
 xmth th ibias vss vss sky130_fd_pr__nfet_01v8 l=2 w=20 nf=5 ad=2.9 as=4.35 pd=21.45 ps=31.9
 xmthl thl lp_b th vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmthe the en_b thl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmthu ib unsettled the vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmths ib sths the vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 uA more for the release delay after the full range ends (about 11 us at ss, 85 C)
+* ibst then steps down and the booster's sink-side bias node lags it behind 0.5 MOhm, so the
+* booster pulls the gate down against the 2 uA tail. At ss, 85 C and 1.95 V the end of the
+* start-up hold lifted VOUT 2.8 % and the low-power start settled in 20.3 us; with 4 uA more,
+* 2.3 % and 16.0 us. 2 uA gave 17.5 us and 18 uA 14.1 us, but in the low-power range with
+* 18 uA more the loop kept only 40 deg of phase margin at ff and 85 C, and with 4 uA 54 deg.
+* By the time unsettled falls the node has caught up, so the step no longer moves VOUT.
+xmtw tw ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtws twe en_b tw vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtwu twf unsettled twe vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtwf ib fulln twf vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VOUT bleeder: 2x always, 16x more in the full range, so the pass never runs below 2 uA
 * The bleeder sets the pass current the full-range load step starts from, so each 2 uA taken
