@@ -592,3 +592,9 @@ These were found after the reviews above, not by a reviewer.
      - Documents narrowed to what holds.
      - psrr; uvlo
      - 28.3 and 29.3 dB (signoff sim at commit 1952cb8); slow ramp not run
+   * - E3
+     - Low-power start, ss, 85 C, VIN 1.95 V: 20.27 us to settle; the booster's lagging bias node holds the gate after the hold.
+     - minor
+     - 4 uA more OTA tail for the release delay.
+     - startup_lp_settle_ss_top
+     - 16.09 us (signoff run, commit 2a2e874)

@@ -30,7 +30,7 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 
 The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 6d7bf27 (`bash .ci/run` in a fresh clone), on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 115.7 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.09 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks, the drawn pass device included, from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ.
 
-The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. The supply-step rows judge VOUT through a 0.35 V supply edge with 1 us edges in both ranges, and the ripple row the time the low-power range spends in the full range under 100 mV of 100 kHz ripple. The short rows judge the VIN current of a 1 ohm short and the release after it, limit_knee the load at which the limit pulls VOUT 5 % low, dropout_with_limit the dropout at the slow corners with the limit in place, dropout_drawn_metal the same with the drawn pass cell's metal and contacts (2.243 Ohm) in series with VIN, the limit-loop rows the margins of the limit's own loop, and the uvlo rows the lockout's thresholds. pm_full_margin, pm_lp_margin and the two budget rows hold the phase margins and the quiescent current at tt with room for the on-chip reference. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
+The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. startup_lp_settle_ss_top takes the low-power start-up's settling at ss, 85 C and VIN 1.95 V, between the sign-off corners, where it settles last. The supply-step rows judge VOUT through a 0.35 V supply edge with 1 us edges in both ranges, and the ripple row the time the low-power range spends in the full range under 100 mV of 100 kHz ripple. The short rows judge the VIN current of a 1 ohm short and the release after it, limit_knee the load at which the limit pulls VOUT 5 % low, dropout_with_limit the dropout at the slow corners with the limit in place, dropout_drawn_metal the same with the drawn pass cell's metal and contacts (2.243 Ohm) in series with VIN, the limit-loop rows the margins of the limit's own loop, and the uvlo rows the lockout's thresholds. pm_full_margin, pm_lp_margin and the two budget rows hold the phase margins and the quiescent current at tt with room for the on-chip reference. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 
 Against the CI run of commit 32b313e, the low-power start-up overshoot rose from 1.6 to 1.8 % to 2.2 to 3.3 % (ff_hot), because startup_lp now also raises EN again after a 0.5 us drop from a settled 0.05 mA state, which a doubled OTA tail during the low-power start-up hold keeps under 5 % (design notes). That tail's mirror adds gate to IBIAS, and range_to_full_excursion went from 18.2 to 18.7 mV (ss_cold). The low-power ramp overshoot at ff_hot went from 5.07 to 5.09 %. The new devices also change which mismatch draw falls on which device, and the worst mismatch samples moved from 1.29 to 1.24 % (full, ff_hot) and from 1.85 to 1.43 % (low-power, ss_cold). The worst short-release overshoot fell from 1.12 % (tt) to 0.99 % (ss_hot), and every other worst figure moved by under 1 %. Away from the worst corners some moved more: short_release_settle at tt fell from 6.5 to 3.5 us, the low-power ramp overshoot at ss_cold from 1.26 to 1.13 %, and PSRR at ss_cold from 33.95 to 33.34 dB.
 
-signoff/pending, which CI prints, lists what is not met. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core at commit 7e30889 every row is met at every crossing, the full-range loop point at sf, -20 C, 1.6 V and the ramp rows at ff and sf, -20 C, 1.6 V included, except the low-power supply step (97 to 121 mV), the low-power ramp at ff_cold_top_rc_high and ff_hot_rc_high (6.6 and 7.4 %), and the release from a short at fs_cold_bottom (21.5 us). All are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
+signoff/pending, which CI prints, lists what is not met. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core at commit 2a2e874 every row is met at every crossing, the full-range loop point at sf, -20 C, 1.6 V and the ramp rows at ff and sf, -20 C, 1.6 V included, except the low-power supply step (97 to 121 mV) and the low-power ramp at ff_cold_top_rc_high and ff_hot_rc_high (5.4 and 6.5 %). Both are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
 
 ### Drawn core
 

@@ -39,7 +39,7 @@ One leaf block a file in netlist/, each a hand-written ngspice subcircuit. netli
 | colrail_bbgen | vin vss en_b enb_b vbn vbp | self-biased V_BE-referenced current (npn V_BE across a res_high_po string), start-up, VBN and VBP from resistor taps |
 | colrail_pass | vin vout gate vbp en_b vss isense | pfet_01v8 self-cascode, 800 um a half, L = 0.15 um; a sense copy of one 5 um finger a half, its drain held at VOUT; Miller Cc (15.8 pF MIM) in series with Rz (about 3.5 kOhm, bypassed by 1 pF of MIM); gate pull-up while disabled |
 | colrail_divider | vout fb vss | 13 equal res_high_po units of 38.5 kOhm, 4 above FB and 9 below, one dummy each end |
-| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold full_on fulln limiting | IBIAS diode and switched mirrors for the OTA tail (18 or 2 uA, and about 36 uA during the start-up hold with LP high), the booster bias ibst (1.0 or 0.25 uA) and a VOUT bleeder (18 or 2 uA); EN and LP buffers; start-up hold; VIN edge sense that holds the full range through a supply edge |
+| colrail_range | vin vss ibias en lp vout ib ibst en_b enb_b lp_b sthold full_on fulln limiting | IBIAS diode and switched mirrors for the OTA tail (18 or 2 uA, about 36 uA during the start-up hold with LP high, and 6 uA for about 11 us after the full range hands over to the low-power range), the booster bias ibst (1.0 or 0.25 uA) and a VOUT bleeder (18 or 2 uA); EN and LP buffers; start-up hold; VIN edge sense that holds the full range through a supply edge |
 | colrail_ff | vin vss ibias gate en_b sthold full_on fulln | supply feedforward into the pass gate: replica of the booster's sink side, VIN differentiator and their DC sinks, full range only |
 | colrail_ilim | vin vss ibias isense gate en_b limiting | current limit: the sense finger's current against 100 times IBIAS, 20 pF and 2 kOhm on isense, and a PMOS mirror that pulls the pass gate towards VIN above it |
 | colrail_uvlo | vin vss ibias en enok bias_en bias_enb | undervoltage lockout: EN reaches the range switch as enok only while VIN can carry the OTA; buffers EN for the generator |
@@ -62,6 +62,8 @@ colrail_range holds the full-range tail, bleeder and booster bias for about 10 u
 With LP high the OTA's tail is doubled during the hold, to about 36 uA, by a third mirror of IBIAS switched by EN, LP and the hold, for the sake of a re-enable. When EN falls for a moment, VOUT sags only to about 1 V at light load while the gate is pulled to VIN. Once EN returns, the OTA drives the gate through the pass device's threshold faster than VOUT can answer, and the gate ends up about 130 mV past its settled level with VOUT only 0.3 V short of its target. The OTA must then pull the gate back before VOUT passes 1.30 V, and the doubled tail gives it twice the current to do so. The extra current flows only during the hold, so it costs no quiescent current. The full range starts without it, because the tail's step at the end of the hold moves VOUT by about 8 mV there, while in the low-power range the tail falls to 2 uA at that moment anyway.
 
 When the full range ends, ibst does not go straight to its low-power 0.25 uA. For about 11 us (ss_hot, less at the faster corners) the 0.25 uA mirror is swapped for a stacked pair of the same unit, which sinks about half as much, and then the 0.25 uA returns. A direct step left the booster's bias nodes creeping through their 0.5 MOhm for some 20 us and VOUT 4 mV low. The undershoot and the second, smaller step drive the nodes back the other way and cancel most of that tail. The window is set by its own delay (2.9 MOhm and 2.9 pF), charged at once while full_on is high and discharged once it falls, so it follows every end of the full range: a range change, the start-up hold with LP high, an edge hold and a short. At rest the delay node sits at VSS and nothing in it draws current.
+
+The same window adds 4 uA to the OTA's 2 uA low-power tail (a further mirror of IBIAS switched by EN, unsettled and fulln). While ibst steps down, the booster's sink-side bias node follows it through 0.5 MOhm, and for some microseconds its coupled PMOS carries nearly twice its standing current into the NMOS mirror, which pulls the gate down. With the 2 uA tail alone the OTA barely answered: at ss, 85 C and VIN 1.95 V the end of the start-up hold lifted VOUT by 29 mV, and VOUT then came back at only 2 mV/us, so a low-power start at 0.05 mA took 20.3 us to settle to 1 % (`signoff sim` of startup_lp at commit b961c57). With 4 uA more it takes 16.1 us (signoff run at commit 2a2e874). The extra current ends with the window, when the node has caught up, so the step moves VOUT by under 1 mV. A larger share settles faster (18 uA: 14.1 us) but leaves the low-power loop in the window with 40 deg of phase margin at ff and 85 C, where 4 uA leaves 54 deg (loop_lp with the share forced on, design notes). At rest the window is closed, so the share draws no quiescent current.
 
 A VIN ramp with EN tied to VIN gets no hold, because the delay node follows the buffered EN up the ramp. The undervoltage lockout mends this, since its enok edge starts the hold once VIN can carry the OTA. Until enok drives the en port, a 100 us ramp with LP high overshoots 9.9 % at tt and 12.6 % at ss_cold (startup_lp on the extracted core at commit 4099d93), because the edge sense below does not see a ramp of 16 mV/us.
 
@@ -219,7 +221,7 @@ Plain ngspice decks in bench/, with VREF through 10 kOhm, IBIAS from a 1 uA sour
 | dropout | dropout_mv at 10 mA, gate voltage there printed |
 | step_full, step_lp | droop_mv, peak_mv, settle_us |
 | loop_full, loop_lp | pm_deg and gm_db per load; no-load margins, FB-probe margin, FB error, gate voltage and the feedforward's net DC current into the gate printed per load |
-| startup_full, startup_lp | settle_us, overshoot_pct; startup_lp also raises EN again after a 0.5 us drop from its settled 0.05 mA state, and the worst of both starts is judged; 100 us VIN ramp printed |
+| startup_full, startup_lp | settle_us, overshoot_pct; startup_lp also raises EN again after a 0.5 us drop from its settled 0.05 mA state, and the worst of both starts is judged against VOUT's mean 145 to 155 us after the first EN edge, where it has stopped moving; a project row takes startup_lp at ss, 85 C, VIN 1.95 V as well; 100 us VIN ramp printed |
 | bbgen_startup | settle_us of core voltage, VBN and VIN - VBP, after a check that they lie in windows that exclude the zero-current state |
 | iq_full, iq_lp | iq_ua |
 | psrr, noise | stretch figures; psrr also prints the low-power range at 1 mA (33.9 dB full, 8.5 dB low-power at tt, commit 4099d93, whose range switch differs from the later one only in a device that carries nothing at rest) |

@@ -387,3 +387,25 @@ The first line is the signoff run at commit 446b2c5. At 45 x 25 um (1.17 pF off,
 
 ## Drawn pass device, open items
 Two effects of the drawing are not yet in a simulation. The sense finger has a source strip of its own, about 44.8 Ohm from the VIN pin, where each pass finger shares its strips and sees about 88.6 Ohm. At the limit's 16 mA each pass finger carries about 100 uA, so the pass fingers lose roughly 4 mV more VSG than the sense finger, which would make the limit act some per cent earlier. Magic also gives the drain half's fingers a source area (0.7 um2 a finger), where the schematic has none, because colrail_wells models that junction with the pnp list. A simulation of the extraction with colrail_wells may therefore count the forward-biased junction twice. Both stand in signoff/pending.
+
+## Low-power start-up at ss, 85 C, VIN 1.95 V
+No sign-off corner and no crossing had slow devices, 85 C and VIN at 1.95 V together, and there the low-power start-up missed its 20 us: `signoff sim` of startup_lp at ss_hot with vdd 1.95 on commit b961c57 (extracted core) settled in 20.27 us at 0.05 mA and 19.86 us at 1 mA. The bench had also taken its final value from the 5 us before its EN drop at 70 us, while VOUT still crept 0.5 mV down, which read 19.95 us. It now runs its enable records 160 us past EN and judges both starts and the re-enable against VOUT's mean 145 to 155 us after EN, after a check that VOUT moved under a tenth of the band in the 10 us before, and the project row startup_lp_settle_ss_top judges this point.
+
+At this point the start-up hold ends 13.8 us after EN, when full_on and sthold fall together. VOUT sat at 1.303 to 1.306 V and rose to 1.334 V within 0.3 us. The gate moved 25 mV up and then stood at 1.433 V, and VOUT came back at 1.6 to 2 mV/us. When the full range ends, ibst steps from 1.0 uA to about 0.13 uA, so its node rises about 65 mV, and the booster's sink-side bias node follows through 0.5 MOhm while its 4 pF hangs on VOUT. 1.5 us later it still sat 25 to 30 mV under ibst, so the coupled PMOS, in weak inversion, carried nearly twice its standing current into the NMOS mirror and pulled the gate down against the OTA's 2 uA tail. Copies of the light run in ngspice (20 ns step, circuit of commit b961c57) with one change each:
+
+| Change | Overshoot | Settling to 1 % |
+|---|---|---|
+| none | 2.79 % | 20.21 us |
+| bleeder's full-range share off with LP high | 1.92 % | 19.85 us |
+| bleeder's full-range share kept through the release delay | 1.95 % | 25.99 us, from a second bump when it ends |
+| the hold's 0.25 uA ibst sink kept through the release delay | 3.26 % | 25.48 us |
+| third tail mirror never on | 2.76 % | 19.98 us |
+| third tail mirror kept on 1.8 us after the hold | 1.64 % | 18.22 us, VOUT rising 7 mV when it ends |
+| third tail mirror (18 uA) kept through the release delay | 1.65 % | 14.11 us |
+| 2, 4, 6 and 9 uA more tail through the release delay | 2.49, 2.26, 2.09 and 1.91 % | 17.50, 15.98, 14.63 and 14.27 us |
+
+The bleeder's step adds to the bump but does not set the slow return. A stronger tail does, as long as it lasts until the bias node has caught up: by the end of the release delay the step of the tail no longer moves VOUT (0.2 mV with 4 uA). The third tail mirror was not the cause, since without it the case read 19.98 us.
+
+Attempt 1 (commit 5709952) switched the third mirror by unsettled instead of the hold, so its 18 uA ran whenever the full range ran with LP high and for the release delay after it. The point settled in 14.11 us, and the signoff run of that commit met every row met before, with supply_step_lp_move at 115.77 mV (115.72 mV before) and startup_lp_ramp_overshoot at 5.029 % (5.087 %). It also shortened range_to_lp_settle and the low-power release from a short. But the loop in those states had not been looked at, so loop_lp and loop_full were run with the extra tail's switch tied to VIN (`signoff sim` in working copies): the low-power loop kept 39.6 deg of phase margin at 50 uA at ff_hot (45.8 deg at tt), and the full range with 36 uA of tail 50.2 deg at 0.1 mA and 10.0 dB at 1 mA at ff_hot. That state already exists during the low-power start-up hold (the note on the re-enable above), but attempt 1 added it to every edge hold and short in the low-power range and the 11 us after them. It was not kept.
+
+Attempt 2 (commit 2a2e874) leaves the third mirror on the hold and adds a fourth mirror of IBIAS, 8/4 for about 4 uA, switched by EN, unsettled and fulln, so it runs only for the release delay after the full range ends. With it forced on, loop_lp keeps 54.5 deg at ff_hot and 59.1 deg at tt, against 50 deg; 2 uA kept 59.6 and 64.0 deg but settled in 17.5 us. A latch that held the third mirror after the start-up hold only (ten devices) gave 14.14 us with range_change (tt, ss_hot) and short (ss_cold, ss_hot) as before, but left the 40 deg window in every low-power start, so it was not taken. The signoff run of commit 2a2e874 reads 16.09 us (0.05 mA) and 16.05 us (1 mA) at the point, and meets every row met before. The listed misses move by under 0.2 %: supply_step_lp_move 115.72 to 115.89 mV at ss_hot (`signoff sim` of supply_step at commit b961c57 against the signoff run), startup_lp_ramp_overshoot 5.087 to 5.049 % at ff_hot. range_to_lp_settle falls from 17.6 and 13.5 us to 0.43 and 0.37 us at ss_hot and ff_hot and range_to_lp_excursion from 10.3 and 10.4 mV to 8.2 and 8.3 mV, while range_to_full_excursion rises from 18.71 to 19.12 mV at ss_cold (limit 30). The new devices move the kit's mismatch draws again: the worst fixed-seed sample reads 1.14 % in the full range and 1.54 % in the low-power range (ss_cold, sample 8), against 1.24 and 1.43 % at commit 7e30889. `make crossings` at commit 2a2e874 keeps every crossing row's status except the release from a short at fs_cold_bottom, which is now met: the low-power release settles in 12.9 us (21.5 us at commit 7e30889), because it ends in the same handover, and the row reads 19.6 us from the full range. The low-power ramp overshoot falls from 6.59 and 7.44 % to 5.42 and 6.52 % at ff_cold_top_rc_high and ff_hot_rc_high, still over 5 %. At every crossing signoff sim also takes startup_lp_settle_ss_top with VIN at 1.95 V: 5.4 to 15.6 us (fs_cold_bottom).
