@@ -28,40 +28,40 @@ Every block is a hand-written ngspice subcircuit in netlist/, built from the PDK
 
 ## Results
 
-The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 6d7bf27 (`bash .ci/run` in a fresh clone), on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 115.7 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.09 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks, the drawn pass device included, from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ.
+The table below is the regulator's `signoff run signoff/colrail.toml` in the CI run of commit 2e179a8 (`bash .ci/run` in a fresh clone), on the same netlists as the commit that carries this README. It ended SIGNOFF OPEN, because two project rows are missed and stand in signoff/pending: the low-power supply step moves VOUT by up to 115.9 mV against 60 mV, and the low-power 100 us VIN ramp overshoots 5.05 % at ff_hot. Every other row is met at every corner. colrail_ota and colrail_bbgen were simulated from their extracted layouts (capacitance only) and the other blocks, the drawn pass device included, from their schematics, so every figure comes from that mixed netlist. signoff's own table calls such a run "on the schematic", because not every block is extracted. Each cell is the worst figure at that corner, and a count in parentheses is the number of values behind it (30 mismatch samples, or one margin per load). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C) and ff_hot (1.95 V, 85 C), with resistors and capacitors high on the slow corners and low on the fast one. The four rows pm_full_margin, pm_lp_margin, iq_full_budget and iq_lp_budget judge the same figures as pm_full, pm_lp, iq_full_typ and iq_lp_typ.
 
 The rows after noise are the project's own, in signoff/colrail.toml. gm_full and gm_lp hold the gain margin at every load. The four margin rows hold both load steps 10 % under the specification's 120 mV, so that a change that eats the margin fails CI. The range-change rows judge the excursion of VOUT when LP changes under load (0.1 and 1 mA, both directions) and its settling to 2 mV of the new range's own level, and the ramp rows the overshoot of a 100 us VIN ramp with EN tied to VIN. startup_lp_settle_ss_top takes the low-power start-up's settling at ss, 85 C and VIN 1.95 V, between the sign-off corners, where it settles last. The supply-step rows judge VOUT through a 0.35 V supply edge with 1 us edges in both ranges, and the ripple row the time the low-power range spends in the full range under 100 mV of 100 kHz ripple. The short rows judge the VIN current of a 1 ohm short and the release after it, limit_knee the load at which the limit pulls VOUT 5 % low, dropout_with_limit the dropout at the slow corners with the limit in place, dropout_drawn_metal the same with the drawn pass cell's metal and contacts (2.243 Ohm) in series with VIN, the limit-loop rows the margins of the limit's own loop, and the uvlo rows the lockout's thresholds. pm_full_margin, pm_lp_margin and the two budget rows hold the phase margins and the quiescent current at tt with room for the on-chip reference. iq_full_corners records the full-range quiescent current at every corner for the load-step figure of merit (100 pF times the full-range droop times that current, over the 10 mA step squared), which the last line computes from the same run. The model rows compare the behavioural model with the transistors at the same corner. The table was written by `python3 -m colrail.results` from build/signoff/colrail/spec/values.csv.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typ (%) | max 2.5 | 0.3636 |  |  |  | met |
-| function (%) | max 2.5 | 0.3636 | 0.4309 | 0.3079 | 0.2787 | met |
-| accuracy_full (%) | max 2.5 | 0.3183 | 0.2597 | 0.3524 | 0.3914 | met |
+| function_typ (%) | max 2.5 | 0.3635 |  |  |  | met |
+| function (%) | max 2.5 | 0.3635 | 0.4209 | 0.2723 | 0.2787 | met |
+| accuracy_full (%) | max 2.5 | 0.3184 | 0.2602 | 0.3525 | 0.3914 | met |
 | accuracy_lp (%) | max 2.5 | 0.3915 | 0.5343 | 0.3111 | 0.219 | met |
-| accuracy_full_mismatch (%) | max 2.5 | 1.119 (30) | 1.006 (30) | 1.168 (30) | 1.24 (30) | met |
-| accuracy_lp_mismatch (%) | max 2.5 | 1.367 (30) | 1.425 (30) | 1.253 (30) | 1.21 (30) | met |
+| accuracy_full_mismatch (%) | max 2.5 | 1.048 (30) | 0.9609 (30) | 1.017 (30) | 1.136 (30) | met |
+| accuracy_lp_mismatch (%) | max 2.5 | 1.297 (30) | 1.544 (30) | 1.043 (30) | 0.9523 (30) | met |
 | dropout (mV) | max 280 |  | 192.9 | 187.2 |  | met |
 | step_full_droop (mV) | max 120 | 79.69 | 64.97 | 103.4 | 99.17 | met |
-| step_full_peak (mV) | max 120 | 80.08 | 65.83 | 107.4 | 100 | met |
+| step_full_peak (mV) | max 120 | 80.03 | 65.83 | 107.4 | 99.97 | met |
 | step_full_settle (us) | max 5 | 1.148 | 1.125 | 1.266 | 1.32 | met |
-| step_lp_droop (mV) | max 120 | 80.57 | 64 | 103.6 | 101.2 | met |
+| step_lp_droop (mV) | max 120 | 80.57 | 64 | 103.6 | 101.3 | met |
 | step_lp_peak (mV) | max 120 | 81.77 | 65.96 | 106.2 | 102.1 | met |
-| step_lp_settle (us) | max 20 | 1.681 | 1.469 | 2.82 | 2.473 | met |
+| step_lp_settle (us) | max 20 | 1.682 | 1.469 | 2.82 | 2.473 | met |
 | pm_full (deg) | min 50 | 64.92 (5) | 69.58 (5) | 69.01 (5) | 58.22 (5) | met |
 | pm_lp (deg) | min 50 | 69.74 (4) | 74.52 (4) | 73.98 (4) | 66.18 (4) | met |
-| startup_full_settle (us) | max 20 | 4.818 | 6.528 | 5.292 | 3.64 | met |
-| startup_full_overshoot (%) | max 5 | 1.152 | 0.6321 | 0.851 | 1.115 | met |
-| startup_lp_settle (us) | max 20 | 10.69 | 12.83 | 14.42 | 8.915 | met |
-| startup_lp_overshoot (%) | max 5 | 2.553 | 2.177 | 2.627 | 3.27 | met |
-| bbgen_startup (us) | max 20 | 8.642 | 15.39 | 13.55 | 4.352 | met |
+| startup_full_settle (us) | max 20 | 4.818 | 6.528 | 5.292 | 3.636 | met |
+| startup_full_overshoot (%) | max 5 | 1.152 | 0.6323 | 0.8514 | 1.114 | met |
+| startup_lp_settle (us) | max 20 | 10.4 | 12.58 | 14 | 8.562 | met |
+| startup_lp_overshoot (%) | max 5 | 2.526 | 2.18 | 2.468 | 3.242 | met |
+| bbgen_startup (us) | max 20 | 8.642 | 15.39 | 13.55 | 4.356 | met |
 | iq_full_typ (uA) | max 100 | 94.88 |  |  |  | met |
 | iq_lp_typ (uA) | max 20 | 17.96 |  |  |  | met |
 | iq_full_hot (uA) | max 250 |  |  |  | 95.34 | met |
 | iq_lp_hot (uA) | max 60 |  |  |  | 18.7 | met |
-| model_loadreg (mV) | max 2 | 0.0178 | 0.04451 | 0.1284 | 0.1036 | met |
-| psrr (dB) | min 30 | 36.91 | 33.34 | 31.86 | 34.3 | met (stretch) |
-| noise (uVrms) | max 60 | 40.29 | 36.07 | 42.09 | 46.16 | met (stretch) |
-| gm_full (dB) | min 10 | 11.1 (5) | 10.56 (5) | 12.44 (5) | 12.39 (5) | met |
+| model_loadreg (mV) | max 2 | 0.01777 | 0.04451 | 0.1284 | 0.1036 | met |
+| psrr (dB) | min 30 | 36.5 | 33.33 | 31.53 | 34.23 | met (stretch) |
+| noise (uVrms) | max 60 | 40.28 | 36.07 | 42.09 | 46.16 | met (stretch) |
+| gm_full (dB) | min 10 | 11.1 (5) | 10.56 (5) | 12.44 (5) | 12.4 (5) | met |
 | gm_lp (dB) | min 10 | 20.78 (4) | 18.91 (4) | 21.82 (4) | 23.12 (4) | met |
 | pm_full_margin (deg) | min 55 | 64.92 (5) | 69.58 (5) | 69.01 (5) | 58.22 (5) | met |
 | pm_lp_margin (deg) | min 63 | 69.74 (4) | 74.52 (4) | 73.98 (4) | 66.18 (4) | met |
@@ -69,38 +69,39 @@ The rows after noise are the project's own, in signoff/colrail.toml. gm_full and
 | iq_full_budget (uA) | max 95 | 94.88 |  |  |  | met |
 | iq_lp_budget (uA) | max 18 | 17.96 |  |  |  | met |
 | step_full_droop_margin (mV) | max 108 | 79.69 | 64.97 | 103.4 | 99.17 | met |
-| step_full_peak_margin (mV) | max 108 | 80.08 | 65.83 | 107.4 | 100 | met |
-| step_lp_droop_margin (mV) | max 108 | 80.57 | 64 | 103.6 | 101.2 | met |
+| step_full_peak_margin (mV) | max 108 | 80.03 | 65.83 | 107.4 | 99.97 | met |
+| step_lp_droop_margin (mV) | max 108 | 80.57 | 64 | 103.6 | 101.3 | met |
 | step_lp_peak_margin (mV) | max 108 | 81.77 | 65.96 | 106.2 | 102.1 | met |
-| range_to_lp_excursion (mV) | max 30 | 8.472 | 7.483 | 10.3 | 10.38 | met |
-| range_to_full_excursion (mV) | max 30 | 14.71 | 18.71 | 14.71 | 12.02 | met |
-| range_to_lp_settle (us) | max 20 | 12.41 | 10.51 | 17.63 | 13.53 | met |
-| range_to_full_settle (us) | max 5 | 1.376 | 1.079 | 2.047 | 1.486 | met |
-| supply_step_full_move (mV) | max 60 | 18.13 | 17.4 | 27.29 | 20.74 | met |
-| supply_step_full_settle (us) | max 5 | 2.841 | 2.948 | 3.575 | 2.715 | met |
-| supply_step_lp_move (mV) | max 60 | 110.9 | 107.5 | 115.7 | 113.1 | missed |
-| supply_step_lp_settle (us) | max 20 | 8.354 | 10.06 | 11.14 | 7.199 | met |
+| range_to_lp_excursion (mV) | max 30 | 6.563 | 5.646 | 8.152 | 8.301 | met |
+| range_to_full_excursion (mV) | max 30 | 15.14 | 19.12 | 15.05 | 12.01 | met |
+| range_to_lp_settle (us) | max 20 | 9.142 | 11.22 | 0.4251 | 0.373 | met |
+| range_to_full_settle (us) | max 5 | 1.377 | 1.082 | 2.074 | 1.483 | met |
+| supply_step_full_move (mV) | max 60 | 18.12 | 17.39 | 27.27 | 20.73 | met |
+| supply_step_full_settle (us) | max 5 | 2.84 | 2.948 | 3.575 | 2.715 | met |
+| supply_step_lp_move (mV) | max 60 | 111 | 107.4 | 115.9 | 113.3 | missed |
+| supply_step_lp_settle (us) | max 20 | 8.311 | 10 | 11.09 | 7.132 | met |
 | supply_ripple_full_on (us) | max 0 | 0 | 0 | 0 | 0 | met |
-| startup_full_ramp_overshoot (%) | max 5 | 0.2025 | 1.955e-05 | 0.02751 | 2.834e-06 | met |
-| startup_lp_ramp_overshoot (%) | max 5 | 3.526 | 1.128 | 2.171 | 5.087 | missed |
-| short_supply (mA) | max 30 | 20.49 | 20.65 | 21.07 | 20.22 | met |
-| short_release_overshoot (%) | max 5 | 0.9539 | 0.3335 | 0.9874 | 0.9618 | met |
-| short_release_settle (us) | max 20 | 3.482 | 15.3 | 6.036 | 6.214 | met |
+| startup_full_ramp_overshoot (%) | max 5 | 0.2024 | 1.954e-05 | 0.02833 | 2.835e-06 | met |
+| startup_lp_ramp_overshoot (%) | max 5 | 3.412 | 0.9575 | 1.349 | 5.049 | missed |
+| startup_lp_settle_ss_top (us) | max 20 |  |  | 16.09 |  | met |
+| short_supply (mA) | max 30 | 20.49 | 20.66 | 21.06 | 20.21 | met |
+| short_release_overshoot (%) | max 5 | 0.9539 | 0.2762 | 0.8188 | 0.9634 | met |
+| short_release_settle (us) | max 20 | 3.483 | 15.3 | 6.033 | 6.216 | met |
 | limit_knee (mA) | 12 to 30 | 17.14 | 17.82 | 17.51 | 16.57 | met |
 | dropout_with_limit (mV) | max 240 |  | 192.9 | 187.2 |  | met |
 | dropout_drawn_metal (mV) | max 252 |  | 215.8 | 210.1 |  | met |
-| limit_loop_pm (deg) | min 45 | 85.82 | 90.03 | 73.46 | 63.67 | met |
-| limit_loop_gm (dB) | min 10 | 23.48 | 22.19 | 24.01 | 26.46 | met |
+| limit_loop_pm (deg) | min 45 | 85.82 | 90.02 | 73.4 | 63.66 | met |
+| limit_loop_gm (dB) | min 10 | 23.46 | 22.18 | 24 | 26.45 | met |
 | uvlo_rise (V) | max 1.55 | 1.326 | 1.373 | 1.276 | 1.256 | met |
 | uvlo_fall (V) | max 1.45 | 1.269 | 1.314 | 1.209 | 1.2 | met |
-| uvlo_hysteresis (mV) | min 20 | 56.87 | 58.41 | 66.6 | 55.93 | met |
-| model_shape (mV) | max 0.25 | 0.07984 | 0.06937 | 0.1292 | 0.08625 | met |
+| uvlo_hysteresis (mV) | min 20 | 56.85 | 58.41 | 66.59 | 55.92 | met |
+| model_shape (mV) | max 0.25 | 0.07981 | 0.06908 | 0.1292 | 0.08625 | met |
 | model_vin_ends (mV) | max 2 | 0.0773 | 0.04631 | 0.1284 | 0.1036 | met |
-| model_vref_moved (mV) | max 2 | 0.01742 | 0.06956 | 0.1795 | 0.1002 | met |
+| model_vref_moved (mV) | max 2 | 0.01741 | 0.06961 | 0.1795 | 0.1003 | met |
 | vout_model_v (V) | 1.2675 to 1.3325 | 1.298 | 1.299 | 1.299 | 1.3 | met |
-| load-step figure of merit (ps) | | 7.56 | 6.12 | 9.57 | 9.46 | computed |
+| load-step figure of merit (ps) | | 7.56 | 6.12 | 9.57 | 9.45 | computed |
 
-Against the CI run of commit 32b313e, the low-power start-up overshoot rose from 1.6 to 1.8 % to 2.2 to 3.3 % (ff_hot), because startup_lp now also raises EN again after a 0.5 us drop from a settled 0.05 mA state, which a doubled OTA tail during the low-power start-up hold keeps under 5 % (design notes). That tail's mirror adds gate to IBIAS, and range_to_full_excursion went from 18.2 to 18.7 mV (ss_cold). The low-power ramp overshoot at ff_hot went from 5.07 to 5.09 %. The new devices also change which mismatch draw falls on which device, and the worst mismatch samples moved from 1.29 to 1.24 % (full, ff_hot) and from 1.85 to 1.43 % (low-power, ss_cold). The worst short-release overshoot fell from 1.12 % (tt) to 0.99 % (ss_hot), and every other worst figure moved by under 1 %. Away from the worst corners some moved more: short_release_settle at tt fell from 6.5 to 3.5 us, the low-power ramp overshoot at ss_cold from 1.26 to 1.13 %, and PSRR at ss_cold from 33.95 to 33.34 dB.
+Against the CI run of commit 6d7bf27, startup_lp judges its starts against VOUT's level 145 to 155 us after EN, and the range switch adds 4 uA to the low-power tail for about 11 us after the full range ends, which keeps the new row startup_lp_settle_ss_top at 16.09 us (design notes). The low-power start-up's settling went from 14.42 to 14.00 us (ss_hot), range_to_lp_excursion from 10.38 to 8.30 mV (ff_hot), range_to_lp_settle from 17.63 to 11.22 us (worst now at ss_cold; 0.43 us at ss_hot), and range_to_full_excursion from 18.71 to 19.12 mV (ss_cold). The listed misses moved from 115.7 to 115.9 mV (supply_step_lp_move, ss_hot) and from 5.087 to 5.049 % (startup_lp_ramp_overshoot, ff_hot). The new devices change which mismatch draw falls on which device, and the worst mismatch samples moved from 1.24 to 1.14 % (full, ff_hot) and from 1.43 to 1.54 % (low-power, ss_cold). function went from 0.431 to 0.421 % (ss_cold), the worst short-release overshoot from 0.99 to 0.96 %, PSRR at ss_hot from 31.86 to 31.53 dB and range_to_full_settle from 2.05 to 2.07 us, and every other worst figure moved by under 1 %.
 
 signoff/pending, which CI prints, lists what is not met. The crossings outside the four corners are in the tables Crossings, extracted core and Crossings, schematic core in doc/, each naming its run. On the extracted core at commit 2a2e874 every row is met at every crossing, the full-range loop point at sf, -20 C, 1.6 V and the ramp rows at ff and sf, -20 C, 1.6 V included, except the low-power supply step (97 to 121 mV) and the low-power ramp at ff_cold_top_rc_high and ff_hot_rc_high (5.4 and 6.5 %). Both are listed in signoff/pending. The datasheet (doc/datasheet.md) gives every row's typical and worst figure, the model's curves and the yield table of `make yield`.
 
@@ -125,14 +126,14 @@ Two commands do all of the set-up on a fresh machine (Python packages from requi
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws the core (as `make layout`), then runs the function testbench at the typical corner on its extraction, printing VOUT through enable, 1 and 5 mA, the low-power range and back |
-| `make test` | the unit tests (pytest), the drawn core, and `signoff run` on every configuration in signoff/ (`bash .ci/run` of commit 32b313e, which runs both, took 24:07 and 9,694 CPU-s on 8 cores) |
+| `make test` | the unit tests (pytest), the drawn core, and `signoff run` on every configuration in signoff/ (`bash .ci/run` of commit 2e179a8, which runs both, took 15:49 and 6,255 CPU-s, user plus system, alone on 8 cores) |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
 | `make layout` | runs layout/colrail_ota.py, layout/colrail_bbgen.py and layout/colrail_pass.py, which write build/gds/colrail_ota.gds, build/gds/colrail_bbgen.gds and build/gds/colrail_pass.gds; the pass script also prints its strap resistances, the drop from VIN to VOUT at 10 mA and its well areas |
-| `make crossings` | outside CI: each block's benches at the ten crossings in crossings/, on the extracted core, with the verdicts written into doc/ (39 minutes with four jobs on 8 cores, beside a signoff run) |
+| `make crossings` | outside CI: each block's benches at the ten crossings in crossings/, on the extracted core, with the verdicts written into doc/ (23 minutes with its six default jobs on 8 cores at commit 2a2e874, beside `make yield`) |
 | `make crossings-schematic` | the same on the schematics |
 | `make yield` | after a signoff run of colrail.toml: the model_mismatch bench at each corner (30 fixed-seed samples of the OTA and the divider, which the signoff run leaves out because no row judges them), then 100,000 samples of the behavioural model's mismatch terms at each corner, against the run's 30 transistor samples, into doc/yield.md |
 | `make plots` | after a signoff run of colrail.toml: the datasheet plots in doc/img/ |

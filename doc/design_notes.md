@@ -404,7 +404,7 @@ At this point the start-up hold ends 13.8 us after EN, when full_on and sthold f
 | third tail mirror (18 uA) kept through the release delay | 1.65 % | 14.11 us |
 | 2, 4, 6 and 9 uA more tail through the release delay | 2.49, 2.26, 2.09 and 1.91 % | 17.50, 15.98, 14.63 and 14.27 us |
 
-The bleeder's step adds to the bump but does not set the slow return. A stronger tail does, as long as it lasts until the bias node has caught up: by the end of the release delay the step of the tail no longer moves VOUT (0.2 mV with 4 uA). The third tail mirror was not the cause, since without it the case read 19.98 us.
+The bleeder's step adds to the bump but does not set the slow return. A stronger tail does, as long as it lasts until the bias node has caught up: by the end of the release delay the step of the tail no longer moves VOUT (0.2 mV with 4 uA). Without the third tail mirror the case read 19.98 us, so that mirror only tipped it over the limit.
 
 Attempt 1 (commit 5709952) switched the third mirror by unsettled instead of the hold, so its 18 uA ran whenever the full range ran with LP high and for the release delay after it. The point settled in 14.11 us, and the signoff run of that commit met every row met before, with supply_step_lp_move at 115.77 mV (115.72 mV before) and startup_lp_ramp_overshoot at 5.029 % (5.087 %). It also shortened range_to_lp_settle and the low-power release from a short. But the loop in those states had not been looked at, so loop_lp and loop_full were run with the extra tail's switch tied to VIN (`signoff sim` in working copies): the low-power loop kept 39.6 deg of phase margin at 50 uA at ff_hot (45.8 deg at tt), and the full range with 36 uA of tail 50.2 deg at 0.1 mA and 10.0 dB at 1 mA at ff_hot. That state already exists during the low-power start-up hold (the note on the re-enable above), but attempt 1 added it to every edge hold and short in the low-power range and the 11 us after them. It was not kept.
 
