@@ -382,14 +382,18 @@ def reenable_record(first, second, tau=0.5e-6):
     return {"time": t, "v(vin)": np.full_like(t, 1.8), "v(en)": en, "v(vout)": vout}, settle
 
 
+def write_startup_lp(folder, light):
+    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6, end=165e-6)
+    write_table(folder / "enable_light.txt", light)
+    write_table(folder / "enable_heavy.txt", heavy)
+    for load in ("light", "heavy"):
+        write_table(folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
+
+
 @pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.05)])
 def test_startup_reenable(run, first, second):
     light, settle = reenable_record(first, second)
-    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6, end=165e-6)
-    write_table(run.folder / "enable_light.txt", light)
-    write_table(run.folder / "enable_heavy.txt", heavy)
-    for load in ("light", "heavy"):
-        write_table(run.folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
+    write_startup_lp(run.folder, light)
 
     figures = run("startup_lp")
     assert figures["light_overshoot_pct"] == [pytest.approx(100 * first, rel=1e-3)]
@@ -404,14 +408,6 @@ def creeping_record(start, creep, tau):
     t = record["time"]
     record["v(vout)"] = record["v(vout)"] + np.where(t > start, 1.30 * creep * np.exp(-(t - start) / tau), 0)
     return record
-
-
-def write_startup_lp(folder, light):
-    heavy, _ = startup_record(1e-6, 0.03, 0.5e-6, end=165e-6)
-    write_table(folder / "enable_light.txt", light)
-    write_table(folder / "enable_heavy.txt", heavy)
-    for load in ("light", "heavy"):
-        write_table(folder / f"ramp_{load}.txt", ramp_record(1.32, 1e-6))
 
 
 def test_startup_lp_reenable_returns_to_the_settled_level(run):
